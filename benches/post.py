@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Posts of the macro benches: figures from the waveforms a deck wrote into $SIGNOFF_DIR.
+
+    python3 benches/post.py access    read_pj, write_pj, sense_ns   (access.dat)
+    python3 benches/post.py bitline   develop_ns                   (bitline.dat)
+    python3 benches/post.py standby   current_na, wl_rest_max_mv   (standby.dat)
+    python3 benches/post.py average   power_uw                     (average.dat)
+
+Access windows: the controller starts access k at a C0 rising edge and drops PCH at the C1
+falling edge, 37.5 ns later, so access k spans [t_pch_fall(k) - 37.5 ns, + 100 ns].
+Energy and power count the macro's supplies VDD and VPC only, never the controller or its buffers.
+A figure that cannot be measured is not printed: the script exits non-zero.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import MeasureError, crossing, crossings, first_reach, mean_current, read_wrdata, sample_bits, supply_energy, word  # noqa: E402
+
+T_ACCESS = 100e-9      # one access: four 25 ns cycles
+T_C0_TO_PCH = 37.5e-9  # C0 rise to the PCH fall at C1 fall
+
+
+def load(name: str):
+    w = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat")
+    vdd = float(np.median(w["v(vdd)"]))
+    return w, w["time"], vdd
+
+
+def windows(t, pch, vdd, count):
+    falls = crossings(t, pch, 0.5 * vdd, "fall")
+    if len(falls) < count:
+        raise MeasureError(f"{len(falls)} PCH falls, {count} accesses expected")
+    return [(f - T_C0_TO_PCH, f - T_C0_TO_PCH + T_ACCESS) for f in falls[:count]]
+
+
+def macro_energy(w, t, t0, t1):
+    """VDD plus VPC energy, joules."""
+    v = w["v(vdd)"]
+    return supply_energy(t, v, w["i(vdd)"], t0, t1) + supply_energy(t, v, w["i(vpc)"], t0, t1)
+
+
+def q_word(w, t, at, vdd):
+    bits = sample_bits(t, [w[f"v(xtb.q{b})"] for b in range(4)], [at], vdd)[0]
+    return word(bits)
+
+
+def access():
+    w, t, vdd = load("access")
+    win = windows(t, w["v(xtb.pch)"], vdd, 3)
+    # data: Q after the first read is a, after the second read 5 (the program's words)
+    for k, want in ((0, 0xA), (2, 0x5)):
+        got = q_word(w, t, win[k][1] - 1e-9, vdd)
+        if got != want:
+            raise MeasureError(f"read {k}: Q = {got:x}, expected {want:x}")
+    write_pj = macro_energy(w, t, *win[1]) * 1e12
+    read_pj = macro_energy(w, t, *win[2]) * 1e12
+    t_sae = crossing(t, w["v(xtb.sae)"], 0.5 * vdd, "rise", after=win[2][0])
+    worst = max(crossing(t, w[f"v(xtb.q{b})"], 0.5 * vdd, "either", after=t_sae) - t_sae
+                for b in range(4))
+    if worst > T_ACCESS:
+        raise MeasureError("Q did not change within the access")
+    print(f"read_pj = {read_pj:.4f}")
+    print(f"write_pj = {write_pj:.4f}")
+    print(f"sense_ns = {worst * 1e9:.4f}")
+
+
+def bitline():
+    w, t, vdd = load("bitline")
+    win = windows(t, w["v(xtb.pch)"], vdd, 3)
+    t_wl = crossing(t, w["v(xtb.xdut.wl5)"], 0.5 * vdd, "rise", after=win[2][0])
+    worst = 0.0
+    for b in range(4):
+        diff = np.abs(w[f"v(xtb.xdut.xb{b}.dl)"] - w[f"v(xtb.xdut.xb{b}.dlb)"])
+        worst = max(worst, first_reach(t, diff, 0.12, after=t_wl) - t_wl)
+    print(f"develop_ns = {worst * 1e9:.4f}")
+
+
+def standby():
+    w, t, vdd = load("standby")
+    t0, t1 = 1.6e-6, 2.0e-6
+    if w["v(busy)"][t >= t0].max() > 0.5 * vdd:
+        raise MeasureError("the controller is busy in the standby window")
+    i_na = (mean_current(t, w["i(vdd)"], t0, t1) + mean_current(t, w["i(vpc)"], t0, t1)) * 1e9
+    sel = (t >= t0) & (t <= t1)
+    wl_max = max(float(w[f"v(xtb.xdut.wl{r})"][sel].max()) for r in range(16))
+    print(f"current_na = {i_na:.4f}")
+    print(f"wl_rest_max_mv = {abs(wl_max) * 1e3:.4f}")
+
+
+def average():
+    w, t, vdd = load("average")
+    win = windows(t, w["v(xtb.pch)"], vdd, 8)
+    t0, t1 = win[0][0], win[-1][1]
+    print(f"power_uw = {macro_energy(w, t, t0, t1) / (t1 - t0) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        {"access": access, "bitline": bitline, "standby": standby, "average": average}[sys.argv[1]]()
+    except MeasureError as e:
+        print(f"post {sys.argv[1]}: measure failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,154 @@
+`timescale 1ns/1ps
+// cavsel_host: bench-side host for ngspice's d_cosim (Icarus, simulation="ivlng"). Not IP.
+// Holds cavsel_ctrl and a sequencer that runs an access program named by the plusarg
+// +prog:FILE (ngspice's parser rejects '=' inside sim_args, so the plusarg uses ':'; it also
+// lower-cases sim_args, so FILE is taken relative to the working directory and must be lower case).
+// Program lines: "W addr data" (write), "R addr expect" (read and compare), "I n" (n idle cycles,
+// counted while the controller is not busy); addr decimal 0..63, data and expect one hex digit,
+// n decimal; '#' starts a comment. An idle cycle is one the controller spends at rest. Each access is requested as soon as the controller can take it
+// (busy = 0 or done = 1, the controller's handshake) and its req is held until then; fin rises one
+// edge after the last access has completed. Read errors are printed by $display.
+// d_cosim ports: inputs, then outputs, each vector most significant bit first.
+module cavsel_host (
+  input  wire       clk,
+  input  wire       rst_n,
+  input  wire [3:0] Q,
+  output wire [5:0] A,
+  output wire [3:0] D,
+  output wire       CE,
+  output wire       PCH,
+  output wire       WLE,
+  output wire       SAE,
+  output wire       WE,
+  output wire [3:0] rdata,
+  output wire       done,
+  output wire       busy,
+  output reg        fin
+);
+  // adc_bridge gives x between its 0.3 and 0.7 vdd thresholds, and 0->x->1 would be two rising
+  // edges: each input keeps its last known level (the thresholds act as hysteresis).
+  logic       clk_k = 1'b0, rst_k = 1'b1;
+  logic [3:0] q_k = 4'd0;
+  always @(clk)   if (clk === 1'b0 || clk === 1'b1) clk_k = clk;
+  always @(rst_n) if (rst_n === 1'b0 || rst_n === 1'b1) rst_k = rst_n;
+  // rst_k starts at 1 so that a pin that is low from time 0 still gives the falling edge the
+  // controller's asynchronous reset acts on
+  initial #0.001 if (rst_n === 1'b0) rst_k = 1'b0;
+  for (genvar b = 0; b < 4; b++) begin : g_q
+    always @(Q[b]) if (Q[b] === 1'b0 || Q[b] === 1'b1) q_k[b] = Q[b];
+  end
+
+  logic       req = 1'b0, wr = 1'b0;
+  logic [5:0] addr = 6'd0;
+  logic [3:0] wdata = 4'd0;
+
+  cavsel_ctrl u_ctrl (
+    .clk(clk_k), .rst_n(rst_k), .req(req), .wr(wr), .addr(addr), .wdata(wdata), .Q(q_k),
+    .rdata(rdata), .done(done), .busy(busy),
+    .A(A), .D(D), .CE(CE), .PCH(PCH), .WLE(WLE), .SAE(SAE), .WE(WE));
+
+  // ---- program reader ---------------------------------------------------------------------------
+  string path;
+  integer fd = 0;
+  logic       op_valid = 1'b0;          // an op is loaded
+  logic [7:0] op_kind = 8'h00;          // "W", "R" or "I"
+  integer     op_n = 0;                 // idle cycles left
+  logic [3:0] op_val = 4'd0;            // write data or read expect
+  logic       eof = 1'b0;
+  integer     n_acc = 0, n_err = 0;
+
+  initial begin
+    fin = 1'b0;
+    if (!$value$plusargs("prog:%s", path)) begin
+      $display("cavsel_host: ERROR: no +prog:FILE plusarg; nothing is run and fin stays low");
+    end else begin
+      fd = $fopen(path, "r");
+      if (fd == 0) $display("cavsel_host: ERROR: cannot open program %0s; fin stays low", path);
+    end
+  end
+
+  // load the next op into req/wr/addr/wdata or the idle count; at the end, set eof
+  task automatic next_op;
+    string line;
+    integer r, a, v, i;
+    byte c;
+    op_valid = 1'b0;
+    req = 1'b0;
+    while (!op_valid && !eof) begin
+      if ($feof(fd) || $fgets(line, fd) == 0) begin
+        eof = 1'b1;
+      end else begin
+        i = 0;
+        while (i < line.len() && (line[i] == " " || line[i] == "\t")) i++;
+        c = (i < line.len()) ? line[i] : "#";
+        if (c == "W" || c == "w" || c == "R" || c == "r") begin
+          r = $sscanf(line.substr(i + 1, line.len() - 1), "%d %h", a, v);
+          if (r != 2 || a < 0 || a > 63) $display("cavsel_host: ERROR: bad line: %0s", line);
+          else begin
+            op_valid = 1'b1; op_kind = (c == "W" || c == "w") ? "W" : "R";
+            req = 1'b1; wr = (op_kind == "W"); addr = a[5:0];
+            wdata = (op_kind == "W") ? v[3:0] : 4'd0; op_val = v[3:0];
+          end
+        end else if (c == "I" || c == "i") begin
+          r = $sscanf(line.substr(i + 1, line.len() - 1), "%d", a);
+          if (r != 1 || a < 0) $display("cavsel_host: ERROR: bad line: %0s", line);
+          else if (a > 0) begin op_valid = 1'b1; op_kind = "I"; op_n = a; end
+        end else if (!(c == "#" || c == "\n" || c == "\r")) begin
+          $display("cavsel_host: ERROR: bad line: %0s", line);
+        end
+      end
+    end
+  endtask
+
+  // the controller's outputs and the handshake as they stand just before the next rising edge
+  // (they change only on rising edges; req changes just after one)
+  logic done_q = 1'b0, busy_q = 1'b1, acc_q = 1'b0;
+  logic [3:0] rdata_q = 4'd0;
+  always @(negedge clk_k) begin
+    done_q  <= done;
+    busy_q  <= busy;
+    rdata_q <= rdata;
+    acc_q   <= req & (~busy | done);
+  end
+
+  // ---- sequencer: acts at each rising edge, after the controller has sampled its inputs ---------
+  logic       started = 1'b0;           // the program has been opened past reset
+  logic       pend_rd = 1'b0;           // the access in flight is a read
+  logic [3:0] pend_exp = 4'd0;
+
+  always @(posedge clk_k) begin
+    #0.001;                             // after the controller's flops have taken this edge
+    if (!rst_k || fd == 0) begin
+      req = 1'b0;
+    end else begin
+      // done seen high at this edge: the access in flight has completed, rdata is valid
+      if (done_q) begin
+        if (pend_rd) begin
+          if (rdata_q !== pend_exp) begin
+            n_err = n_err + 1;
+            $display("cavsel_host: read error at %0.3f ns: rdata %h, expected %h", $realtime, rdata_q, pend_exp);
+          end
+        end
+        pend_rd = 1'b0;
+      end
+      if (!started) begin
+        started = 1'b1;
+        next_op;
+      end else if (op_valid && op_kind != "I" && acc_q) begin
+        // the controller took this access at this edge
+        n_acc = n_acc + 1;
+        pend_rd = (op_kind == "R");
+        pend_exp = op_val;
+        next_op;
+      end else if (op_valid && op_kind == "I" && (!busy_q || done_q)) begin
+        op_n = op_n - 1;
+        if (op_n == 0) next_op;
+      end
+      if (eof && !op_valid && !busy_q && !done_q && !fin) begin
+        fin = 1'b1;
+        $display("cavsel_host: program done at %0.3f ns: %0d accesses, %0d read errors", $realtime, n_acc, n_err);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,8 @@
+"""The one error every measurement raises: a figure that cannot be measured is never returned."""
+
+
+class MeasureError(Exception):
+    """A waveform or window from which the asked figure cannot be measured.
+
+    Raised instead of returning None, zero, NaN or a partial result.
+    """

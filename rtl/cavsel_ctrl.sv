@@ -1,0 +1,132 @@
+`timescale 1ns/1ps
+// cavsel_ctrl: access controller of the CAVSEL 64 x 4 SRAM macro (sky130_fd_sc_hd).
+//
+// Clock 40 MHz (T = 25 ns); one access is four cycles C0..C3 (100 ns), sequenced as in the plan,
+// Access sequence. Every macro-side output (A, D, CE, PCH, WLE, SAE, WE) is the Q of its own flop,
+// with its D input decoded ahead of it from a Gray-coded phase count, so no decode glitch reaches
+// the macro (design review DR-2). CE, A, D, SAE, WE change on rising edges; PCH and WLE on falling
+// edges, PCH falling and WLE rising on the same edge (DR-3).
+//
+//   edge      read                               write
+//   C0 rise   A, D <= addr, wdata; CE = 1        same
+//   C1 rise                                      WE = 1
+//   C1 fall   PCH = 0, WLE = 1                   same
+//   C2 rise   SAE = 1
+//   C2 fall   WLE = 0                            WLE = 0
+//   C3 rise   SAE = 0; rdata <= Q; done = 1      WE = 0; done = 1
+//   C3 fall   PCH = 1                            same
+//   next rise CE = 0 unless another access starts there (back to back)
+//
+// Handshake: an access starts at a rising edge where req = 1 and (busy = 0 or done = 1); that edge
+// is its C0 and registers wr, addr and wdata. req at any other edge is ignored, not queued. done is
+// 1 for exactly one cycle, C3, and a req held through C3 starts the next access with no gap. busy is
+// 1 from C0 through C3, and also while the synchronised reset holds the sequencer. Between accesses
+// A and D keep their last value (CE = 0 selects nothing); only reset clears them.
+//
+// Reset (rst_n, active low, asynchronous; hold it low for at least two clock cycles):
+// - rst_n low forces WLE = 0, WE = 0, SAE = 0 and PCH = 1 at once, with no clock: the open row closes
+//   and precharge returns.
+// - A, D, CE and the sequencer are cleared only by the reset after it has passed two rising-edge
+//   flops (rs1, srst_n), so they change at least one clock after the wordline has fallen and a
+//   reset in mid-access never opens another row on bitlines that still hold a row's data.
+// - Release is synchronised by the same two flops. The four flops forced at once are released by
+//   rst_n directly: while srst_n still holds the sequencer their D inputs equal their reset values.
+// - With the clock running, every output is known by the third rising edge after rst_n falls.
+// Clock contract (the plan, DR-3): the clock stops only while busy = 0.
+module cavsel_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       req,
+  input  logic       wr,
+  input  logic [5:0] addr,
+  input  logic [3:0] wdata,
+  input  logic [3:0] Q,       // macro data out, held by its output latch after SAE falls
+  output logic [3:0] rdata,
+  output logic       done,
+  output logic       busy,
+  output logic [5:0] A,
+  output logic [3:0] D,
+  output logic       CE,
+  output logic       PCH,     // precharge, active low at the macro: 1 = precharging
+  output logic       WLE,
+  output logic       SAE,
+  output logic       WE
+);
+  // Gray-coded phase: C0 -> C1 -> C2 -> C3 -> C0 changes one bit a step.
+  localparam logic [1:0] C0 = 2'b00, C1 = 2'b01, C2 = 2'b11, C3 = 2'b10;
+
+  function automatic logic [1:0] next_phase(input logic [1:0] p);
+    case (p)
+      C0:      next_phase = C1;
+      C1:      next_phase = C2;
+      C2:      next_phase = C3;
+      default: next_phase = C0;
+    endcase
+  endfunction
+
+  // Reset synchroniser of plain flops: assertion and release both pass two rising edges.
+  logic rs1, srst_n;
+  always_ff @(posedge clk) begin
+    rs1    <= rst_n;
+    srst_n <= rs1;
+  end
+
+  logic       act;                    // an access is in C0..C3
+  logic [1:0] ph;                     // its phase
+  logic       wr_q;                   // it is a write
+
+  wire start = req & (~busy | done);  // this rising edge is C0 of a new access
+  wire stay  = act & (ph != C3);      // the access goes on past this edge
+
+  // Sequencer and rising-edge macro inputs cleared by the synchronised reset.
+  always_ff @(posedge clk or negedge srst_n) begin
+    if (!srst_n) begin
+      act   <= 1'b0;
+      ph    <= C0;
+      wr_q  <= 1'b0;
+      A     <= 6'd0;
+      D     <= 4'd0;
+      CE    <= 1'b0;
+      busy  <= 1'b1;                  // not ready while the sequencer is held
+      done  <= 1'b0;
+      rdata <= 4'd0;
+    end else begin
+      if (start) begin
+        act  <= 1'b1;
+        ph   <= C0;
+        wr_q <= wr;
+        A    <= addr;
+        D    <= wdata;
+      end else if (act) begin
+        ph   <= next_phase(ph);
+        act  <= stay;
+      end
+      CE   <= start | stay;
+      busy <= start | stay;
+      done <= act & (ph == C2);                          // high in C3
+      if (act & (ph == C2) & ~wr_q) rdata <= Q;          // registered at C3 rise
+    end
+  end
+
+  // Rising-edge macro inputs forced off by rst_n at once.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      SAE <= 1'b0;
+      WE  <= 1'b0;
+    end else begin
+      SAE <= act & ~wr_q & (ph == C1);                   // high in C2
+      WE  <= act &  wr_q & ((ph == C0) | (ph == C1));    // high in C1 and C2
+    end
+  end
+
+  // Falling-edge macro inputs forced to rest by rst_n at once.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      PCH <= 1'b1;
+      WLE <= 1'b0;
+    end else begin
+      PCH <= ~(act & ph[0]);                             // 0 from C1 fall to C3 fall (C1, C2 have ph[0] = 1)
+      WLE <= act & (ph == C1);                           // 1 from C1 fall to C2 fall
+    end
+  end
+endmodule

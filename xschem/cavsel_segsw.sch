@@ -1,0 +1,40 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CAVSEL segment switch, one transmission gate per line: LBL LBLB GBL GBLB S SB VDD VSS} -400 -260 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=LBL}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=LBLB}
+C {iopin.sym} -400 -140 0 0 {name=p3 lab=GBL}
+C {iopin.sym} -400 -110 0 0 {name=p4 lab=GBLB}
+C {ipin.sym} -400 -80 0 0 {name=p5 lab=S}
+C {ipin.sym} -400 -50 0 0 {name=p6 lab=SB}
+C {iopin.sym} -400 -20 0 0 {name=p7 lab=VDD}
+C {iopin.sym} -400 10 0 0 {name=p8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.84 L=0.15 nf=1 model=nfet_01v8}
+C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=LBL}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=S}
+C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=GBL}
+C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
+T {passes the write 0: with the mux TG and write driver under 1.5 kOhm at sf -40 C (DR-6)} -40 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=0.84 L=0.15 nf=1 model=nfet_01v8}
+C {lab_pin.sym} 340 -30 2 0 {name=l5 sig_type=std_logic lab=LBLB}
+C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=S}
+C {lab_pin.sym} 340 30 2 0 {name=l7 sig_type=std_logic lab=GBLB}
+C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
+T {mirror of MN1} 280 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MP1 W=0.84 L=0.15 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 660 30 2 0 {name=l9 sig_type=std_logic lab=LBL}
+C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 660 -30 2 0 {name=l11 sig_type=std_logic lab=GBL}
+C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
+T {passes precharge restore and the high read level} 600 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=0.84 L=0.15 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=LBLB}
+C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 980 -30 2 0 {name=l15 sig_type=std_logic lab=GBLB}
+C {lab_pin.sym} 980 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
+T {mirror of MP1} 920 42 0 0 0.18 0.18 {}
+T {Closed only for the selected segment AND column (DR-5). At rest both sides sit at VPC: no leakage across.} 1320 -200 0 0 0.2 0.2 {}
