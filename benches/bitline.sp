@@ -9,6 +9,9 @@ CAVSEL bitline bench: wordline at half supply to 120 mV between the sense-amplif
 .include $ROOT/benches/lib/cavsel_tb.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
+* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+.options klu
+
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
 + sim_args=["host.vvp" "+prog:access.prog"]
 

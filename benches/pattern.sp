@@ -14,6 +14,9 @@ CAVSEL pattern bench: checkerboard and inverse on eight words, 32 accesses at 10
 .include $ROOT/tests/cases/cells_save.spice
 
 * ngspice lower-cases sim_args: the control block links the host and the program into the run folder
+* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+.options klu
+
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
 + sim_args=["host.vvp" "+prog:pattern.prog"]
 

@@ -10,6 +10,9 @@ CAVSEL standby bench: macro current with the clock stopped and data held
 .include $ROOT/benches/lib/cavsel_tb.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
+* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+.options klu
+
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
 + sim_args=["host.vvp" "+prog:standby.prog"]
 

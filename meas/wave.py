@@ -77,8 +77,8 @@ class Waveforms(dict):
 def read_wrdata(path: str | os.PathLike[str], require: Iterable[str] = ()) -> Waveforms:
     """Read a wrdata file into {vector name: samples}; `time` is the first column.
 
-    Raises MeasureError on a missing or empty file, no header, a header without the single `time`
-    scale first, ragged rows, a non-numeric or non-finite cell (NaN, inf), time going backwards,
+    Raises MeasureError on a missing or empty file, no header, a header without the `time` scale
+    first, a later time column that is not the same scale, ragged rows, a non-numeric or non-finite cell (NaN, inf), time going backwards,
     fewer than two rows, or any name in `require` that is absent. Nothing partial is returned.
     """
     p = os.fspath(path)
@@ -100,12 +100,12 @@ def read_wrdata(path: str | os.PathLike[str], require: Iterable[str] = ()) -> Wa
         raise MeasureError(f"{p}: no header line (set wr_vecnames before wrdata)")
     if names[0].lower() != "time":
         raise MeasureError(f"{p}: first column is {names[0]!r}, not time (a transient is expected)")
-    if any(n.lower() == "time" for n in names[1:]):
-        raise MeasureError(f"{p}: several time columns (set wr_singlescale before wrdata)")
     if len(names) < 2:
         raise MeasureError(f"{p}: header names no vector besides time")
 
     rows = lines[1:]
+    if any(n.lower() == "time" for n in names[1:]) and rows and len(rows[0].split()) != len(names):
+        raise MeasureError(f"{p}: several time columns (set wr_singlescale before wrdata)")
     if len(rows) < 2:
         raise MeasureError(f"{p}: {len(rows)} data row(s); at least 2 are needed")
     ncol = len(names)
@@ -135,6 +135,11 @@ def read_wrdata(path: str | os.PathLike[str], require: Iterable[str] = ()) -> Wa
     columns: dict[str, np.ndarray] = {}
     for j, name in enumerate(names):
         col = data[:, j].copy()
+        if j > 0 and name.lower() == "time":
+            # `wrdata FILE all` lists the scale vector again: accepted only when it is the same scale
+            if not np.array_equal(col, t):
+                raise MeasureError(f"{p}: several time columns (set wr_singlescale before wrdata)")
+            continue
         if name in columns:
             if not np.array_equal(columns[name], col):
                 raise MeasureError(f"{p}: vector {name!r} appears twice with different data")

@@ -173,3 +173,16 @@ def test_vector_key() -> None:
     assert vector_key("v(q:1)") == "q:1"
     assert vector_key("v(a,b)") == "v(a,b)"               # a difference stays as written
     assert vector_key("v(vdd)") != vector_key("i(vdd)")
+
+
+def test_repeated_time_scale_is_accepted(wrfile: Path, tmp_path: Path) -> None:
+    # `wrdata FILE all` writes the scale vector again as a column of its own
+    again = corrupt(wrfile, tmp_path, lambda L: [x + " " + x.split()[0] for x in L])
+    w = read_wrdata(again)
+    assert list(w.keys()) == HEADER
+
+
+def test_repeated_time_with_other_values_raises(wrfile: Path, tmp_path: Path) -> None:
+    other = corrupt(wrfile, tmp_path, lambda L: [L[0] + " time"] + [x + " " + x.split()[1] for x in L[1:]])
+    with pytest.raises(MeasureError, match="several time columns"):
+        read_wrdata(other)

@@ -1,0 +1,238 @@
+CAVSEL rowdec: row decoder states with every address, enable low and high (DR-1)
+* The row decoder composition (cavsel_rowdec: two cavsel_predec and 16 cavsel_wldrv with the
+* predecode wire loads), each wordline loaded by a real row of the array (cavsel_arow: 16 cells'
+* access gates and the 48 um wordline wire). The cells' bitlines are tied to a supply node vbl at
+* vdd, the precharged level that every wordline rises onto. A supply rather than precharge devices:
+* the bench judges the decoder, and on shared precharged lines a wrongly open row would fight the
+* addressed one and might flip cells, turning a decoder fault into a data fault; on a held line each
+* cell loads its wordline as in a read. Every cell starts from a checkerboard (.ic below).
+* Inputs A2..A5, WLEN and CE: ideal pulse sources through kit sky130_fd_sc_hd__buf_2 on the bench
+* supply (real edges and source impedance), plus the 20 um control-net wire of the macro (3 fF).
+* Slots of T = 8 ns; the address counts 0..15 once per 16 slots (A2 the least significant bit), so
+* every phase sees all 16 addresses:
+*   slots  0..15  CE low,  WLEN low   (at rest)
+*   slots 16..31  CE high, WLEN low   (an access before the wordline enable: C0 to C1 fall)
+*   slots 32..47  CE high, WLEN pulsed 4.5 ns in each slot, the address steady around it
+* Figures:
+*   en_low_high    over slots 0..31, the count of (slot, wordline) pairs whose wordline rises above
+*                  half supply anywhere in the slot: must be 0
+*   en_high_errors over slots 32..47, wordlines other than the addressed one that rise above half
+*                  supply anywhere in the slot, plus addressed wordlines below half supply 4 ns
+*                  after WLEN rose: must be 0
+*   addresses      the addresses checked with enable high (16)
+*   wl_rise_ns     the slowest over the 16 addresses of WLEN at half supply (at the decoder's pin)
+*                  to the addressed wordline at half supply
+* The run fails with no wl_rise_ns when an addressed wordline never crosses half supply.
+.include $ROOT/spice/cavsel_rowdec.spice
+.include $ROOT/spice/cavsel_array.spice
+
+.param T=8n
+vdd vdd 0 {vdd}
+vbl vbl 0 {vdd}
+
+* stimulus: 100 ps edges into the buffers
+va2 a2s 0 pulse(0 {vdd} {1*T} 100p 100p {1*T-100p} {2*T})
+va3 a3s 0 pulse(0 {vdd} {2*T} 100p 100p {2*T-100p} {4*T})
+va4 a4s 0 pulse(0 {vdd} {4*T} 100p 100p {4*T-100p} {8*T})
+va5 a5s 0 pulse(0 {vdd} {8*T} 100p 100p {8*T-100p} {16*T})
+vce ces 0 pwl(0 0 {16*T} 0 {16*T+100p} {vdd})
+* WLEN rises 2 ns into each slot from slot 32 on and falls 4.5 ns later, 1.5 ns before the address moves
+vwle wles 0 pulse(0 {vdd} {32*T+2n} 100p 100p 4.4n {T})
+* kit buffers: A VGND VNB VPB VPWR X
+xba2 a2s 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
+xba3 a3s 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
+xba4 a4s 0 0 vdd vdd a4 sky130_fd_sc_hd__buf_2
+xba5 a5s 0 0 vdd vdd a5 sky130_fd_sc_hd__buf_2
+xbce ces 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
+xbwl wles 0 0 vdd vdd wlen sky130_fd_sc_hd__buf_2
+cwa2 a2 0 3f
+cwa3 a3 0 3f
+cwa4 a4 0 3f
+cwa5 a5 0 3f
+cwce ce 0 3f
+cwwl wlen 0 3f
+
+xrd a2 a3 a4 a5 wlen ce wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 cavsel_rowdec
+
+* each wordline drives one row of 16 cells; BL and BLB of every cell on vbl
+xr0 wl0 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr1 wl1 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr2 wl2 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr3 wl3 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr4 wl4 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr5 wl5 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr6 wl6 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr7 wl7 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr8 wl8 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr9 wl9 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr10 wl10 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr11 wl11 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr12 wl12 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr13 wl13 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr14 wl14 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
+
+* start values: a checkerboard
+.ic v(xr0.xc0.q)=0 v(xr0.xc0.qb)={vdd} v(xr0.xc1.q)={vdd} v(xr0.xc1.qb)=0 v(xr0.xc2.q)=0 v(xr0.xc2.qb)={vdd} v(xr0.xc3.q)={vdd} v(xr0.xc3.qb)=0
++ v(xr0.xc4.q)=0 v(xr0.xc4.qb)={vdd} v(xr0.xc5.q)={vdd} v(xr0.xc5.qb)=0 v(xr0.xc6.q)=0 v(xr0.xc6.qb)={vdd} v(xr0.xc7.q)={vdd} v(xr0.xc7.qb)=0
++ v(xr0.xc8.q)=0 v(xr0.xc8.qb)={vdd} v(xr0.xc9.q)={vdd} v(xr0.xc9.qb)=0 v(xr0.xc10.q)=0 v(xr0.xc10.qb)={vdd} v(xr0.xc11.q)={vdd} v(xr0.xc11.qb)=0
++ v(xr0.xc12.q)=0 v(xr0.xc12.qb)={vdd} v(xr0.xc13.q)={vdd} v(xr0.xc13.qb)=0 v(xr0.xc14.q)=0 v(xr0.xc14.qb)={vdd} v(xr0.xc15.q)={vdd} v(xr0.xc15.qb)=0
+.ic v(xr1.xc0.q)={vdd} v(xr1.xc0.qb)=0 v(xr1.xc1.q)=0 v(xr1.xc1.qb)={vdd} v(xr1.xc2.q)={vdd} v(xr1.xc2.qb)=0 v(xr1.xc3.q)=0 v(xr1.xc3.qb)={vdd}
++ v(xr1.xc4.q)={vdd} v(xr1.xc4.qb)=0 v(xr1.xc5.q)=0 v(xr1.xc5.qb)={vdd} v(xr1.xc6.q)={vdd} v(xr1.xc6.qb)=0 v(xr1.xc7.q)=0 v(xr1.xc7.qb)={vdd}
++ v(xr1.xc8.q)={vdd} v(xr1.xc8.qb)=0 v(xr1.xc9.q)=0 v(xr1.xc9.qb)={vdd} v(xr1.xc10.q)={vdd} v(xr1.xc10.qb)=0 v(xr1.xc11.q)=0 v(xr1.xc11.qb)={vdd}
++ v(xr1.xc12.q)={vdd} v(xr1.xc12.qb)=0 v(xr1.xc13.q)=0 v(xr1.xc13.qb)={vdd} v(xr1.xc14.q)={vdd} v(xr1.xc14.qb)=0 v(xr1.xc15.q)=0 v(xr1.xc15.qb)={vdd}
+.ic v(xr2.xc0.q)=0 v(xr2.xc0.qb)={vdd} v(xr2.xc1.q)={vdd} v(xr2.xc1.qb)=0 v(xr2.xc2.q)=0 v(xr2.xc2.qb)={vdd} v(xr2.xc3.q)={vdd} v(xr2.xc3.qb)=0
++ v(xr2.xc4.q)=0 v(xr2.xc4.qb)={vdd} v(xr2.xc5.q)={vdd} v(xr2.xc5.qb)=0 v(xr2.xc6.q)=0 v(xr2.xc6.qb)={vdd} v(xr2.xc7.q)={vdd} v(xr2.xc7.qb)=0
++ v(xr2.xc8.q)=0 v(xr2.xc8.qb)={vdd} v(xr2.xc9.q)={vdd} v(xr2.xc9.qb)=0 v(xr2.xc10.q)=0 v(xr2.xc10.qb)={vdd} v(xr2.xc11.q)={vdd} v(xr2.xc11.qb)=0
++ v(xr2.xc12.q)=0 v(xr2.xc12.qb)={vdd} v(xr2.xc13.q)={vdd} v(xr2.xc13.qb)=0 v(xr2.xc14.q)=0 v(xr2.xc14.qb)={vdd} v(xr2.xc15.q)={vdd} v(xr2.xc15.qb)=0
+.ic v(xr3.xc0.q)={vdd} v(xr3.xc0.qb)=0 v(xr3.xc1.q)=0 v(xr3.xc1.qb)={vdd} v(xr3.xc2.q)={vdd} v(xr3.xc2.qb)=0 v(xr3.xc3.q)=0 v(xr3.xc3.qb)={vdd}
++ v(xr3.xc4.q)={vdd} v(xr3.xc4.qb)=0 v(xr3.xc5.q)=0 v(xr3.xc5.qb)={vdd} v(xr3.xc6.q)={vdd} v(xr3.xc6.qb)=0 v(xr3.xc7.q)=0 v(xr3.xc7.qb)={vdd}
++ v(xr3.xc8.q)={vdd} v(xr3.xc8.qb)=0 v(xr3.xc9.q)=0 v(xr3.xc9.qb)={vdd} v(xr3.xc10.q)={vdd} v(xr3.xc10.qb)=0 v(xr3.xc11.q)=0 v(xr3.xc11.qb)={vdd}
++ v(xr3.xc12.q)={vdd} v(xr3.xc12.qb)=0 v(xr3.xc13.q)=0 v(xr3.xc13.qb)={vdd} v(xr3.xc14.q)={vdd} v(xr3.xc14.qb)=0 v(xr3.xc15.q)=0 v(xr3.xc15.qb)={vdd}
+.ic v(xr4.xc0.q)=0 v(xr4.xc0.qb)={vdd} v(xr4.xc1.q)={vdd} v(xr4.xc1.qb)=0 v(xr4.xc2.q)=0 v(xr4.xc2.qb)={vdd} v(xr4.xc3.q)={vdd} v(xr4.xc3.qb)=0
++ v(xr4.xc4.q)=0 v(xr4.xc4.qb)={vdd} v(xr4.xc5.q)={vdd} v(xr4.xc5.qb)=0 v(xr4.xc6.q)=0 v(xr4.xc6.qb)={vdd} v(xr4.xc7.q)={vdd} v(xr4.xc7.qb)=0
++ v(xr4.xc8.q)=0 v(xr4.xc8.qb)={vdd} v(xr4.xc9.q)={vdd} v(xr4.xc9.qb)=0 v(xr4.xc10.q)=0 v(xr4.xc10.qb)={vdd} v(xr4.xc11.q)={vdd} v(xr4.xc11.qb)=0
++ v(xr4.xc12.q)=0 v(xr4.xc12.qb)={vdd} v(xr4.xc13.q)={vdd} v(xr4.xc13.qb)=0 v(xr4.xc14.q)=0 v(xr4.xc14.qb)={vdd} v(xr4.xc15.q)={vdd} v(xr4.xc15.qb)=0
+.ic v(xr5.xc0.q)={vdd} v(xr5.xc0.qb)=0 v(xr5.xc1.q)=0 v(xr5.xc1.qb)={vdd} v(xr5.xc2.q)={vdd} v(xr5.xc2.qb)=0 v(xr5.xc3.q)=0 v(xr5.xc3.qb)={vdd}
++ v(xr5.xc4.q)={vdd} v(xr5.xc4.qb)=0 v(xr5.xc5.q)=0 v(xr5.xc5.qb)={vdd} v(xr5.xc6.q)={vdd} v(xr5.xc6.qb)=0 v(xr5.xc7.q)=0 v(xr5.xc7.qb)={vdd}
++ v(xr5.xc8.q)={vdd} v(xr5.xc8.qb)=0 v(xr5.xc9.q)=0 v(xr5.xc9.qb)={vdd} v(xr5.xc10.q)={vdd} v(xr5.xc10.qb)=0 v(xr5.xc11.q)=0 v(xr5.xc11.qb)={vdd}
++ v(xr5.xc12.q)={vdd} v(xr5.xc12.qb)=0 v(xr5.xc13.q)=0 v(xr5.xc13.qb)={vdd} v(xr5.xc14.q)={vdd} v(xr5.xc14.qb)=0 v(xr5.xc15.q)=0 v(xr5.xc15.qb)={vdd}
+.ic v(xr6.xc0.q)=0 v(xr6.xc0.qb)={vdd} v(xr6.xc1.q)={vdd} v(xr6.xc1.qb)=0 v(xr6.xc2.q)=0 v(xr6.xc2.qb)={vdd} v(xr6.xc3.q)={vdd} v(xr6.xc3.qb)=0
++ v(xr6.xc4.q)=0 v(xr6.xc4.qb)={vdd} v(xr6.xc5.q)={vdd} v(xr6.xc5.qb)=0 v(xr6.xc6.q)=0 v(xr6.xc6.qb)={vdd} v(xr6.xc7.q)={vdd} v(xr6.xc7.qb)=0
++ v(xr6.xc8.q)=0 v(xr6.xc8.qb)={vdd} v(xr6.xc9.q)={vdd} v(xr6.xc9.qb)=0 v(xr6.xc10.q)=0 v(xr6.xc10.qb)={vdd} v(xr6.xc11.q)={vdd} v(xr6.xc11.qb)=0
++ v(xr6.xc12.q)=0 v(xr6.xc12.qb)={vdd} v(xr6.xc13.q)={vdd} v(xr6.xc13.qb)=0 v(xr6.xc14.q)=0 v(xr6.xc14.qb)={vdd} v(xr6.xc15.q)={vdd} v(xr6.xc15.qb)=0
+.ic v(xr7.xc0.q)={vdd} v(xr7.xc0.qb)=0 v(xr7.xc1.q)=0 v(xr7.xc1.qb)={vdd} v(xr7.xc2.q)={vdd} v(xr7.xc2.qb)=0 v(xr7.xc3.q)=0 v(xr7.xc3.qb)={vdd}
++ v(xr7.xc4.q)={vdd} v(xr7.xc4.qb)=0 v(xr7.xc5.q)=0 v(xr7.xc5.qb)={vdd} v(xr7.xc6.q)={vdd} v(xr7.xc6.qb)=0 v(xr7.xc7.q)=0 v(xr7.xc7.qb)={vdd}
++ v(xr7.xc8.q)={vdd} v(xr7.xc8.qb)=0 v(xr7.xc9.q)=0 v(xr7.xc9.qb)={vdd} v(xr7.xc10.q)={vdd} v(xr7.xc10.qb)=0 v(xr7.xc11.q)=0 v(xr7.xc11.qb)={vdd}
++ v(xr7.xc12.q)={vdd} v(xr7.xc12.qb)=0 v(xr7.xc13.q)=0 v(xr7.xc13.qb)={vdd} v(xr7.xc14.q)={vdd} v(xr7.xc14.qb)=0 v(xr7.xc15.q)=0 v(xr7.xc15.qb)={vdd}
+.ic v(xr8.xc0.q)=0 v(xr8.xc0.qb)={vdd} v(xr8.xc1.q)={vdd} v(xr8.xc1.qb)=0 v(xr8.xc2.q)=0 v(xr8.xc2.qb)={vdd} v(xr8.xc3.q)={vdd} v(xr8.xc3.qb)=0
++ v(xr8.xc4.q)=0 v(xr8.xc4.qb)={vdd} v(xr8.xc5.q)={vdd} v(xr8.xc5.qb)=0 v(xr8.xc6.q)=0 v(xr8.xc6.qb)={vdd} v(xr8.xc7.q)={vdd} v(xr8.xc7.qb)=0
++ v(xr8.xc8.q)=0 v(xr8.xc8.qb)={vdd} v(xr8.xc9.q)={vdd} v(xr8.xc9.qb)=0 v(xr8.xc10.q)=0 v(xr8.xc10.qb)={vdd} v(xr8.xc11.q)={vdd} v(xr8.xc11.qb)=0
++ v(xr8.xc12.q)=0 v(xr8.xc12.qb)={vdd} v(xr8.xc13.q)={vdd} v(xr8.xc13.qb)=0 v(xr8.xc14.q)=0 v(xr8.xc14.qb)={vdd} v(xr8.xc15.q)={vdd} v(xr8.xc15.qb)=0
+.ic v(xr9.xc0.q)={vdd} v(xr9.xc0.qb)=0 v(xr9.xc1.q)=0 v(xr9.xc1.qb)={vdd} v(xr9.xc2.q)={vdd} v(xr9.xc2.qb)=0 v(xr9.xc3.q)=0 v(xr9.xc3.qb)={vdd}
++ v(xr9.xc4.q)={vdd} v(xr9.xc4.qb)=0 v(xr9.xc5.q)=0 v(xr9.xc5.qb)={vdd} v(xr9.xc6.q)={vdd} v(xr9.xc6.qb)=0 v(xr9.xc7.q)=0 v(xr9.xc7.qb)={vdd}
++ v(xr9.xc8.q)={vdd} v(xr9.xc8.qb)=0 v(xr9.xc9.q)=0 v(xr9.xc9.qb)={vdd} v(xr9.xc10.q)={vdd} v(xr9.xc10.qb)=0 v(xr9.xc11.q)=0 v(xr9.xc11.qb)={vdd}
++ v(xr9.xc12.q)={vdd} v(xr9.xc12.qb)=0 v(xr9.xc13.q)=0 v(xr9.xc13.qb)={vdd} v(xr9.xc14.q)={vdd} v(xr9.xc14.qb)=0 v(xr9.xc15.q)=0 v(xr9.xc15.qb)={vdd}
+.ic v(xr10.xc0.q)=0 v(xr10.xc0.qb)={vdd} v(xr10.xc1.q)={vdd} v(xr10.xc1.qb)=0 v(xr10.xc2.q)=0 v(xr10.xc2.qb)={vdd} v(xr10.xc3.q)={vdd} v(xr10.xc3.qb)=0
++ v(xr10.xc4.q)=0 v(xr10.xc4.qb)={vdd} v(xr10.xc5.q)={vdd} v(xr10.xc5.qb)=0 v(xr10.xc6.q)=0 v(xr10.xc6.qb)={vdd} v(xr10.xc7.q)={vdd} v(xr10.xc7.qb)=0
++ v(xr10.xc8.q)=0 v(xr10.xc8.qb)={vdd} v(xr10.xc9.q)={vdd} v(xr10.xc9.qb)=0 v(xr10.xc10.q)=0 v(xr10.xc10.qb)={vdd} v(xr10.xc11.q)={vdd} v(xr10.xc11.qb)=0
++ v(xr10.xc12.q)=0 v(xr10.xc12.qb)={vdd} v(xr10.xc13.q)={vdd} v(xr10.xc13.qb)=0 v(xr10.xc14.q)=0 v(xr10.xc14.qb)={vdd} v(xr10.xc15.q)={vdd} v(xr10.xc15.qb)=0
+.ic v(xr11.xc0.q)={vdd} v(xr11.xc0.qb)=0 v(xr11.xc1.q)=0 v(xr11.xc1.qb)={vdd} v(xr11.xc2.q)={vdd} v(xr11.xc2.qb)=0 v(xr11.xc3.q)=0 v(xr11.xc3.qb)={vdd}
++ v(xr11.xc4.q)={vdd} v(xr11.xc4.qb)=0 v(xr11.xc5.q)=0 v(xr11.xc5.qb)={vdd} v(xr11.xc6.q)={vdd} v(xr11.xc6.qb)=0 v(xr11.xc7.q)=0 v(xr11.xc7.qb)={vdd}
++ v(xr11.xc8.q)={vdd} v(xr11.xc8.qb)=0 v(xr11.xc9.q)=0 v(xr11.xc9.qb)={vdd} v(xr11.xc10.q)={vdd} v(xr11.xc10.qb)=0 v(xr11.xc11.q)=0 v(xr11.xc11.qb)={vdd}
++ v(xr11.xc12.q)={vdd} v(xr11.xc12.qb)=0 v(xr11.xc13.q)=0 v(xr11.xc13.qb)={vdd} v(xr11.xc14.q)={vdd} v(xr11.xc14.qb)=0 v(xr11.xc15.q)=0 v(xr11.xc15.qb)={vdd}
+.ic v(xr12.xc0.q)=0 v(xr12.xc0.qb)={vdd} v(xr12.xc1.q)={vdd} v(xr12.xc1.qb)=0 v(xr12.xc2.q)=0 v(xr12.xc2.qb)={vdd} v(xr12.xc3.q)={vdd} v(xr12.xc3.qb)=0
++ v(xr12.xc4.q)=0 v(xr12.xc4.qb)={vdd} v(xr12.xc5.q)={vdd} v(xr12.xc5.qb)=0 v(xr12.xc6.q)=0 v(xr12.xc6.qb)={vdd} v(xr12.xc7.q)={vdd} v(xr12.xc7.qb)=0
++ v(xr12.xc8.q)=0 v(xr12.xc8.qb)={vdd} v(xr12.xc9.q)={vdd} v(xr12.xc9.qb)=0 v(xr12.xc10.q)=0 v(xr12.xc10.qb)={vdd} v(xr12.xc11.q)={vdd} v(xr12.xc11.qb)=0
++ v(xr12.xc12.q)=0 v(xr12.xc12.qb)={vdd} v(xr12.xc13.q)={vdd} v(xr12.xc13.qb)=0 v(xr12.xc14.q)=0 v(xr12.xc14.qb)={vdd} v(xr12.xc15.q)={vdd} v(xr12.xc15.qb)=0
+.ic v(xr13.xc0.q)={vdd} v(xr13.xc0.qb)=0 v(xr13.xc1.q)=0 v(xr13.xc1.qb)={vdd} v(xr13.xc2.q)={vdd} v(xr13.xc2.qb)=0 v(xr13.xc3.q)=0 v(xr13.xc3.qb)={vdd}
++ v(xr13.xc4.q)={vdd} v(xr13.xc4.qb)=0 v(xr13.xc5.q)=0 v(xr13.xc5.qb)={vdd} v(xr13.xc6.q)={vdd} v(xr13.xc6.qb)=0 v(xr13.xc7.q)=0 v(xr13.xc7.qb)={vdd}
++ v(xr13.xc8.q)={vdd} v(xr13.xc8.qb)=0 v(xr13.xc9.q)=0 v(xr13.xc9.qb)={vdd} v(xr13.xc10.q)={vdd} v(xr13.xc10.qb)=0 v(xr13.xc11.q)=0 v(xr13.xc11.qb)={vdd}
++ v(xr13.xc12.q)={vdd} v(xr13.xc12.qb)=0 v(xr13.xc13.q)=0 v(xr13.xc13.qb)={vdd} v(xr13.xc14.q)={vdd} v(xr13.xc14.qb)=0 v(xr13.xc15.q)=0 v(xr13.xc15.qb)={vdd}
+.ic v(xr14.xc0.q)=0 v(xr14.xc0.qb)={vdd} v(xr14.xc1.q)={vdd} v(xr14.xc1.qb)=0 v(xr14.xc2.q)=0 v(xr14.xc2.qb)={vdd} v(xr14.xc3.q)={vdd} v(xr14.xc3.qb)=0
++ v(xr14.xc4.q)=0 v(xr14.xc4.qb)={vdd} v(xr14.xc5.q)={vdd} v(xr14.xc5.qb)=0 v(xr14.xc6.q)=0 v(xr14.xc6.qb)={vdd} v(xr14.xc7.q)={vdd} v(xr14.xc7.qb)=0
++ v(xr14.xc8.q)=0 v(xr14.xc8.qb)={vdd} v(xr14.xc9.q)={vdd} v(xr14.xc9.qb)=0 v(xr14.xc10.q)=0 v(xr14.xc10.qb)={vdd} v(xr14.xc11.q)={vdd} v(xr14.xc11.qb)=0
++ v(xr14.xc12.q)=0 v(xr14.xc12.qb)={vdd} v(xr14.xc13.q)={vdd} v(xr14.xc13.qb)=0 v(xr14.xc14.q)=0 v(xr14.xc14.qb)={vdd} v(xr14.xc15.q)={vdd} v(xr14.xc15.qb)=0
+.ic v(xr15.xc0.q)={vdd} v(xr15.xc0.qb)=0 v(xr15.xc1.q)=0 v(xr15.xc1.qb)={vdd} v(xr15.xc2.q)={vdd} v(xr15.xc2.qb)=0 v(xr15.xc3.q)=0 v(xr15.xc3.qb)={vdd}
++ v(xr15.xc4.q)={vdd} v(xr15.xc4.qb)=0 v(xr15.xc5.q)=0 v(xr15.xc5.qb)={vdd} v(xr15.xc6.q)={vdd} v(xr15.xc6.qb)=0 v(xr15.xc7.q)=0 v(xr15.xc7.qb)={vdd}
++ v(xr15.xc8.q)={vdd} v(xr15.xc8.qb)=0 v(xr15.xc9.q)=0 v(xr15.xc9.qb)={vdd} v(xr15.xc10.q)={vdd} v(xr15.xc10.qb)=0 v(xr15.xc11.q)=0 v(xr15.xc11.qb)={vdd}
++ v(xr15.xc12.q)={vdd} v(xr15.xc12.qb)=0 v(xr15.xc13.q)=0 v(xr15.xc13.qb)={vdd} v(xr15.xc14.q)={vdd} v(xr15.xc14.qb)=0 v(xr15.xc15.q)=0 v(xr15.xc15.qb)={vdd}
+
+.control
+save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
+tran 10p 384n 0 50p
+* a uniform 10 ps grid, so that slots are index ranges
+linearize v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
+let vh = 0.5 * v(vdd)[0]
+let dt = time[1] - time[0]
+let nslot = 8n / dt
+* enable low: slots 0..31
+let nlow = 0
+let s = 0
+while s < 32
+  let i1 = s * nslot
+  let i2 = i1 + nslot - 1
+  foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+    if vecmax(v($w)[i1,i2]) > vh
+      let nlow = nlow + 1
+    end
+  end
+  let s = s + 1
+end
+* enable high: slots 32..47, address k = slot - 32
+let nerr = 0
+let nmiss = 0
+let naddr = 0
+let rise_max = 0
+let k = 0
+while k < 16
+  let i1 = (32 + k) * nslot
+  let i2 = i1 + nslot - 1
+  * WLEN rises at 2 ns into the slot; the window for both crossings is 1.5..6.4 ns
+  let j1 = i1 + 1.5n / dt
+  let j2 = i1 + 6.4n / dt
+  let isamp = i1 + 6n / dt
+  let n = 0
+  foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+    if n = k
+      if v($w)[isamp] < vh
+        let nerr = nerr + 1
+      end
+      * WLEN and the wordline rise once in the window: the points below half supply place each crossing
+      let we = v(wlen)[j1,j2]
+      let ww = v($w)[j1,j2]
+      let nbe = mean(we lt vh) * length(we)
+      let nbw = mean(ww lt vh) * length(ww)
+      if nbw > 0 & nbw < length(ww) & nbe > 0 & nbe < length(we)
+        let ae = j1 + nbe - 1
+        let aw = j1 + nbw - 1
+        let te = time[ae] + dt * (vh - v(wlen)[ae]) / (v(wlen)[ae+1] - v(wlen)[ae])
+        let tw = time[aw] + dt * (vh - v($w)[aw]) / (v($w)[aw+1] - v($w)[aw])
+        let rise = tw - te
+        if rise > rise_max
+          let rise_max = rise
+        end
+      else
+        let nmiss = nmiss + 1
+      end
+    else
+      if vecmax(v($w)[i1,i2]) > vh
+        let nerr = nerr + 1
+      end
+    end
+    let n = n + 1
+  end
+  let naddr = naddr + 1
+  let k = k + 1
+end
+let en_low_high = nlow
+let en_high_errors = nerr
+let addresses = naddr
+print en_low_high
+print en_high_errors
+print addresses
+if nmiss > 0
+  echo "rowdec: $&nmiss addressed wordline(s) never crossed half supply after WLEN: no wl_rise_ns"
+  quit 1
+end
+let wl_rise_ns = 1e9 * rise_max
+print wl_rise_ns
+.endc
+.end
