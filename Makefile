@@ -6,8 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/cavsel_*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist sim test clean
-all: netlist
+.PHONY: all netlist sim test signoff clean
+all: netlist rtl
+
+# The main job: the pattern bench (whole macro and controller, 32 accesses) at the typical corner.
+sim: netlist rtl
+	signoff sim signoff/cavsel.toml pattern --corner tt
+
+# The tests: measurement package known answers, generated inputs, the controller's Icarus bench.
+test:
+	python3 -m pytest -q tests
+
+# The sign-off, whole: its last line is the verdict (only SIGNOFF PASS is signed off).
+signoff: netlist rtl
+	signoff run signoff/cavsel.toml
 
 netlist: $(NET)
 
