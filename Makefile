@@ -1,12 +1,14 @@
 # CAVSEL build: netlists the xschem leaf cells, compiles the controller for ngspice's d_cosim,
 # runs the benches and the tests.
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds the kit sky130A)
+endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/cavsel_*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist sim test signoff clean
+.PHONY: all netlist sim test signoff walltime clean
 all: netlist rtl
 
 # The main job: the pattern bench (whole macro and controller, 32 accesses) at the typical corner.
@@ -16,6 +18,13 @@ sim: netlist rtl
 # The tests: measurement package known answers, generated inputs, the controller's Icarus bench.
 test:
 	python3 -m pytest -q tests
+
+# DR-8: the wall time of the access bench at tt (reset, then three 100 ns accesses: 480 ns simulated),
+# with the time per simulated 100 ns. One run, one ngspice thread.
+walltime: netlist rtl
+	@t0=$$(date +%s.%N); signoff sim -j 1 signoff/cavsel.toml access --corner tt >/dev/null; \
+	t1=$$(date +%s.%N); \
+	python3 -c "import sys; w=float(sys.argv[2])-float(sys.argv[1]); print(f'access bench at tt: {w:.1f} s wall for 480 ns simulated, {w/4.8:.1f} s per 100 ns access')" $$t0 $$t1
 
 # The sign-off, whole: its last line is the verdict (only SIGNOFF PASS is signed off).
 signoff: netlist rtl

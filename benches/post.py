@@ -89,7 +89,7 @@ def standby():
     sel = (t >= t0) & (t <= t1)
     wl_max = max(float(w[f"v(xtb.xdut.wl{r})"][sel].max()) for r in range(16))
     print(f"current_na = {i_na:.4f}")
-    print(f"wl_rest_max_mv = {abs(wl_max) * 1e3:.4f}")
+    print(f"wl_rest_max_mv = {abs(wl_max) * 1e3:.4g}")
 
 
 def average():

@@ -157,67 +157,90 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 
 .control
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
-tran 10p 384n 0 50p
+tran 10p 384n 0 100p
 * a uniform 10 ps grid, so that slots are index ranges
 linearize v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
 let vh = 0.5 * v(vdd)[0]
 let dt = time[1] - time[0]
 let nslot = 8n / dt
-* enable low: slots 0..31
+* enable low: slots 0..31. A wordline that stays below half supply over the whole phase counts no
+* slot; only one that crosses is counted slot by slot.
 let nlow = 0
-let s = 0
-while s < 32
-  let i1 = s * nslot
-  let i2 = i1 + nslot - 1
-  foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-    if vecmax(v($w)[i1,i2]) > vh
-      let nlow = nlow + 1
+foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+  if vecmax(v($w)[0,32*nslot-1]) > vh
+    let s = 0
+    while s < 32
+      if vecmax(v($w)[s*nslot,(s+1)*nslot-1]) > vh
+        let nlow = nlow + 1
+      end
+      let s = s + 1
     end
   end
-  let s = s + 1
 end
-* enable high: slots 32..47, address k = slot - 32
+* enable high: slots 32..47, address k = slot - 32, wordline k addressed in slot 32 + k
 let nerr = 0
 let nmiss = 0
 let naddr = 0
 let rise_max = 0
 let k = 0
-while k < 16
+foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
   let i1 = (32 + k) * nslot
   let i2 = i1 + nslot - 1
-  * WLEN rises at 2 ns into the slot; the window for both crossings is 1.5..6.4 ns
-  let j1 = i1 + 1.5n / dt
-  let j2 = i1 + 6.4n / dt
-  let isamp = i1 + 6n / dt
-  let n = 0
-  foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-    if n = k
-      if v($w)[isamp] < vh
-        let nerr = nerr + 1
-      end
-      * WLEN and the wordline rise once in the window: the points below half supply place each crossing
-      let we = v(wlen)[j1,j2]
-      let ww = v($w)[j1,j2]
-      let nbe = mean(we lt vh) * length(we)
-      let nbw = mean(ww lt vh) * length(ww)
-      if nbw > 0 & nbw < length(ww) & nbe > 0 & nbe < length(we)
-        let ae = j1 + nbe - 1
-        let aw = j1 + nbw - 1
-        let te = time[ae] + dt * (vh - v(wlen)[ae]) / (v(wlen)[ae+1] - v(wlen)[ae])
-        let tw = time[aw] + dt * (vh - v($w)[aw]) / (v($w)[aw+1] - v($w)[aw])
-        let rise = tw - te
-        if rise > rise_max
-          let rise_max = rise
+  * unaddressed: the slots before and after its own (slots 32..47 less slot 32 + k)
+  if k > 0
+    if vecmax(v($w)[32*nslot,i1-1]) > vh
+      let s = 32
+      while s < 32 + k
+        if vecmax(v($w)[s*nslot,(s+1)*nslot-1]) > vh
+          let nerr = nerr + 1
         end
-      else
-        let nmiss = nmiss + 1
-      end
-    else
-      if vecmax(v($w)[i1,i2]) > vh
-        let nerr = nerr + 1
+        let s = s + 1
       end
     end
-    let n = n + 1
+  end
+  if k < 15
+    if vecmax(v($w)[i2+1,48*nslot-1]) > vh
+      let s = 33 + k
+      while s < 48
+        if vecmax(v($w)[s*nslot,(s+1)*nslot-1]) > vh
+          let nerr = nerr + 1
+        end
+        let s = s + 1
+      end
+    end
+  end
+  * addressed: high 4 ns after WLEN rose (WLEN rises 2 ns into the slot)
+  let isamp = i1 + 6n / dt
+  if v($w)[isamp] < vh
+    let nerr = nerr + 1
+  end
+  * WLEN and the wordline each rise once in 1.5..6.4 ns of the slot: the first point above half
+  * supply places each crossing, interpolated from the point before it
+  let j1 = i1 + 1.5n / dt
+  let j2 = i1 + 6.4n / dt
+  let ae = j1
+  while ae <= j2
+    if v(wlen)[ae] > vh
+      break
+    end
+    let ae = ae + 1
+  end
+  let aw = j1
+  while aw <= j2
+    if v($w)[aw] > vh
+      break
+    end
+    let aw = aw + 1
+  end
+  if ae > j1 & ae <= j2 & aw > j1 & aw <= j2
+    let te = time[ae-1] + dt * (vh - v(wlen)[ae-1]) / (v(wlen)[ae] - v(wlen)[ae-1])
+    let tw = time[aw-1] + dt * (vh - v($w)[aw-1]) / (v($w)[aw] - v($w)[aw-1])
+    let rise = tw - te
+    if rise > rise_max
+      let rise_max = rise
+    end
+  else
+    let nmiss = nmiss + 1
   end
   let naddr = naddr + 1
   let k = k + 1

@@ -6,7 +6,7 @@ CAVSEL sa_delay: sense enable to output, SAE at half supply to Q at half supply,
 * Figures: sense_rise_ns, sense_fall_ns, sense_ns (the larger). {vdd} and the temperature come from
 * the sign-off corner.
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/cavsel_sa.spice
 .include build/xschem/cavsel_dout.spice
 .param dv=0.12

@@ -13,7 +13,7 @@ CAVSEL sa_offset: StrongARM input offset, binary search on the input differentia
 * stored bit before the decision: 0 or 1
 .param hist=0
 .ic v(xdo.qi)={hist*vdd} v(xdo.qbi)={(1-hist)*vdd}
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/cavsel_sa.spice
 .include build/xschem/cavsel_dout.spice
 

@@ -55,7 +55,7 @@ xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle 
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/segment.prog segment.prog
-tran 0.1n 400n 0 0.2n
+tran 0.1n 370n 0 0.2n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"
   quit 1

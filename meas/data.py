@@ -17,6 +17,20 @@ from .errors import MeasureError
 LOW, HIGH = 0.3, 0.7                         # decided-level bounds, fractions of Vdd
 
 
+def level(v: float, vdd: float) -> int | None:
+    """1 if v > 0.7 Vdd, 0 if v < 0.3 Vdd, None between (undecided: for a cell, a changed value)."""
+    v, vdd = float(v), float(vdd)
+    if not (np.isfinite(vdd) and vdd > 0.0):
+        raise MeasureError(f"vdd = {vdd!r} must be a positive voltage")
+    if not np.isfinite(v):
+        raise MeasureError(f"level of {v!r} V")
+    if v > HIGH * vdd:
+        return 1
+    if v < LOW * vdd:
+        return 0
+    return None
+
+
 def sample_bits(t: ArrayLike, ys: Sequence[ArrayLike], times: ArrayLike, vdd: float) -> list[list[int]]:
     """bits[k][j] = 1 if y_j(times[k]) > Vdd/2 else 0, y interpolated linearly at each sample time.
 

@@ -1,9 +1,9 @@
-"""sample_bits, word, compare_words, flips and ever_flipped on a pulse train with planted errors."""
+"""level, sample_bits, word, compare_words, flips and ever_flipped on a pulse train with planted errors."""
 
 import numpy as np
 import pytest
 
-from meas import MeasureError, compare_words, ever_flipped, flips, sample_bits, word
+from meas import MeasureError, compare_words, ever_flipped, flips, level, sample_bits, word
 
 VDD = 1.8
 T_BIT, T_EDGE = 100e-9, 1e-9                    # one word per 100 ns access, 1 ns edges
@@ -61,6 +61,19 @@ def test_undecided_levels(frac: float) -> None:
     t = np.array([0.0, 1e-9])
     with pytest.raises(MeasureError, match="undecided"):
         sample_bits(t, [np.full(2, frac * VDD)], [0.5e-9], VDD)
+
+
+def test_level_bounds() -> None:
+    assert level(0.71 * VDD, VDD) == 1
+    assert level(VDD, VDD) == 1
+    assert level(0.29 * VDD, VDD) == 0
+    assert level(-0.05, VDD) == 0
+    for frac in (0.3, 0.5, 0.7):
+        assert level(frac * VDD, VDD) is None
+    with pytest.raises(MeasureError, match="positive"):
+        level(1.0, 0.0)
+    with pytest.raises(MeasureError, match="level of"):
+        level(float("nan"), VDD)
 
 
 def test_word_bit_order() -> None:

@@ -1,9 +1,10 @@
 * cavsel_segref: bench-side reference of the segment-saving row (DR-4). Not IP, never in the product.
 * The macro composition with its segmentation defeated: every segment switch is closed for good (S at
-* VDD, SB at VSS) and both segments' precharge is released together by PCH, so a read discharges one
-* line of every local pair in both segments (32), every global line (16) and the selected data lines
-* (4), and the precharge rail VPC restores them all. Everything else is the product's: the same leaf
-* cells, the same array, row decoder and column slices, the same wire loads.
+* VDD, SB at VSS) and both segments' precharge is released together by PCH, so that a read discharges
+* one line of every local pair in both segments (32), every global line (16) and the selected data
+* lines (4), and the precharge rail VPC restores them all (the plan, Budgets: segment saving). The
+* segment bench checks the swing of both segments' lines in the selected columns. Everything else is
+* the product's: the same leaf cells, the same array, row decoder and column slices, the same wire loads.
 * Changes from the macro composition (the plan, Blocks and ports), and nothing more:
 *  - the segment enables and the eight segment x column switch drivers are left out: their S and SB
 *    lines are the rails here, so their wire loads are left out too;

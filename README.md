@@ -48,7 +48,7 @@ the specification and holds each figure to its limit. Its last line is the verdi
 
 `make netlist` netlists the xschem leaf cells into `build/xschem/` (the kit's xschemrc; it makes
 `$HOME/.xschem` first), `make rtl` compiles the controller and bench host for ngspice's d_cosim,
-`make signoff` runs the whole sign-off. `.ci/run` installs what the project uses, builds from source,
+`make walltime` times one access bench at tt (DR-8), `make signoff` runs the whole sign-off. `.ci/run` installs what the project uses, builds from source,
 runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list.
 
 ## Layout of the repository
@@ -63,7 +63,8 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 | `meas/` | measurement package: energy from supply current, crossings, data checks |
 | `tests/` | pytest tests; `tests/cases/` test inputs written here (some generated, as they say) |
 | `signoff/cavsel.toml` | the sign-off configuration (kind models); includes the locked limits |
-| `docs/design-review.md`, `docs/failures.md` | the review table; design failures with cause and fix |
+| `docs/design-review.md`, `docs/failures.md` | the review table (the plan's review and a second review); design failures with cause and fix |
+| `doc/design_review.rst` | the second review's cases that held for the plan, in brief |
 
 ## Run notes
 
