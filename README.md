@@ -28,7 +28,35 @@ segment is released from precharge, and only the selected column's switch closes
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of this landing (`.ci/run` on a fresh clone with an empty HOME, 2026-12-24,
+`signoff run signoff/cavsel.toml -j 5`: SIGNOFF OPEN). Every figure is from the schematic. Worst over
+the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs
+1.62 V 85 C).
+
+| row (the specification's) | limit | worst | where | status |
+|---|---|---|---|---|
+| function_typical: pattern errors at tt | 0 bits | 0 | tt | met (schematic) |
+| function: pattern errors | 0 bits | 0 | all five | met (schematic) |
+| function_accesses | at least 32 | 32 | all five | met (schematic) |
+| no_flips: cells that ever left their start value | 0 cells | 0 | all five | met (schematic) |
+| bitline_develop | at most 1.5 ns | 0.243 ns | ss | met (schematic) |
+| sense_delay: SAE to Q | at most 5 ns | 1.168 ns | ss (0.588 ff) | met (schematic) |
+| sa_offset: one sigma, 100 samples | at most 12 mV | 8.42 mV | tt | met (schematic) |
+| read_energy | at most 6 pJ | 2.700 pJ | ff (1.602 to 2.107 elsewhere) | met (schematic) |
+| write_energy | at most 8 pJ | 2.065 pJ | ff | met (schematic) |
+| standby | at most 300 nA | 3.43 nA | tt | met (schematic) |
+| average_power | at most 70 uW | 20.58 uW | tt | met (schematic) |
+| standby_fast (stretch) | at most 5000 nA | 19.46 nA | ff | met (schematic) |
+| segment_saving (stretch) | at most 75 % | 48.13 % | ss (46.85 to 47.89 elsewhere) | met (schematic) |
+| model_agreement, logic_bench, logic_checks, logic_reset | | | | not built (signoff/pending) |
+| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | | | not built (signoff/pending) |
+
+The project's own rows (the review table gives each with its finding): row decoder states at all
+five corners (0 wrong wordlines, 16 addresses, wordline rise 0.82 ns at ss), wordline at rest
+(4.3e-6 mV at ff), clock stop inside C1 at fs (0 cells changed, 0.53 uA while stopped), reset in
+each access phase at tt and fs (0 cells changed, 8 resets), static write margin at sf (661 mV; with
+30 mismatch samples sigma/mean 0.086), read noise margin at fs with 30 samples (sigma/mean 0.054),
+per-um off currents at tt and ff, SA and output latch alone (0.87 ns at ss): all met on the schematic.
 
 Every figure above is from the schematic (xschem leaf cells composed in SPICE, with junction areas
 and estimated wire loads); nothing is drawn or extracted yet, so no figure is from an extracted
@@ -68,4 +96,17 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 
 ## Run notes
 
-RUN_NOTES
+From the CI run of this landing (above), on this 8-core machine:
+
+- One access at tt (DR-8): `make walltime` ran the access bench (reset, then three 100 ns accesses,
+  480 ns simulated, one ngspice thread) in 162.0 s wall: 33.8 s per 100 ns access.
+- `signoff run signoff/cavsel.toml -j 5` took 2582 s; the whole of `.ci/run` took 2751 s (46 min;
+  aim 30 min, limit 120). By the run folders' file times, the longest benches were pattern (5 runs,
+  64 CPU-min, 14.1 min the longest run) and segment (5 runs, 53 CPU-min, 17.5 min the longest with
+  five runs sharing the machine); the 30 write-margin mismatch samples took 31 CPU-min.
+- Budget check against the plan (Budgets), schematic: read energy 2.11 pJ at tt and 2.70 pJ at ff
+  against the plan's 4.5 pJ (6 pJ limit); standby 3.43 nA at tt and 19.5 nA at ff against 100 nA and
+  2.5 uA; bitline development 0.243 ns at ss against 0.9 ns (1.5 ns limit).
+- Not yet built, and listed in `signoff/pending`: the real-number model and its bench, the logic
+  bench around the model, the controller's stock flow, the drawn slice and bitcell, and the four
+  planted faults.
