@@ -96,14 +96,17 @@ runs `make test`, then `signoff run` on each configuration in `signoff/`, and pr
 
 ## Run notes
 
-From the CI run of this landing (above), on this 8-core machine:
+From the CI runs of this landing, on this 8-core machine: `.ci/run` on fresh clones with an empty
+HOME, of commit 1a44c3a and again of a8f1462 (which changed only this README and the wording of a
+pending row). Both ended SIGNOFF OPEN with the same figures to the last digit; the times differ:
 
 - One access at tt (DR-8): `make walltime` ran the access bench (reset, then three 100 ns accesses,
-  480 ns simulated, one ngspice thread) in 162.0 s wall: 33.8 s per 100 ns access.
-- `signoff run signoff/cavsel.toml -j 5` took 2582 s; the whole of `.ci/run` took 2751 s (46 min;
-  aim 30 min, limit 120). By the run folders' file times, the longest benches were pattern (5 runs,
-  64 CPU-min, 14.1 min the longest run) and segment (5 runs, 53 CPU-min, 17.5 min the longest with
-  five runs sharing the machine); the 30 write-margin mismatch samples took 31 CPU-min.
+  480 ns simulated, one ngspice thread) in 162.0 s and 194.8 s wall: 33.8 and 40.6 s per 100 ns access.
+- `signoff run signoff/cavsel.toml -j 5` took 2582 s and 2673 s; the whole of `.ci/run` took 2751 s
+  and 2877 s (46 and 48 min; aim 30 min, limit 120). By the run folders' file times in the first run,
+  the longest benches were pattern (5 runs, 64 CPU-min, 14.1 min the longest run) and segment (5 runs,
+  53 CPU-min, 17.5 min the longest with five runs sharing the machine); the 30 write-margin mismatch
+  samples took 31 CPU-min.
 - Budget check against the plan (Budgets), schematic: read energy 2.11 pJ at tt and 2.70 pJ at ff
   against the plan's 4.5 pJ (6 pJ limit); standby 3.43 nA at tt and 19.5 nA at ff against 100 nA and
   2.5 uA; bitline development 0.243 ns at ss against 0.9 ns (1.5 ns limit).
