@@ -1,5 +1,3 @@
-# CAVSEL build: netlists the xschem leaf cells, compiles the controller for ngspice's d_cosim,
-# runs the benches and the tests.
 SHELL := /bin/bash
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the kit sky130A)
@@ -8,8 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH := $(wildcard xschem/cavsel_*.sch)
 NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlist sim test signoff walltime clean
-all: netlist rtl
+.PHONY: all netlist layout sim test signoff walltime clean
+all: netlist rtl layout
 
 # The main job: the pattern bench (whole macro and controller, 32 accesses) at the typical corner.
 sim: netlist rtl
@@ -19,12 +17,18 @@ sim: netlist rtl
 test:
 	python3 -m pytest -q tests
 
-# DR-8: the wall time of the access bench at tt (reset, then three 100 ns accesses: 480 ns simulated),
+# The wall time of the access bench at tt (reset, then three 100 ns accesses: 480 ns simulated),
 # with the time per simulated 100 ns. One run, one ngspice thread.
 walltime: netlist rtl
 	@t0=$$(date +%s.%N); signoff sim -j 1 signoff/cavsel.toml access --corner tt >/dev/null; \
 	t1=$$(date +%s.%N); \
 	python3 -c "import sys; w=float(sys.argv[2])-float(sys.argv[1]); print(f'access bench at tt: {w:.1f} s wall for 480 ns simulated, {w/4.8:.1f} s per 100 ns access')" $$t0 $$t1
+
+# Each block's shortest bench at the crossings beyond the sign-off corners (outside CI; results in
+# doc/crossings.md).
+.PHONY: crossings
+crossings: netlist rtl layout
+	benches/crossings.sh
 
 # The sign-off, whole: its last line is the verdict (only SIGNOFF PASS is signed off).
 signoff: netlist rtl
@@ -59,3 +63,28 @@ build/rtl/cavsel_host.vvp: $(RTL_SRC) benches/rtl/cavsel_host.sv | build/rtl
 build/rtl:
 	mkdir -p $@
 # --- end rtl ---
+
+# --- layout (drawn cells) ---
+# Each drawn cell is one Magic Tcl script, run in batch from build/mag (where it saves its .mag, so a
+# parent script can load its subcells) and writing build/gds/CELL.gds. A parent's rule lists its
+# subcells' GDS as prerequisites.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(wildcard layout/cavsel_*.tcl)
+GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT))
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl | build/gds build/mag
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 build/mag/$*.log; exit 1; }
+
+# the slice places the sense block, which its script loads from build/mag
+build/gds/cavsel_colslice.gds: build/gds/cavsel_sense.gds
+
+build/gds build/mag:
+	mkdir -p $@
+# The layout pictures in doc/img (committed; made here from the GDS the build writes).
+.PHONY: pictures
+pictures: layout
+	$(PYTHON_EXE) layout/pictures.py $(patsubst layout/%.tcl,%,$(filter-out layout/cavsel_sense.tcl,$(LAYOUT)))
+# --- end layout ---

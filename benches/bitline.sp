@@ -1,15 +1,10 @@
 CAVSEL bitline bench: wordline at half supply to 120 mV between the sense-amplifier inputs
-* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
-* their start values; the program of the access bench (read row 5 position 1, write, read back).
-* The post (benches/post.py bitline) times the third access: row 5's wordline crossing half supply
-* rising to |DL - DLB| >= 120 mV at each slice's sense-amplifier inputs, and prints the slowest bit
-* as develop_ns. The specification sets the row at 1.62 V, slow process, -40 C.
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
-* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+* KLU: the sparse default is about 1.5x slower on the macro
 .options klu
 
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
@@ -23,6 +18,12 @@ vcke cken 0 {vdd}
 vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={vdd}
 
+* How the figures are taken:
+* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
+* their start values; the program of the access bench (read row 5 position 1, write, read back).
+* The post (benches/post.py bitline) times the third access: row 5's wordline crossing half supply
+* rising to |DL - DLB| >= 120 mV at each slice's sense-amplifier inputs, and prints the slowest bit
+* as develop_ns. The specification sets the row at 1.62 V, slow process, -40 C.
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/access.prog access.prog

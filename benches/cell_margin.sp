@@ -1,23 +1,4 @@
 CAVSEL cell_margin: read noise margin and write margin of one bitcell, one mismatch sample a run
-* One cavsel_bitcell; each signoff sample run draws its own fixed-seed mismatch, kept across the
-* alterparam and reset below, so every figure of a run belongs to the same cell.
-* Figures:
-*   read_snm_mv      static read noise margin at the read condition (WL at vdd through a kit
-*                    buffer, BL and BLB clamped at vdd): the side of the largest square inside each
-*                    lobe of the butterfly, the smaller lobe. The two halves' transfer curves are
-*                    traced on the intact cell in the rotated frame: for each c = Q - QB (swept
-*                    -vdd..vdd in 5 mV steps) one node is forced from the other by a bench source,
-*                    Q = QB + c (curve of the QB half) or QB = Q - c (curve of the Q half), and the
-*                    cell sets the other node. Along a line of constant c the two curves lie
-*                    (s1 - s2)/2 apart in each axis, s = Q + QB: the largest square's side in a lobe
-*                    is the largest |s1 - s2|/2 between two crossings of the curves.
-*   write_margin_mv  static write margin, bitline sweep: with WL at vdd and one bitline at vdd, the
-*                    other bitline is swept down from vdd in 2 mV steps by an ideal source against
-*                    the side that holds 1; the level at which Q and QB cross is that side's write
-*                    trip level. The smaller of the two sides (writing 0 through BL, through BLB).
-* A figure prints only when its curves cross as counted: three crossings of the butterfly, a flip in
-* each bitline sweep; otherwise the run prints why and exits non-zero.
-* {vdd} and the temperature come from the sign-off corner.
 
 * fq, fqb: 1 connects the bench source that forces Q, or QB (1 mOhm), 0 leaves it on 1 TOhm
 * (at most 2 pA into a node that carries microamps); hq: the side that holds 1 at the start
@@ -41,6 +22,26 @@ bfqb sqb 0 v=v(xc.q)-v(cc)
 rfq sq xc.q {fq*1m + (1-fq)*1T}
 rfqb sqb xc.qb {fqb*1m + (1-fqb)*1T}
 
+* How the figures are taken:
+* One cavsel_bitcell; each signoff sample run draws its own fixed-seed mismatch, kept across the
+* alterparam and reset below, so every figure of a run belongs to the same cell.
+* Figures:
+*   read_snm_mv      static read noise margin at the read condition (WL at vdd through a kit
+*                    buffer, BL and BLB clamped at vdd): the side of the largest square inside each
+*                    lobe of the butterfly, the smaller lobe. The two halves' transfer curves are
+*                    traced on the intact cell in the rotated frame: for each c = Q - QB (swept
+*                    -vdd..vdd in 5 mV steps) one node is forced from the other by a bench source,
+*                    Q = QB + c (curve of the QB half) or QB = Q - c (curve of the Q half), and the
+*                    cell sets the other node. Along a line of constant c the two curves lie
+*                    (s1 - s2)/2 apart in each axis, s = Q + QB: the largest square's side in a lobe
+*                    is the largest |s1 - s2|/2 between two crossings of the curves.
+*   write_margin_mv  static write margin, bitline sweep: with WL at vdd and one bitline at vdd, the
+*                    other bitline is swept down from vdd in 2 mV steps by an ideal source against
+*                    the side that holds 1; the level at which Q and QB cross is that side's write
+*                    trip level. The smaller of the two sides (writing 0 through BL, through BLB).
+* A figure prints only when its curves cross as counted: three crossings of the butterfly, a flip in
+* each bitline sweep; otherwise the run prints why and exits non-zero.
+* {vdd} and the temperature come from the sign-off corner.
 .control
 set nfail = 0
 set wq_ok = 0

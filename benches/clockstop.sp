@@ -1,29 +1,10 @@
-CAVSEL clock-stop bench (DR-3): the clock stopped for 10 us inside C1 of a read and of a write
-* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
-* their start values. Program (tests/cases/clockstop.prog): read row 5 position 1 (holds a), write 5
-* to it, read it back. The controller (the plan, Access sequence) changes PCH and WLE on the same
-* falling edge of C1, so a clock stopped in C1 finds the macro in one of two states, and the bench
-* stops it in both, 10 us each, in the read and again in the write:
-*   stop A, C1 high half (CLK high, 3.5 ns after C1 rise): precharge still on, CE high, the segment
-*     switch and mux input closed; in the write WE is already high and must stay gated off inside
-*     the macro (a fight with precharge would show in the supply current);
-*     made by the bench NAND's enable CKEN, which falls while the clock source is low, so CLK stays
-*     high and no edge is made; CKEN rises 10 us later with the source low again, and the next edge
-*     is C1 fall.
-*   stop B, just after C1 fall (CLK low, from the edge where PCH falls and WLE rises): the risky
-*     point, precharge released and the row open on lines that the cells (read) or the write driver
-*     (write) drive, half-selected columns floating on their cells; the NAND cannot hold CLK low, so
-*     the clock source itself stalls high for 10 us more (a stopped oscillator), making no edge.
-* 10 us is 400 clock periods, so the clock resumes in its own phase. The post (benches/clockstop_post.py)
-* prints row_changed (cells of row 5 that left their expected value at any check), read_errors (bits),
-* stop_mean_ua (highest mean VDD + VPC current over a stop), c1_peak_ua and c3_peak_ua (highest VDD +
-* VPC current in the C1 and C3 windows, 0.5 ns mean). Meant for fs, 1.62 V, 85 C (DR-3).
+CAVSEL clock-stop bench: the clock stopped for 10 us inside C1 of a read and of a write
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
-* KLU, as the other macro benches (the plan, Views: keep KLU for transients)
+* KLU, as the other macro benches
 .options klu
 
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
@@ -65,6 +46,26 @@ vcke cken 0 pwl(0 {vdd}
 vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={vdd}
 
+* How the figures are taken:
+* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
+* their start values. Program (tests/cases/clockstop.prog): read row 5 position 1 (holds a), write 5
+* to it, read it back. The controller changes PCH and WLE on the same
+* falling edge of C1, so a clock stopped in C1 finds the macro in one of two states, and the bench
+* stops it in both, 10 us each, in the read and again in the write:
+*   stop A, C1 high half (CLK high, 3.5 ns after C1 rise): precharge still on, CE high, the segment
+*     switch and mux input closed; in the write WE is already high and must stay gated off inside
+*     the macro (a fight with precharge would show in the supply current);
+*     made by the bench NAND's enable CKEN, which falls while the clock source is low, so CLK stays
+*     high and no edge is made; CKEN rises 10 us later with the source low again, and the next edge
+*     is C1 fall.
+*   stop B, just after C1 fall (CLK low, from the edge where PCH falls and WLE rises): the risky
+*     point, precharge released and the row open on lines that the cells (read) or the write driver
+*     (write) drive, half-selected columns floating on their cells; the NAND cannot hold CLK low, so
+*     the clock source itself stalls high for 10 us more (a stopped oscillator), making no edge.
+* 10 us is 400 clock periods, so the clock resumes in its own phase. The post (benches/clockstop_post.py)
+* prints row_changed (cells of row 5 that left their expected value at any check), read_errors (bits),
+* stop_mean_ua (highest mean VDD + VPC current over a stop), c1_peak_ua and c3_peak_ua (highest VDD +
+* VPC current in the C1 and C3 windows, 0.5 ns mean). Meant for fs, 1.62 V, 85 C.
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/clockstop.prog clockstop.prog

@@ -1,27 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the clock-stop bench (DR-3): cells of the accessed row, read data, supply current.
-
-Reads $SIGNOFF_DIR/clockstop.dat. Accesses (tests/cases/clockstop.prog): read of address 21 (row 5,
-position 1, holds a), write 5 to it, read it back. Each access is found by its PCH fall (C1 fall);
-its C1 rise is the last CLK rise before that, C2 rise the first CLK rise after it, C3 rise the next.
-Stops: stop A is CKEN low (C1 high half), stop B is CLK low from C1 fall to C2 rise for more than a
-microsecond (the source stalled, just after C1 fall); the post checks
-that each stop found the macro in the state the deck meant (A: PCH 1, WLE 0; B: PCH 0, WLE 1, row 5
-open) and fails the run otherwise.
-
-Supply current i = -(i(VDD) + i(VPC)), delivered by the macro's two supplies.
-- stop_mean_ua: the highest mean of i over one stop (10 us), less its first 25 ns (the macro's
-  response to the edge before it).
-- c1_peak_ua, c3_peak_ua: the highest value of i, as a 0.5 ns running mean, over C1 (C1 rise to C2
-  rise, the stops included) and over C3 (C3 rise to the next C0 rise, 25 ns), of both accesses.
-- row_changed: cells of row 5 that, at any check, are not at their expected level (1 above 0.7 Vdd,
-  0 below 0.3 Vdd, else changed): before the first access, at the end of each stop, after each access
-  and at the end. Expected: the start value; the written word's four cells hold 5 from the write's
-  stop B on (its row has then been open on driven lines for 2 ns; the check is at the stop's end).
-- read_errors: bits of Q, sampled 10 ns after each read's C3 fall (held by the output latch), that
-  differ from the word expected (a, then 5); an undecided Q bit counts as an error.
-A figure that cannot be measured is not printed: the script exits non-zero.
-"""
 import os
 import sys
 from pathlib import Path
@@ -54,6 +31,28 @@ def running_peak(t, i, t0, t1):
     return float(((c[n:] - c[:-n]) / n).max())
 
 
+# Post of the clock-stop bench: cells of the accessed row, read data, supply current.
+#
+# Reads $SIGNOFF_DIR/clockstop.dat. Accesses (tests/cases/clockstop.prog): read of address 21 (row 5,
+# position 1, holds a), write 5 to it, read it back. Each access is found by its PCH fall (C1 fall);
+# its C1 rise is the last CLK rise before that, C2 rise the first CLK rise after it, C3 rise the next.
+# Stops: stop A is CKEN low (C1 high half), stop B is CLK low from C1 fall to C2 rise for more than a
+# microsecond (the source stalled, just after C1 fall); the post checks
+# that each stop found the macro in the state the deck meant (A: PCH 1, WLE 0; B: PCH 0, WLE 1, row 5
+# open) and fails the run otherwise.
+#
+# Supply current i = -(i(VDD) + i(VPC)), delivered by the macro's two supplies.
+# - stop_mean_ua: the highest mean of i over one stop (10 us), less its first 25 ns (the macro's
+#   response to the edge before it).
+# - c1_peak_ua, c3_peak_ua: the highest value of i, as a 0.5 ns running mean, over C1 (C1 rise to C2
+#   rise, the stops included) and over C3 (C3 rise to the next C0 rise, 25 ns), of both accesses.
+# - row_changed: cells of row 5 that, at any check, are not at their expected level (1 above 0.7 Vdd,
+#   0 below 0.3 Vdd, else changed): before the first access, at the end of each stop, after each access
+#   and at the end. Expected: the start value; the written word's four cells hold 5 from the write's
+#   stop B on (its row has then been open on driven lines for 2 ns; the check is at the stop's end).
+# - read_errors: bits of Q, sampled 10 ns after each read's C3 fall (held by the output latch), that
+#   differ from the word expected (a, then 5); an undecided Q bit counts as an error.
+# A figure that cannot be measured is not printed: the script exits non-zero.
 def main() -> int:
     w = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "clockstop.dat")
     t = w["time"]

@@ -1,12 +1,4 @@
-CAVSEL leak_um: off current per um of width of nfet_01v8 and pfet_01v8 (DR-7)
-* One device of W = 1 um, nf = 1, for each length the design uses (0.15, 0.25, 0.35 um), with the
-* junction areas and perimeters that the kit's xschem symbol gives it. Off state: Vgs = 0 (gate on the
-* source), |Vds| = vdd, body on the source. Each drain has a source of its own, so each figure is one
-* device's drain current: channel (subthreshold) leakage plus drain junction, gate-induced drain and
-* gate-to-drain tunnelling currents, i.e. what an off device draws from a node held at the other rail.
-* Taken from a transient as the mean over 0.5..1 us (the idle current of a circuit is never taken from
-* .op). Figures: n015_pa_um .. p035_pa_um, in pA per um of width.
-* {vdd} and the temperature come from the sign-off corner.
+CAVSEL leak_um: off current per um of width of nfet_01v8 and pfet_01v8
 
 vdd vdd 0 {vdd}
 
@@ -38,6 +30,15 @@ xp035 dp035 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1 ad='int((nf+1)/2
 + as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
+* How the figures are taken:
+* One device of W = 1 um, nf = 1, for each length the design uses (0.15, 0.25, 0.35 um), with the
+* junction areas and perimeters that the kit's xschem symbol gives it. Off state: Vgs = 0 (gate on the
+* source), |Vds| = vdd, body on the source. Each drain has a source of its own, so each figure is one
+* device's drain current: channel (subthreshold) leakage plus drain junction, gate-induced drain and
+* gate-to-drain tunnelling currents, i.e. what an off device draws from a node held at the other rail.
+* Taken from a transient as the mean over 0.5..1 us (the idle current of a circuit is never taken from
+* .op). Figures: n015_pa_um .. p035_pa_um, in pA per um of width.
+* {vdd} and the temperature come from the sign-off corner.
 .control
 * ngspice puts gmin (default 1e-12 S) across every junction: at 1.8 V that alone is 1.8 pA, the size of
 * the whole cold nfet figure; a 1e-15 S floor keeps it below 0.002 pA

@@ -1,12 +1,4 @@
 CAVSEL pattern bench: checkerboard and inverse on eight words, 32 accesses at 10 MHz
-* The whole circuit: the macro at transistor level (cavsel_tb: leaf cells from the schematics, the
-* compositions with their wire loads) and the access controller acting in d_cosim through kit
-* buffers. Words: rows 0, 7, 8, 15 at mux positions 0 and 3; write the checkerboard to all eight,
-* read them, write the inverse, read them (benches/pattern_def.py defines the order, the data and
-* every cell's start value, the opposite of the first pattern). The post (benches/pattern_post.py)
-* checks every read's rdata and every cell outside the eight words after every access, and prints
-* errors (bits), accesses (accesses completed and checked) and flips (cells that ever left their
-* start value). Needs build/rtl/cavsel_host.vvp (make rtl).
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb.spice
@@ -14,7 +6,7 @@ CAVSEL pattern bench: checkerboard and inverse on eight words, 32 accesses at 10
 .include $ROOT/tests/cases/cells_save.spice
 
 * ngspice lower-cases sim_args: the control block links the host and the program into the run folder
-* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+* KLU: the sparse default is about 1.5x slower on the macro
 .options klu
 
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
@@ -30,6 +22,15 @@ vcke cken 0 {vdd}
 vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={vdd}
 
+* How the figures are taken:
+* The whole circuit: the macro at transistor level (cavsel_tb: leaf cells from the schematics, the
+* compositions with their wire loads) and the access controller acting in d_cosim through kit
+* buffers. Words: rows 0, 7, 8, 15 at mux positions 0 and 3; write the checkerboard to all eight,
+* read them, write the inverse, read them (benches/pattern_def.py defines the order, the data and
+* every cell's start value, the opposite of the first pattern). The post (benches/pattern_post.py)
+* checks every read's rdata and every cell outside the eight words after every access, and prints
+* errors (bits), accesses (accesses completed and checked) and flips (cells that ever left their
+* start value). Needs build/rtl/cavsel_host.vvp (make rtl).
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/pattern.prog pattern.prog

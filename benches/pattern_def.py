@@ -1,19 +1,4 @@
 #!/usr/bin/env python3
-"""The pattern bench's definition: which words, which data, and every cell's start value.
-
-Words: rows 0, 7, 8, 15 (first and last row of each segment) at mux positions 0 and 3 (the
-specification, Acceptance). Address = 4 * row + position; bit b of a word sits in column 4b + c.
-Data: a checkerboard over row, mux position and bit: 0x5 where row + position is even and 0xA
-where it is odd, and its inverse. Per cell (col = 4b + c), the first pattern's value is
-P(r, col) = 1 if r + c + b is even, else 0.
-Every cell starts at the opposite value, not P: the eight words so that the first write changes
-every bit, every other cell so that any stray write of the pattern shows as a flip.
-Order: write the 8 words with P, read them, write the inverse, read them: 32 accesses.
-
-`python3 benches/pattern_def.py` writes tests/cases/pattern.prog, tests/cases/cells_ic.spice and
-tests/cases/cells_save.spice
-(both generated: they say so in their first line).
-"""
 from pathlib import Path
 
 ROWS = (0, 7, 8, 15)
@@ -21,6 +6,20 @@ POSITIONS = (0, 3)
 WORDS = [(r, c) for r in ROWS for c in POSITIONS]
 
 
+# The pattern bench's definition: which words, which data, and every cell's start value.
+#
+# Words: rows 0, 7, 8, 15 (first and last row of each segment) at mux positions 0 and 3 (the
+# specification, Acceptance). Address = 4 * row + position; bit b of a word sits in column 4b + c.
+# Data: a checkerboard over row, mux position and bit: 0x5 where row + position is even and 0xA
+# where it is odd, and its inverse. Per cell (col = 4b + c), the first pattern's value is
+# P(r, col) = 1 if r + c + b is even, else 0.
+# Every cell starts at the opposite value, not P: the eight words so that the first write changes
+# every bit, every other cell so that any stray write of the pattern shows as a flip.
+# Order: write the 8 words with P, read them, write the inverse, read them: 32 accesses.
+#
+# `python3 benches/pattern_def.py` writes tests/cases/pattern.prog, tests/cases/cells_ic.spice and
+# tests/cases/cells_save.spice
+# (both generated: they say so in their first line).
 def pattern_bit(row: int, col: int) -> int:
     """First-pass value of the cell at (row, col): a checkerboard over row, position and bit."""
     b, c = divmod(col, 4)

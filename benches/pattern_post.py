@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the pattern bench: read errors, accesses checked, and cells that ever flipped.
-
-Reads $SIGNOFF_DIR/pattern.dat (the deck's linearised wrdata). The k-th done pulse ends the k-th
-access of benches/pattern_def.py; rdata is sampled at the falling crossing of done (it is
-registered at C3 rise, a cycle before). Every cell outside the eight words is sampled at the same
-instants, and a cell that left its start value at any of them counts as a flip, even if a later
-write put it back (a stray write undone by the inverse pass still counts).
-Prints: errors = N (bits), accesses = N, flips = N (cells).
-"""
 import os
 import sys
 from pathlib import Path
@@ -21,6 +12,14 @@ import pattern_def as pd  # noqa: E402
 from meas import MeasureError, compare_words, crossings, ever_flipped, read_wrdata, sample_bits, word  # noqa: E402
 
 
+# Post of the pattern bench: read errors, accesses checked, and cells that ever flipped.
+#
+# Reads $SIGNOFF_DIR/pattern.dat (the deck's linearised wrdata). The k-th done pulse ends the k-th
+# access of benches/pattern_def.py; rdata is sampled at the falling crossing of done (it is
+# registered at C3 rise, a cycle before). Every cell outside the eight words is sampled at the same
+# instants, and a cell that left its start value at any of them counts as a flip, even if a later
+# write put it back (a stray write undone by the inverse pass still counts).
+# Prints: errors = N (bits), accesses = N, flips = N (cells).
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     w = read_wrdata(run / "pattern.dat")

@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Posts of the macro benches: figures from the waveforms a deck wrote into $SIGNOFF_DIR.
-
-    python3 benches/post.py access    read_pj, write_pj, sense_ns   (access.dat)
-    python3 benches/post.py bitline   develop_ns                   (bitline.dat)
-    python3 benches/post.py standby   current_na, wl_rest_max_mv   (standby.dat)
-    python3 benches/post.py average   power_uw                     (average.dat)
-
-Access windows: the controller starts access k at a C0 rising edge and drops PCH at the C1
-falling edge, 37.5 ns later, so access k spans [t_pch_fall(k) - 37.5 ns, + 100 ns].
-Energy and power count the macro's supplies VDD and VPC only, never the controller or its buffers.
-A figure that cannot be measured is not printed: the script exits non-zero.
-"""
 import os
 import sys
 from pathlib import Path
@@ -25,6 +13,17 @@ T_ACCESS = 100e-9      # one access: four 25 ns cycles
 T_C0_TO_PCH = 37.5e-9  # C0 rise to the PCH fall at C1 fall
 
 
+# Posts of the macro benches: figures from the waveforms a deck wrote into $SIGNOFF_DIR.
+#
+#     python3 benches/post.py access    read_pj, write_pj, sense_ns   (access.dat)
+#     python3 benches/post.py bitline   develop_ns                   (bitline.dat)
+#     python3 benches/post.py standby   current_na, wl_rest_max_mv   (standby.dat)
+#     python3 benches/post.py average   power_uw                     (average.dat)
+#
+# Access windows: the controller starts access k at a C0 rising edge and drops PCH at the C1
+# falling edge, 37.5 ns later, so access k spans [t_pch_fall(k) - 37.5 ns, + 100 ns].
+# Energy and power count the macro's supplies VDD and VPC only, never the controller or its buffers.
+# A figure that cannot be measured is not printed: the script exits non-zero.
 def load(name: str):
     w = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat")
     vdd = float(np.median(w["v(vdd)"]))
@@ -64,9 +63,18 @@ def access():
                 for b in range(4))
     if worst > T_ACCESS:
         raise MeasureError("Q did not change within the access")
+    # Kickback: SAE forms the input pair's channels, whose charge pulls the data line that must stay
+    # high (DL for a stored 1, DLB for a 0), its global line and the selected local line, while the
+    # wordline is still open; the lowest that line reaches from SAE to the end of the read, over
+    # the four bits, shows how much of the decision's margin the kickback takes.
+    t_end = win[2][1]
+    high_min = min(
+        float(np.min(w[f"v(xtb.xdut.xb{b}.{'dl' if (0x5 >> b) & 1 else 'dlb'})"][(t >= t_sae) & (t <= t_end)]))
+        for b in range(4))
     print(f"read_pj = {read_pj:.4f}")
     print(f"write_pj = {write_pj:.4f}")
     print(f"sense_ns = {worst * 1e9:.4f}")
+    print(f"high_input_min_mv = {high_min * 1e3:.1f}")
 
 
 def bitline():

@@ -1,28 +1,11 @@
 CAVSEL reset bench: reset asserted in each phase of a read and of a write, every cell checked after
-* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
-* their start values. Program (tests/cases/reset_phase.prog): four reads of row 3 position 0 (address
-* 12; the read swings one line of each pair of segment 0 to ground), four writes of row 3 (addresses
-* 12..15, each the inverse of its start value), then a read of address 12. Each of the eight accesses is
-* cut by a reset (RSTS low for 55 ns, more than the controller's two cycles) at one point:
-*   C0 + 6 ns    C0 high half: CE high, A registered, switch and mux input closed, precharge on
-*   C0 + 48 ns   C1 low half, 2 ns before C2 rise: precharge off, row 3 open (reads: lines developing;
-*                writes: driver on); A and CE are cleared two edges later, to row 0 of the same segment
-*   C0 + 56 ns   C2 high half: row 3 open, SAE high (read) or WE high (write)
-*   C0 + 81 ns   C3 high half: row closed, precharge still off (read: Q latched; write: WE fallen)
-* The controller forces WLE, WE, SAE low and PCH high at once (rtl, cavsel_ctrl, Reset). The C0 rise
-* times follow from the controller's handshake (reset released at 50 ns, one idle cycle after each
-* cut access, two after a C3 cut): 137.5, 312.5, 537.5, 762.5 ns (reads), 1037.5, 1212.5, 1437.5,
-* 1662.5 ns (writes), 1937.5 ns (the last read). The post (benches/reset_post.py) checks that each
-* reset fell in the phase meant, samples every cell before the first access, before each access after a
-* reset and at the end, and prints cells_changed (cells that left their expected value at any check),
-* resets (resets that fell where meant) and read_errors (bits of the last read).
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb.spice
 .include $ROOT/tests/cases/cells_ic.spice
 .include $ROOT/tests/cases/cells_save.spice
 
-* KLU, as the other macro benches (the plan, Views: keep KLU for transients)
+* KLU, as the other macro benches
 .options klu
 
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
@@ -49,6 +32,24 @@ vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd}
 + 1743.5n {vdd} 1743.7n 0 {1743.5n + trst} 0 {1743.7n + trst} {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={vdd}
 
+* How the figures are taken:
+* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
+* their start values. Program (tests/cases/reset_phase.prog): four reads of row 3 position 0 (address
+* 12; the read swings one line of each pair of segment 0 to ground), four writes of row 3 (addresses
+* 12..15, each the inverse of its start value), then a read of address 12. Each of the eight accesses is
+* cut by a reset (RSTS low for 55 ns, more than the controller's two cycles) at one point:
+*   C0 + 6 ns    C0 high half: CE high, A registered, switch and mux input closed, precharge on
+*   C0 + 48 ns   C1 low half, 2 ns before C2 rise: precharge off, row 3 open (reads: lines developing;
+*                writes: driver on); A and CE are cleared two edges later, to row 0 of the same segment
+*   C0 + 56 ns   C2 high half: row 3 open, SAE high (read) or WE high (write)
+*   C0 + 81 ns   C3 high half: row closed, precharge still off (read: Q latched; write: WE fallen)
+* The controller forces WLE, WE, SAE low and PCH high at once (rtl, cavsel_ctrl, Reset). The C0 rise
+* times follow from the controller's handshake (reset released at 50 ns, one idle cycle after each
+* cut access, two after a C3 cut): 137.5, 312.5, 537.5, 762.5 ns (reads), 1037.5, 1212.5, 1437.5,
+* 1662.5 ns (writes), 1937.5 ns (the last read). The post (benches/reset_post.py) checks that each
+* reset fell in the phase meant, samples every cell before the first access, before each access after a
+* reset and at the end, and prints cells_changed (cells that left their expected value at any check),
+* resets (resets that fell where meant) and read_errors (bits of the last read).
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/reset_phase.prog reset_phase.prog
@@ -57,7 +58,7 @@ save v(fin) v(vdd) v(rsts) v(xtb.clk) v(xtb.ce) v(xtb.pch) v(xtb.wle) v(xtb.sae)
 + v(xtb.a0) v(xtb.a2) v(xtb.q0) v(xtb.q1) v(xtb.q2) v(xtb.q3)
 + v(xtb.xdut.wl3) v(xtb.xdut.wl0) v(xtb.xdut.wlen) v(xtb.xdut.wen) v(xtb.xdut.pcb0)
 + v(xtb.xdut.l0_0) v(xtb.xdut.l0b_0)
-tran 0.1n 2050n 0 0.5n
+tran 0.1n 2050n 0 1n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"
   quit 1

@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the reset bench: each reset in the phase meant, every cell of the array, the last read.
-
-Reads $SIGNOFF_DIR/reset_phase.dat (benches/reset_phase.sp, tests/cases/reset_phase.prog).
-Resets are the falls of RSTS after the power-on reset; each is placed in the access whose C0 rise (the
-last CE rise before it) precedes it, and must fall where the deck meant, else the run fails:
-  C0   0 .. 12.5 ns after C0 rise, CE high, PCH high
-  C1L  37.5 .. 50 ns, PCH low, row 3's wordline high (the row open just before C2 rise)
-  C2   50 .. 62.5 ns, row 3's wordline high
-  C3   75 .. 87.5 ns, PCH low, row 3's wordline low
-Cells: every cell's q node, sampled before the first access, 1 ns before each C0 rise after the first
-(each access after a reset) and at the end; a level is 1 above 0.7 Vdd, 0 below 0.3 Vdd, else changed.
-Expected: the start value (benches/pattern_def.py); a write cut in C0 writes nothing; a write cut in
-C1, C2 or C3 has had its row open on the driver and may have written its word: from its cut on, each
-of that word's four cells may hold its start value or the written one (either, at a full level).
-Prints cells_changed (cells that missed their expected value at any check), resets (resets in the
-phase meant: 8) and read_errors (bits of Q after the last read that differ from its word, 5).
-A figure that cannot be measured is not printed: the script exits non-zero.
-"""
 import os
 import sys
 from pathlib import Path
@@ -37,6 +19,23 @@ LAST_READ = 0x5                                  # address 12, never written
 WINDOW = {"C0": (0.0, 12.5e-9), "C1L": (37.5e-9, 50e-9), "C2": (50e-9, 62.5e-9), "C3": (75e-9, 87.5e-9)}
 
 
+# Post of the reset bench: each reset in the phase meant, every cell of the array, the last read.
+#
+# Reads $SIGNOFF_DIR/reset_phase.dat (benches/reset_phase.sp, tests/cases/reset_phase.prog).
+# Resets are the falls of RSTS after the power-on reset; each is placed in the access whose C0 rise (the
+# last CE rise before it) precedes it, and must fall where the deck meant, else the run fails:
+#   C0   0 .. 12.5 ns after C0 rise, CE high, PCH high
+#   C1L  37.5 .. 50 ns, PCH low, row 3's wordline high (the row open just before C2 rise)
+#   C2   50 .. 62.5 ns, row 3's wordline high
+#   C3   75 .. 87.5 ns, PCH low, row 3's wordline low
+# Cells: every cell's q node, sampled before the first access, 1 ns before each C0 rise after the first
+# (each access after a reset) and at the end; a level is 1 above 0.7 Vdd, 0 below 0.3 Vdd, else changed.
+# Expected: the start value (benches/pattern_def.py); a write cut in C0 writes nothing; a write cut in
+# C1, C2 or C3 has had its row open on the driver and may have written its word: from its cut on, each
+# of that word's four cells may hold its start value or the written one (either, at a full level).
+# Prints cells_changed (cells that missed their expected value at any check), resets (resets in the
+# phase meant: 8) and read_errors (bits of Q after the last read that differ from its word, 5).
+# A figure that cannot be measured is not printed: the script exits non-zero.
 def main() -> int:
     w = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "reset_phase.dat")
     t = w["time"]

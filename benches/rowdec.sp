@@ -1,28 +1,4 @@
-CAVSEL rowdec: row decoder states with every address, enable low and high (DR-1)
-* The row decoder composition (cavsel_rowdec: two cavsel_predec and 16 cavsel_wldrv with the
-* predecode wire loads), each wordline loaded by a real row of the array (cavsel_arow: 16 cells'
-* access gates and the 48 um wordline wire). The cells' bitlines are tied to a supply node vbl at
-* vdd, the precharged level that every wordline rises onto. A supply rather than precharge devices:
-* the bench judges the decoder, and on shared precharged lines a wrongly open row would fight the
-* addressed one and might flip cells, turning a decoder fault into a data fault; on a held line each
-* cell loads its wordline as in a read. Every cell starts from a checkerboard (.ic below).
-* Inputs A2..A5, WLEN and CE: ideal pulse sources through kit sky130_fd_sc_hd__buf_2 on the bench
-* supply (real edges and source impedance), plus the 20 um control-net wire of the macro (3 fF).
-* Slots of T = 8 ns; the address counts 0..15 once per 16 slots (A2 the least significant bit), so
-* every phase sees all 16 addresses:
-*   slots  0..15  CE low,  WLEN low   (at rest)
-*   slots 16..31  CE high, WLEN low   (an access before the wordline enable: C0 to C1 fall)
-*   slots 32..47  CE high, WLEN pulsed 4.5 ns in each slot, the address steady around it
-* Figures:
-*   en_low_high    over slots 0..31, the count of (slot, wordline) pairs whose wordline rises above
-*                  half supply anywhere in the slot: must be 0
-*   en_high_errors over slots 32..47, wordlines other than the addressed one that rise above half
-*                  supply anywhere in the slot, plus addressed wordlines below half supply 4 ns
-*                  after WLEN rose: must be 0
-*   addresses      the addresses checked with enable high (16)
-*   wl_rise_ns     the slowest over the 16 addresses of WLEN at half supply (at the decoder's pin)
-*                  to the addressed wordline at half supply
-* The run fails with no wl_rise_ns when an addressed wordline never crosses half supply.
+CAVSEL rowdec: row decoder states with every address, enable low and high
 .include $ROOT/spice/cavsel_rowdec.spice
 .include $ROOT/spice/cavsel_array.spice
 
@@ -155,6 +131,31 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + v(xr15.xc8.q)={vdd} v(xr15.xc8.qb)=0 v(xr15.xc9.q)=0 v(xr15.xc9.qb)={vdd} v(xr15.xc10.q)={vdd} v(xr15.xc10.qb)=0 v(xr15.xc11.q)=0 v(xr15.xc11.qb)={vdd}
 + v(xr15.xc12.q)={vdd} v(xr15.xc12.qb)=0 v(xr15.xc13.q)=0 v(xr15.xc13.qb)={vdd} v(xr15.xc14.q)={vdd} v(xr15.xc14.qb)=0 v(xr15.xc15.q)=0 v(xr15.xc15.qb)={vdd}
 
+* How the figures are taken:
+* The row decoder composition (cavsel_rowdec: two cavsel_predec and 16 cavsel_wldrv with the
+* predecode wire loads), each wordline loaded by a real row of the array (cavsel_arow: 16 cells'
+* access gates and the 48 um wordline wire). The cells' bitlines are tied to a supply node vbl at
+* vdd, the precharged level that every wordline rises onto. A supply rather than precharge devices:
+* the bench judges the decoder, and on shared precharged lines a wrongly open row would fight the
+* addressed one and might flip cells, turning a decoder fault into a data fault; on a held line each
+* cell loads its wordline as in a read. Every cell starts from a checkerboard (.ic below).
+* Inputs A2..A5, WLEN and CE: ideal pulse sources through kit sky130_fd_sc_hd__buf_2 on the bench
+* supply (real edges and source impedance), plus the 20 um control-net wire of the macro (3 fF).
+* Slots of T = 8 ns; the address counts 0..15 once per 16 slots (A2 the least significant bit), so
+* every phase sees all 16 addresses:
+*   slots  0..15  CE low,  WLEN low   (at rest)
+*   slots 16..31  CE high, WLEN low   (an access before the wordline enable: C0 to C1 fall)
+*   slots 32..47  CE high, WLEN pulsed 4.5 ns in each slot, the address steady around it
+* Figures:
+*   en_low_high    over slots 0..31, the count of (slot, wordline) pairs whose wordline rises above
+*                  half supply anywhere in the slot: must be 0
+*   en_high_errors over slots 32..47, wordlines other than the addressed one that rise above half
+*                  supply anywhere in the slot, plus addressed wordlines below half supply 4 ns
+*                  after WLEN rose: must be 0
+*   addresses      the addresses checked with enable high (16)
+*   wl_rise_ns     the slowest over the 16 addresses of WLEN at half supply (at the decoder's pin)
+*                  to the addressed wordline at half supply
+* The run fails with no wl_rise_ns when an addressed wordline never crosses half supply.
 .control
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
 tran 10p 384n 0 100p

@@ -1,10 +1,4 @@
 CAVSEL sa_delay: sense enable to output, SAE at half supply to Q at half supply, +-120 mV input
-* One cavsel_sa loaded by its cavsel_dout and Q by a kit cell input plus 20 fF of wire; inputs through
-* data-line stand-ins, SAE through an inverter. Three reads 10 ns apart: -120 mV (sets Q = 0), +120 mV
-* (Q rises: sense_rise_ns), -120 mV (Q falls: sense_fall_ns). In each read both lines start at VDD
-* (precharged), one falls by 120 mV in 0.5 ns, SAE rises 1.5 ns later and falls 3 ns after that.
-* Figures: sense_rise_ns, sense_fall_ns, sense_ns (the larger). {vdd} and the temperature come from
-* the sign-off corner.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/cavsel_sa.spice
@@ -13,7 +7,7 @@ CAVSEL sa_delay: sense enable to output, SAE at half supply to Q at half supply,
 
 VDD vdd 0 {vdd}
 
-* data lines: about 2 kOhm of mux and switch resistance and 27 fF each side (the plan, Budgets)
+* data lines: about 2 kOhm of mux and switch resistance and 27 fF each side
 * INP falls in reads 1 and 3, INN in read 2
 VP sp 0 PWL(0 {vdd} 2n {vdd} 2.5n {vdd-dv} 8n {vdd-dv} 8.5n {vdd} 22n {vdd} 22.5n {vdd-dv} 28n {vdd-dv} 28.5n {vdd})
 RP sp inp 2k
@@ -33,6 +27,13 @@ XDO outp outn q vdd 0 cavsel_dout
 CQ q 0 22f
 
 .save v(sae) v(q) v(vdd)
+* How the figures are taken:
+* One cavsel_sa loaded by its cavsel_dout and Q by a kit cell input plus 20 fF of wire; inputs through
+* data-line stand-ins, SAE through an inverter. Three reads 10 ns apart: -120 mV (sets Q = 0), +120 mV
+* (Q rises: sense_rise_ns), -120 mV (Q falls: sense_fall_ns). In each read both lines start at VDD
+* (precharged), one falls by 120 mV in 0.5 ns, SAE rises 1.5 ns later and falls 3 ns after that.
+* Figures: sense_rise_ns, sense_fall_ns, sense_ns (the larger). {vdd} and the temperature come from
+* the sign-off corner.
 .control
 tran 5p 30n
 meas tran vv find v(vdd) at=1n
@@ -41,6 +42,8 @@ meas tran q1 find v(q) at=9n
 meas tran q2 find v(q) at=19n
 meas tran q3 find v(q) at=29n
 let bad = (q1 gt hv) + (q2 lt hv) + (q3 gt hv)
+let read_errors = bad
+print read_errors
 if bad = 0
   meas tran tr trig v(sae) val=$&hv rise=1 td=10n targ v(q) val=$&hv rise=1 td=10n
   meas tran tf trig v(sae) val=$&hv rise=1 td=20n targ v(q) val=$&hv fall=1 td=20n

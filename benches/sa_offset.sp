@@ -1,12 +1,4 @@
 CAVSEL sa_offset: StrongARM input offset, binary search on the input differential
-* One cavsel_sa loaded by its cavsel_dout, inputs through data-line stand-ins, SAE through an inverter.
-* Figure: offset_mv, the differential INP - INN (mV, signed) at which Q flips; Q = 1 above it.
-* Common mode: the upper input stays at VDD and the other is lowered by |d|, which is the read
-* condition itself (data lines precharged to VDD, the read pulls one down), common mode VDD - |d|/2.
-* The output latch loads OUTP and OUTN a little unequally according to the bit it holds, so the flip
-* point moves with the previous read; the search runs from both stored states and offset_mv is their
-* mean, history_mv half their difference. Mismatch is drawn once for a run and kept across
-* alterparam and reset, so both searches see the same sample.
 
 * {vdd} and the temperature come from the sign-off corner.
 .param d=0
@@ -19,7 +11,7 @@ CAVSEL sa_offset: StrongARM input offset, binary search on the input differentia
 
 VDD vdd 0 {vdd}
 
-* data lines: about 2 kOhm of mux and switch resistance and 27 fF each side (the plan, Budgets)
+* data lines: about 2 kOhm of mux and switch resistance and 27 fF each side
 VP sp 0 {vdd + min(d, 0)}
 RP sp inp 2k
 CP inp 0 27f
@@ -37,6 +29,15 @@ XDO outp outn q vdd 0 cavsel_dout
 * Q load: a kit standard-cell input and 20 fF of wire
 CQ q 0 22f
 
+* How the figures are taken:
+* One cavsel_sa loaded by its cavsel_dout, inputs through data-line stand-ins, SAE through an inverter.
+* Figure: offset_mv, the differential INP - INN (mV, signed) at which Q flips; Q = 1 above it.
+* Common mode: the upper input stays at VDD and the other is lowered by |d|, which is the read
+* condition itself (data lines precharged to VDD, the read pulls one down), common mode VDD - |d|/2.
+* The output latch loads OUTP and OUTN a little unequally according to the bit it holds, so the flip
+* point moves with the previous read; the search runs from both stored states and offset_mv is their
+* mean, history_mv half their difference. Mismatch is drawn once for a run and kept across
+* alterparam and reset, so both searches see the same sample.
 .control
 * decision: Q above half supply 2 ns after SAE rises (SAE to Q is 0.6 ns at tt with 120 mV)
 set nfound = 0

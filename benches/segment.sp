@@ -1,22 +1,11 @@
 CAVSEL segment bench: bitline energy of a read against the same cells with segmentation defeated
-* The stretch row of the specification, taken as the design review fixed it (DR-4): bitline energy is
-* the energy of the precharge rail VPC over one 100 ns read; the reference is the same leaf cells with
-* every segment switch closed and both segments released by the same PCH (cavsel_segref, bench-side).
-* Both macros run in this one deck, each on its own VDD and VPC sources, driven by one controller in
-* d_cosim whose outputs fan out through kit buffers to both (cavsel_tb2). Every cell of both starts at
-* the project's start values; both read address 21 (row 5, mux position 1, columns 1 5 9 13), which
-* holds a, twice. The post (benches/segment_post.py) takes the second read's window, from C0 rise
-* (37.5 ns before the product's PCH fall) for 100 ns, checks both Q words, and prints prod_vpc_pj,
-* ref_vpc_pj, ratio_pct and the reference's swings ref_seg0_min_mv and ref_seg1_min_mv (the highest
-* low of the discharging local line over the four selected columns, each segment); it prints no ratio
-* unless both swings come within 10% of ground. Needs build/rtl/cavsel_host.vvp (make rtl).
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_segref.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb2.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
-* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+* KLU: the sparse default is about 1.5x slower on the macro
 .options klu
 
 * ngspice lower-cases sim_args: the control block links the host and the program into the run folder
@@ -52,10 +41,22 @@ xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle 
 .save v(xref.xtb.xdut.l1_1) v(xref.xtb.xdut.l1_5) v(xref.xtb.xdut.l1_9) v(xref.xtb.xdut.l1_13)
 .save v(xref.xtb.xdut.l1b_1) v(xref.xtb.xdut.l1b_5) v(xref.xtb.xdut.l1b_9) v(xref.xtb.xdut.l1b_13)
 
+* How the figures are taken:
+* The stretch row of the specification, taken as the design review fixed it: bitline energy is
+* the energy of the precharge rail VPC over one 100 ns read; the reference is the same leaf cells with
+* every segment switch closed and both segments released by the same PCH (cavsel_segref, bench-side).
+* Both macros run in this one deck, each on its own VDD and VPC sources, driven by one controller in
+* d_cosim whose outputs fan out through kit buffers to both (cavsel_tb2). Every cell of both starts at
+* the project's start values; both read address 21 (row 5, mux position 1, columns 1 5 9 13), which
+* holds a, twice. The post (benches/segment_post.py) takes the second read's window, from C0 rise
+* (37.5 ns before the product's PCH fall) for 100 ns, checks both Q words, and prints prod_vpc_pj,
+* ref_vpc_pj, ratio_pct and the reference's swings ref_seg0_min_mv and ref_seg1_min_mv (the highest
+* low of the discharging local line over the four selected columns, each segment); it prints no ratio
+* unless both swings come within 10% of ground. Needs build/rtl/cavsel_host.vvp (make rtl).
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/segment.prog segment.prog
-tran 0.1n 370n 0 0.2n
+tran 0.1n 370n 0 1n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"
   quit 1

@@ -1,23 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the segment bench: bitline energy of a read, product against reference (DR-4).
-
-    python3 benches/segment_post.py      reads segment.dat in $SIGNOFF_DIR
-
-Window: the second read of the program (tests/cases/segment.prog), from C0 rise, 37.5 ns before the
-product's PCH fall, for 100 ns; both macros take their inputs from the same controller through equal
-kit buffers, so the window is the same for both. Bitline energy is that of the precharge rail:
-
-    E_VPC     = -integral v(VPC) i(VPC) dt over the window
-    ratio_pct = 100 * E_VPC(product) / E_VPC(reference)
-
-Reference swing: in the reference every local line is joined to its global line, so a read must pull
-the discharging line of each selected column down in BOTH segments. The discharging line of bit b is
-the local BL when the cell holds 0 (BL meets Q) and BLB when it holds 1. ref_seg{s}_min_mv is the
-highest, over the four selected columns, of that line's lowest voltage in the window; the ratio is
-printed only when both come within 10% of ground, and the script exits non-zero otherwise.
-Also printed: the product's swings (selected segment, and the unselected one, which must stay up),
-and both Q words are checked against the program's expected word.
-"""
 import os
 import sys
 from pathlib import Path
@@ -30,9 +11,9 @@ from meas import MeasureError, crossings, read_wrdata, sample_bits, supply_energ
 
 ROOT = Path(__file__).resolve().parent.parent
 PROG = ROOT / "tests/cases/segment.prog"
-T_ACCESS = 100e-9      # one access: four 25 ns cycles (the plan, Access sequence)
+T_ACCESS = 100e-9      # one access: four 25 ns cycles
 T_C0_TO_PCH = 37.5e-9  # C0 rise to the PCH fall at C1 fall
-SWING_FRAC = 0.10      # DR-4: the reference's lines within 10% of ground
+SWING_FRAC = 0.10      # the reference's lines within 10% of ground
 ALIGN = 1e-9           # the two macros' PCH falls agree within this
 
 
@@ -62,6 +43,24 @@ def lowest(t, y, t0, t1):
     return float(y[sel].min())
 
 
+# Post of the segment bench: bitline energy of a read, product against reference.
+#
+#     python3 benches/segment_post.py      reads segment.dat in $SIGNOFF_DIR
+#
+# Window: the second read of the program (tests/cases/segment.prog), from C0 rise, 37.5 ns before the
+# product's PCH fall, for 100 ns; both macros take their inputs from the same controller through equal
+# kit buffers, so the window is the same for both. Bitline energy is that of the precharge rail:
+#
+#     E_VPC     = -integral v(VPC) i(VPC) dt over the window
+#     ratio_pct = 100 * E_VPC(product) / E_VPC(reference)
+#
+# Reference swing: in the reference every local line is joined to its global line, so a read must pull
+# the discharging line of each selected column down in BOTH segments. The discharging line of bit b is
+# the local BL when the cell holds 0 (BL meets Q) and BLB when it holds 1. ref_seg{s}_min_mv is the
+# highest, over the four selected columns, of that line's lowest voltage in the window; the ratio is
+# printed only when both come within 10% of ground, and the script exits non-zero otherwise.
+# Also printed: the product's swings (selected segment, and the unselected one, which must stay up),
+# and both Q words are checked against the program's expected word.
 def main():
     w = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "segment.dat")
     t = w["time"]

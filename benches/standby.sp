@@ -1,16 +1,10 @@
 CAVSEL standby bench: macro current with the clock stopped and data held
-* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
-* their start values. Program: a write and a read; the bench clock then stops (its NAND gate's
-* enable falls at 440 ns, with the controller at rest: busy = 0) and the macro holds its data. The
-* post (benches/post.py standby) takes the mean of the VDD plus VPC current over 1.6..2.0 us, from
-* the transient (never from .op), and the highest of the 16 wordlines over the same window (DR-1).
-* Prints current_na and wl_rest_max_mv.
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
-* KLU: the sparse default is about 1.5x slower on the macro (the plan, Views: keep KLU for transients)
+* KLU: the sparse default is about 1.5x slower on the macro
 .options klu
 
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
@@ -25,6 +19,13 @@ vcke cken 0 pwl(0 {vdd} 440n {vdd} 440.2n 0)
 vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={vdd}
 
+* How the figures are taken:
+* The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
+* their start values. Program: a write and a read; the bench clock then stops (its NAND gate's
+* enable falls at 440 ns, with the controller at rest: busy = 0) and the macro holds its data. The
+* post (benches/post.py standby) takes the mean of the VDD plus VPC current over 1.6..2.0 us, from
+* the transient (never from .op), and the highest of the 16 wordlines over the same window.
+* Prints current_na and wl_rest_max_mv.
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/standby.prog standby.prog

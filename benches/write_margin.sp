@@ -1,29 +1,4 @@
-CAVSEL write_margin: static write margin of the bitcell against the real write path (DR-6)
-* Writing a 0 into a cell that holds 1 on its BL side (node Q) is a DC ratio at sf, -40 C, 1.62 V:
-* the write path must hold BL below the level at which the cell flips, while the cell's access and
-* pull-up devices push current back into BL. Three runs on one deck:
-*   flip_mv  DC: the cell alone on an ideal source at BL, swept down from vdd in 1 mV steps, WL at
-*            vdd, BLB held high by the real write path: the BL level at which Q and QB cross (the
-*            cell's trip level on BL). On the way down the cell pushes a current into BL that grows
-*            as BL falls; icell_ua is the largest it reaches while Q still holds.
-*   path_mv  DC: the real write path alone (segment switch and column mux TGs closed, write driver
-*            with D = 0 and WE high), its local bitline on an ideal source swept up from 0: the BL
-*            level at which the path sinks icell_ua. This is the lowest level at which the path can
-*            hold BL against a cell that still holds 1; if it is below flip_mv, no BL level at which
-*            the cell holds 1 is a balance of the two currents, and the write completes.
-*   margin_mv = flip_mv - path_mv, the static write margin (must be positive).
-*   path_kohm = path_mv / icell_ua, the write path's resistance at that point (the plan's budget,
-*            Budgets: at most 1.5 kOhm at sf cold).
-*   tran_flipped  a transient write of the same path into a second copy of the cell on its local
-*            bitline (with the seven other cells of the column, the column's precharge held off, the
-*            other segment's switch open): 1 if the cell holds 0 at 8 ns, a check of the figures.
-* The write path (bench-local subcircuit wm_path) holds the slice's blocks on one column as in a write:
-* the other segment's switch on the same global line is open with its local lines precharged, the
-* three unselected mux inputs are open with their global lines at vdd, the sense amplifier (SAE low)
-* loads the data lines; wire loads as the column-slice composition gives them. The selects are gates
-* tied to their rails, as their drivers hold them in a write; the wordline comes through a kit
-* sky130_fd_sc_hd__buf_2. Figures print only when each sweep sees its crossing.
-* {vdd} and the temperature come from the sign-off corner.
+CAVSEL write_margin: static write margin of the bitcell against the real write path
 
 * w0: the wordline level before 1 ns in units of vdd: 1 for the DC sweeps, 0 for the transient write
 .param w0=1
@@ -61,11 +36,13 @@ xbwl wls 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2
 cwwl wl 0 7.2f
 
 * --- static copy: cell xc1 with BL on the ideal source vc; the path's local BL on the ideal source vp
-vc blc 0 {vdd}
+* BL of the static copy: held at vdd for the DC sweeps; for the trip level it falls from vdd to 0
+* over 1600 ns, slowly enough to be a static sweep (the cell regenerates in well under 1 ns)
+vc blc 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 1602n 0)
 vp blp 0 {vdd}
 xc1 blc lblb1 wl vdd 0 cavsel_bitcell
 xp1 blp lblb1 0 vdd vdd vdd 0 wm_path
-.nodeset v(xc1.q)={vdd} v(xc1.qb)=0
+.ic v(xc1.q)={vdd} v(xc1.qb)=0
 
 * --- transient copy: cell xc2 on the path's local bitline, with seven other cells of the column
 xc2 lbl2 lblb2 wl vdd 0 cavsel_bitcell
@@ -82,14 +59,43 @@ xp2 lbl2 lblb2 0 vdd vdd vdd 0 wm_path
 .ic v(xo4.q)={vdd} v(xo4.qb)=0 v(xo5.q)=0 v(xo5.qb)={vdd} v(xo6.q)={vdd} v(xo6.qb)=0
 .ic v(xo7.q)=0 v(xo7.qb)={vdd}
 
+* How the figures are taken:
+* Writing a 0 into a cell that holds 1 on its BL side (node Q) is a DC ratio at sf, -40 C, 1.62 V:
+* the write path must hold BL below the level at which the cell flips, while the cell's access and
+* pull-up devices push current back into BL. Three runs on one deck:
+*   flip_mv  quasi-static: the cell alone on an ideal source at BL, ramped from vdd to 0 over 1.6 us
+*            from the cell's held state (a DC sweep's operating point of the bistable cell with its
+*            wordline open was found on the wrong branch in 2 of 30 mismatch samples), WL at
+*            vdd, BLB held high by the real write path: the BL level at which Q and QB cross (the
+*            cell's trip level on BL). On the way down the cell pushes a current into BL that grows
+*            as BL falls; icell_ua is the largest it reaches while Q still holds.
+*   path_mv  DC: the real write path alone (segment switch and column mux TGs closed, write driver
+*            with D = 0 and WE high), its local bitline on an ideal source swept up from 0: the BL
+*            level at which the path sinks icell_ua. This is the lowest level at which the path can
+*            hold BL against a cell that still holds 1; if it is below flip_mv, no BL level at which
+*            the cell holds 1 is a balance of the two currents, and the write completes.
+*   margin_mv = flip_mv - path_mv, the static write margin (must be positive).
+*   path_kohm = path_mv / icell_ua, the write path's resistance at that point (the plan's budget,
+*            Budgets: at most 1.5 kOhm at sf cold).
+*   tran_flipped  a transient write of the same path into a second copy of the cell on its local
+*            bitline (with the seven other cells of the column, the column's precharge held off, the
+*            other segment's switch open): 1 if the cell holds 0 at 8 ns, a check of the figures.
+* The write path (bench-local subcircuit wm_path) holds the slice's blocks on one column as in a write:
+* the other segment's switch on the same global line is open with its local lines precharged, the
+* three unselected mux inputs are open with their global lines at vdd, the sense amplifier (SAE low)
+* loads the data lines; wire loads as the column-slice composition gives them. The selects are gates
+* tied to their rails, as their drivers hold them in a write; the wordline comes through a kit
+* sky130_fd_sc_hd__buf_2. Figures print only when each sweep sees its crossing.
+* {vdd} and the temperature come from the sign-off corner.
 .control
 set nfig = 0
-op
-let vh = v(vdd)
+* (a) from a transient that starts from the cell's held state (.ic), so no operating point of the
+* bistable cell with its wordline open has to be found
+tran 0.1n 1602n 0 1n
+let vh = v(vdd)[0]
 * each analysis makes a new plot: carry numbers across as variables
 set vsup = $&vh
 * (a) the cell's trip level on BL, WL high
-dc vc $vsup 0 -1m
 let dq = v(xc1.q) - v(xc1.qb)
 let n = length(dq)
 * the sweep starts with Q high and runs down: kf is the first point at which Q no longer holds
@@ -122,7 +128,7 @@ else
 end
 * (b) the path's level at that current
 if $nfig = 1
-  dc vp 0 $vsup 1m
+  dc vp 0 $vsup 5m
   let icell = $icell_s
   let ipath = -i(vp)
   let n = length(ipath)

@@ -1,5 +1,3 @@
-"""Input checks shared by the measurement functions (each failure raises MeasureError)."""
-
 from __future__ import annotations
 
 import numpy as np

@@ -1,9 +1,3 @@
-"""Logic levels sampled from waveforms, words, and checks on expected data and cell flips.
-
-A sample v is a 1 if v > 0.7 Vdd, a 0 if v < 0.3 Vdd; 0.3 Vdd <= v <= 0.7 Vdd is undecided and
-raises MeasureError (a level that a reader could take either way is a failure, not a guess).
-"""
-
 from __future__ import annotations
 
 from typing import Hashable, Mapping, Sequence
@@ -17,6 +11,10 @@ from .errors import MeasureError
 LOW, HIGH = 0.3, 0.7                         # decided-level bounds, fractions of Vdd
 
 
+# Logic levels sampled from waveforms, words, and checks on expected data and cell flips.
+#
+# A sample v is a 1 if v > 0.7 Vdd, a 0 if v < 0.3 Vdd; 0.3 Vdd <= v <= 0.7 Vdd is undecided and
+# raises MeasureError (a level that a reader could take either way is a failure, not a guess).
 def level(v: float, vdd: float) -> int | None:
     """1 if v > 0.7 Vdd, 0 if v < 0.3 Vdd, None between (undecided: for a cell, a changed value)."""
     v, vdd = float(v), float(vdd)

@@ -1,17 +1,3 @@
-"""Energy, power and current delivered by a supply, from its ngspice waveforms.
-
-ngspice's i(Vsrc) is the current into the source's + terminal, so a supply delivering power has
-i < 0 and the delivered power is p(t) = -v(t) i(t). Over a window [t0, t1]:
-
-    E     = -integral_t0^t1 v(t) i(t) dt            (J)
-    P_avg = E / (t1 - t0)                            (W)
-    I_avg = -integral_t0^t1 i(t) dt / (t1 - t0)      (A, > 0 while delivering)
-
-Each integral is the trapezoid rule on the samples: the integrand is taken as linear between samples,
-and at a window end that falls between samples its value is interpolated linearly on that segment,
-so the result is exact for a piecewise-linear integrand.
-"""
-
 from __future__ import annotations
 
 import numpy as np
@@ -20,6 +6,18 @@ from numpy.typing import ArrayLike
 from ._checks import as_trace, check_window
 
 
+# Energy, power and current delivered by a supply, from its ngspice waveforms.
+#
+# ngspice's i(Vsrc) is the current into the source's + terminal, so a supply delivering power has
+# i < 0 and the delivered power is p(t) = -v(t) i(t). Over a window [t0, t1]:
+#
+#     E     = -integral_t0^t1 v(t) i(t) dt            (J)
+#     P_avg = E / (t1 - t0)                            (W)
+#     I_avg = -integral_t0^t1 i(t) dt / (t1 - t0)      (A, > 0 while delivering)
+#
+# Each integral is the trapezoid rule on the samples: the integrand is taken as linear between samples,
+# and at a window end that falls between samples its value is interpolated linearly on that segment,
+# so the result is exact for a piecewise-linear integrand.
 def _integral(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
     """integral_t0^t1 y dt, trapezoid on [t0, samples strictly inside, t1], y interpolated at the ends."""
     inside = (t > t0) & (t < t1)

@@ -1,6 +1,3 @@
-"""The one error every measurement raises: a figure that cannot be measured is never returned."""
-
-
 class MeasureError(Exception):
     """A waveform or window from which the asked figure cannot be measured.
 

@@ -1,14 +1,3 @@
-"""Crossing times, reach times and delays on sampled waveforms, interpolated linearly.
-
-A crossing of `level` is a change of sign of y - level between two samples that are off the level
-(samples lying exactly on it are carried through, so a touch that turns back is no crossing).
-Between samples y_k, y_k+1 on either side the crossing is at
-
-    t_c = t_k + (level - y_k) / (y_k+1 - y_k) * (t_k+1 - t_k)
-
-and when samples lie exactly on the level, at the first of them. Nothing found raises MeasureError.
-"""
-
 from __future__ import annotations
 
 from typing import Literal
@@ -22,6 +11,15 @@ from .errors import MeasureError
 Edge = Literal["rise", "fall", "either"]
 
 
+# Crossing times, reach times and delays on sampled waveforms, interpolated linearly.
+#
+# A crossing of `level` is a change of sign of y - level between two samples that are off the level
+# (samples lying exactly on it are carried through, so a touch that turns back is no crossing).
+# Between samples y_k, y_k+1 on either side the crossing is at
+#
+#     t_c = t_k + (level - y_k) / (y_k+1 - y_k) * (t_k+1 - t_k)
+#
+# and when samples lie exactly on the level, at the first of them. Nothing found raises MeasureError.
 def crossings(t: ArrayLike, y: ArrayLike, level: float, edge: Edge = "either") -> np.ndarray:
     """All crossing times of y through `level` in the direction `edge`, ascending (may be empty)."""
     if edge not in ("rise", "fall", "either"):

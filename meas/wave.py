@@ -1,13 +1,3 @@
-"""Reader for ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`.
-
-The format, as ngspice 45 writes it: one header line of whitespace-separated vector names as they
-were typed in the wrdata command, node case kept but the v/i letter in lower case (`V(Aux)` is
-written `v(Aux)`, `I(Vdd)` is written `i(Vdd)`; `v(xdut.m)`, `vin#branch` as typed), the first
-being `time`; then one row per time point of numbers in %e format, one column per name.
-Without wr_singlescale every vector brings its own `time` column; without wr_vecnames there is no
-header. Both are refused.
-"""
-
 from __future__ import annotations
 
 import os
@@ -74,6 +64,14 @@ class Waveforms(dict):
             raise MeasureError(f"{self.path}: missing vectors {missing}; it has {list(self.keys())}")
 
 
+# Reader for ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`.
+#
+# The format, as ngspice 45 writes it: one header line of whitespace-separated vector names as they
+# were typed in the wrdata command, node case kept but the v/i letter in lower case (`V(Aux)` is
+# written `v(Aux)`, `I(Vdd)` is written `i(Vdd)`; `v(xdut.m)`, `vin#branch` as typed), the first
+# being `time`; then one row per time point of numbers in %e format, one column per name.
+# Without wr_singlescale every vector brings its own `time` column; without wr_vecnames there is no
+# header. Both are refused.
 def read_wrdata(path: str | os.PathLike[str], require: Iterable[str] = ()) -> Waveforms:
     """Read a wrdata file into {vector name: samples}; `time` is the first column.
 

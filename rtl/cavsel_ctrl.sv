@@ -1,38 +1,5 @@
+// Access controller of the CAVSEL macro: one read or write of four 40 MHz cycles.
 `timescale 1ns/1ps
-// cavsel_ctrl: access controller of the CAVSEL 64 x 4 SRAM macro (sky130_fd_sc_hd).
-//
-// Clock 40 MHz (T = 25 ns); one access is four cycles C0..C3 (100 ns), sequenced as in the plan,
-// Access sequence. Every macro-side output (A, D, CE, PCH, WLE, SAE, WE) is the Q of its own flop,
-// with its D input decoded ahead of it from a Gray-coded phase count, so no decode glitch reaches
-// the macro (design review DR-2). CE, A, D, SAE, WE change on rising edges; PCH and WLE on falling
-// edges, PCH falling and WLE rising on the same edge (DR-3).
-//
-//   edge      read                               write
-//   C0 rise   A, D <= addr, wdata; CE = 1        same
-//   C1 rise                                      WE = 1
-//   C1 fall   PCH = 0, WLE = 1                   same
-//   C2 rise   SAE = 1
-//   C2 fall   WLE = 0                            WLE = 0
-//   C3 rise   SAE = 0; rdata <= Q; done = 1      WE = 0; done = 1
-//   C3 fall   PCH = 1                            same
-//   next rise CE = 0 unless another access starts there (back to back)
-//
-// Handshake: an access starts at a rising edge where req = 1 and (busy = 0 or done = 1); that edge
-// is its C0 and registers wr, addr and wdata. req at any other edge is ignored, not queued. done is
-// 1 for exactly one cycle, C3, and a req held through C3 starts the next access with no gap. busy is
-// 1 from C0 through C3, and also while the synchronised reset holds the sequencer. Between accesses
-// A and D keep their last value (CE = 0 selects nothing); only reset clears them.
-//
-// Reset (rst_n, active low, asynchronous; hold it low for at least two clock cycles):
-// - rst_n low forces WLE = 0, WE = 0, SAE = 0 and PCH = 1 at once, with no clock: the open row closes
-//   and precharge returns.
-// - A, D, CE and the sequencer are cleared only by the reset after it has passed two rising-edge
-//   flops (rs1, srst_n), so they change at least one clock after the wordline has fallen and a
-//   reset in mid-access never opens another row on bitlines that still hold a row's data.
-// - Release is synchronised by the same two flops. The four flops forced at once are released by
-//   rst_n directly: while srst_n still holds the sequencer their D inputs equal their reset values.
-// - With the clock running, every output is known by the third rising edge after rst_n falls.
-// Clock contract (the plan, DR-3): the clock stops only while busy = 0.
 module cavsel_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -52,6 +19,38 @@ module cavsel_ctrl (
   output logic       SAE,
   output logic       WE
 );
+  // Clock 40 MHz (T = 25 ns); one access is four cycles C0..C3 (100 ns). Every macro-side output
+  // (A, D, CE, PCH, WLE, SAE, WE) is the Q of its own flop,
+  // with its D input decoded ahead of it from a Gray-coded phase count, so no decode glitch reaches
+  // the macro. CE, A, D, SAE, WE change on rising edges; PCH and WLE on falling
+  // edges, PCH falling and WLE rising on the same edge.
+  //
+  //   edge      read                               write
+  //   C0 rise   A, D <= addr, wdata; CE = 1        same
+  //   C1 rise                                      WE = 1
+  //   C1 fall   PCH = 0, WLE = 1                   same
+  //   C2 rise   SAE = 1
+  //   C2 fall   WLE = 0                            WLE = 0
+  //   C3 rise   SAE = 0; rdata <= Q; done = 1      WE = 0; done = 1
+  //   C3 fall   PCH = 1                            same
+  //   next rise CE = 0 unless another access starts there (back to back)
+  //
+  // Handshake: an access starts at a rising edge where req = 1 and (busy = 0 or done = 1); that edge
+  // is its C0 and registers wr, addr and wdata. req at any other edge is ignored, not queued. done is
+  // 1 for exactly one cycle, C3, and a req held through C3 starts the next access with no gap. busy is
+  // 1 from C0 through C3, and also while the synchronised reset holds the sequencer. Between accesses
+  // A and D keep their last value (CE = 0 selects nothing); only reset clears them.
+  //
+  // Reset (rst_n, active low, asynchronous; hold it low for at least two clock cycles):
+  // - rst_n low forces WLE = 0, WE = 0, SAE = 0 and PCH = 1 at once, with no clock: the open row closes
+  //   and precharge returns.
+  // - A, D, CE and the sequencer are cleared only by the reset after it has passed two rising-edge
+  //   flops (rs1, srst_n), so they change at least one clock after the wordline has fallen and a
+  //   reset in mid-access never opens another row on bitlines that still hold a row's data.
+  // - Release is synchronised by the same two flops. The four flops forced at once are released by
+  //   rst_n directly: while srst_n still holds the sequencer their D inputs equal their reset values.
+  // - With the clock running, every output is known by the third rising edge after rst_n falls.
+  // Clock contract: the clock stops only while busy = 0.
   // Gray-coded phase: C0 -> C1 -> C2 -> C3 -> C0 changes one bit a step.
   localparam logic [1:0] C0 = 2'b00, C1 = 2'b01, C2 = 2'b11, C3 = 2'b10;
 

@@ -1,10 +1,3 @@
-* CAVSEL array: 16 rows x 16 columns of cavsel_bitcell in two 8-row segments.
-* Row r = A[5:2]; rows 0..7 form segment 0, rows 8..15 segment 1. Bit b of a word is column 4b + c,
-* c = A[1:0]. Each segment has its own local bitlines, which meet the column slices between the
-* segments (the plan, Organisation and floorplan).
-* Wire loads (the plan, Budgets: 0.15 fF/um on metal 1-2; cell pitch about 3.5 um rows by 3 um columns
-* until the bitcell is drawn) are cw_* capacitors, each with the length it estimates.
-
 * One row: a wordline across 16 cells.
 .subckt cavsel_arow WL BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS
@@ -24,8 +17,6 @@ xc12 BL12 BLB12 WL VDD VSS cavsel_bitcell
 xc13 BL13 BLB13 WL VDD VSS cavsel_bitcell
 xc14 BL14 BLB14 WL VDD VSS cavsel_bitcell
 xc15 BL15 BLB15 WL VDD VSS cavsel_bitcell
-* wordline wire: 16 columns x 3 um = 48 um
-cw_wl WL VSS 7.2f
 .ends cavsel_arow
 
 * One segment: 8 rows on shared local bitlines.
@@ -48,39 +39,6 @@ xr6 WL6 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS cavsel_arow
 xr7 WL7 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS cavsel_arow
-* local bitline wires: 8 rows x 3.5 um = 28 um each
-cw_bl0 BL0 VSS 4.2f
-cw_bl1 BL1 VSS 4.2f
-cw_bl2 BL2 VSS 4.2f
-cw_bl3 BL3 VSS 4.2f
-cw_bl4 BL4 VSS 4.2f
-cw_bl5 BL5 VSS 4.2f
-cw_bl6 BL6 VSS 4.2f
-cw_bl7 BL7 VSS 4.2f
-cw_bl8 BL8 VSS 4.2f
-cw_bl9 BL9 VSS 4.2f
-cw_bl10 BL10 VSS 4.2f
-cw_bl11 BL11 VSS 4.2f
-cw_bl12 BL12 VSS 4.2f
-cw_bl13 BL13 VSS 4.2f
-cw_bl14 BL14 VSS 4.2f
-cw_bl15 BL15 VSS 4.2f
-cw_blb0 BLB0 VSS 4.2f
-cw_blb1 BLB1 VSS 4.2f
-cw_blb2 BLB2 VSS 4.2f
-cw_blb3 BLB3 VSS 4.2f
-cw_blb4 BLB4 VSS 4.2f
-cw_blb5 BLB5 VSS 4.2f
-cw_blb6 BLB6 VSS 4.2f
-cw_blb7 BLB7 VSS 4.2f
-cw_blb8 BLB8 VSS 4.2f
-cw_blb9 BLB9 VSS 4.2f
-cw_blb10 BLB10 VSS 4.2f
-cw_blb11 BLB11 VSS 4.2f
-cw_blb12 BLB12 VSS 4.2f
-cw_blb13 BLB13 VSS 4.2f
-cw_blb14 BLB14 VSS 4.2f
-cw_blb15 BLB15 VSS 4.2f
 .ends cavsel_aseg
 
 * The array: segment 0 (rows 0..7, local lines L0_*) and segment 1 (rows 8..15, local lines L1_*).

@@ -1,10 +1,3 @@
-* CAVSEL column slice: one data bit, four columns (mux positions c = 0..3) and both segments.
-* Precharge and segment switches of segment 0 and segment 1 face their own local bitlines; the four
-* global bitline pairs run through the slice to the 4:1 mux; the sense amplifier, output latch and
-* write driver sit on the data lines DL/DLB (the plan, Organisation and floorplan).
-* Ports: local lines of segment 0 (L0_c, L0B_c) and segment 1 (L1_c, L1B_c), the two precharge gate
-* lines, the eight segment-switch line pairs S{s}_{c}/SB{s}_{c}, the column selects, SAE, the internal
-* write enable WEN, data in D, data out Q, supplies.
 .subckt cavsel_colslice L0_0 L0_1 L0_2 L0_3 L0B_0 L0B_1 L0B_2 L0B_3
 + L1_0 L1_1 L1_2 L1_3 L1B_0 L1B_1 L1B_2 L1B_3 PCB0 PCB1
 + S0_0 S0_1 S0_2 S0_3 SB0_0 SB0_1 SB0_2 SB0_3 S1_0 S1_1 S1_2 S1_3 SB1_0 SB1_1 SB1_2 SB1_3
@@ -34,19 +27,4 @@ xm G0 G1 G2 G3 GB0 GB1 GB2 GB3 CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 DL DLB VDD VS
 xsa DL DLB SAE OUTP OUTN VDD VSS cavsel_sa
 xdo OUTP OUTN Q VDD VSS cavsel_dout
 xwd D WEN DL DLB VDD VSS cavsel_wdrv
-* global bitlines: the slice height between the two segments' switches, about 20 um each
-cw_g0 G0 VSS 3f
-cw_g1 G1 VSS 3f
-cw_g2 G2 VSS 3f
-cw_g3 G3 VSS 3f
-cw_gb0 GB0 VSS 3f
-cw_gb1 GB1 VSS 3f
-cw_gb2 GB2 VSS 3f
-cw_gb3 GB3 VSS 3f
-* data lines: mux to sense amplifier and write driver, about 15 um
-cw_dl DL VSS 2.25f
-cw_dlb DLB VSS 2.25f
-* sense-amplifier outputs to the latch, about 5 um
-cw_op OUTP VSS 0.75f
-cw_on OUTN VSS 0.75f
 .ends cavsel_colslice

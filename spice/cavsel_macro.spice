@@ -1,14 +1,5 @@
-* CAVSEL macro: 64 words x 4 bits, two 8-row segments with bitline segmentation.
-* Ports (the plan, Blocks and ports): VDD VPC VSS A[5:0] D[3:0] CE PCH WLE SAE WE Q[3:0].
-* Row r = A[5:2] (A5 = segment), mux position c = A[1:0], bit b in column 4b + c.
-* Control (the plan, Access sequence): the selected segment's precharge is released by PCH low and held
-* off while the internal write enable is high; its segment switch and mux input close only for the
-* selected segment AND column while CE is high (DR-5); the wordline enable and the write enable act only
-* once the far end of the selected precharge line reads off (DR-3).
-* Wire loads cw_* give the length each estimates at 0.15 fF/um (the plan, Budgets).
 .include "cavsel_array.spice"
 .include "cavsel_rowdec.spice"
-.include "cavsel_colslice.spice"
 
 .subckt cavsel_macro VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
 * --- input buffers (true T, complement C)
@@ -31,7 +22,7 @@ xcs3 CET A1T A0T CS3 CSB3 VDD VSS cavsel_and3drv
 * --- segment enables SEGEN_s = CE and (A5 = s)
 xse0 CET A5C SEG0 SEGB0 VDD VSS cavsel_and2drv
 xse1 CET A5T SEG1 SEGB1 VDD VSS cavsel_and2drv
-* --- segment x column switch lines S_s_c = SEGEN_s and CS_c (DR-5)
+* --- segment x column switch lines S_s_c = SEGEN_s and CS_c
 xsw00 SEG0 CS0 S0_0 SB0_0 VDD VSS cavsel_and2drv
 xsw01 SEG0 CS1 S0_1 SB0_1 VDD VSS cavsel_and2drv
 xsw02 SEG0 CS2 S0_2 SB0_2 VDD VSS cavsel_and2drv
@@ -40,7 +31,10 @@ xsw10 SEG1 CS0 S1_0 SB1_0 VDD VSS cavsel_and2drv
 xsw11 SEG1 CS1 S1_1 SB1_1 VDD VSS cavsel_and2drv
 xsw12 SEG1 CS2 S1_2 SB1_2 VDD VSS cavsel_and2drv
 xsw13 SEG1 CS3 S1_3 SB1_3 VDD VSS cavsel_and2drv
-* --- precharge control per segment, and the interlock fed by the far ends of the PCB lines (DR-3)
+* --- precharge control per segment, and the interlock fed by the far ends of the PCB lines: the
+* wordline and write enables act only once the far end of the selected precharge line reads off, so a
+* clock stopped anywhere in an access leaves either precharge on or the row open on driven lines, and
+* the write driver never fights the precharge; precharge returns only after the write enable falls
 xpc0 SEG0 PCHB WEN PCB0 VDD VSS cavsel_pcctl
 xpc1 SEG1 PCHB WEN PCB1 VDD VSS cavsel_pcctl
 * The interlock reads each PCB line at its far end, after the last column it drives; with no drawn

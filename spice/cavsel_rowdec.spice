@@ -1,9 +1,7 @@
-* CAVSEL row decoder: two 2:4 predecoders and 16 wordline drivers (NOR2 + two inverters, DR-1).
-* Row r = A[5:2]: predecoder A takes A3 A2 and is enabled by the interlocked wordline enable WLEN;
-* predecoder B takes A5 A4 (A5 is the segment) and is enabled by CE, so at rest every PB line is high
-* too and no wordline can rise from either side.
 .subckt cavsel_rowdec A2 A3 A4 A5 WLEN CE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11
 + WL12 WL13 WL14 WL15 VDD VSS
+* predecoder A is enabled by the interlocked wordline enable and B by CE, so at rest every line of
+* both is high and no wordline can rise from either side
 xpa A3 A2 WLEN PA0 PA1 PA2 PA3 VDD VSS cavsel_predec
 xpb A5 A4 CE PB0 PB1 PB2 PB3 VDD VSS cavsel_predec
 * wordline driver r: PA line r mod 4, PB line r div 4

@@ -1,5 +1,3 @@
-"""Puts the repository root on sys.path so that `import meas` works however pytest is started."""
-
 import sys
 from pathlib import Path
 

@@ -1,4 +1,3 @@
-"""The controller's Icarus self-check bench (benches/rtl/tb_ctrl.sv) passes with no failed check."""
 import re
 import subprocess
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""The committed bench inputs equal what their generator writes (benches/pattern_def.py)."""
 import sys
 from pathlib import Path
 

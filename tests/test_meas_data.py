@@ -1,5 +1,3 @@
-"""level, sample_bits, word, compare_words, flips and ever_flipped on a pulse train with planted errors."""
-
 import numpy as np
 import pytest
 

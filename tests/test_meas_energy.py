@@ -1,5 +1,3 @@
-"""supply_energy, average_power and mean_current on currents with known integrals."""
-
 import numpy as np
 import pytest
 

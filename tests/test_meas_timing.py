@@ -1,5 +1,3 @@
-"""crossing, first_reach and delay on an RC discharge and on a diverging bitline pair."""
-
 import math
 
 import numpy as np

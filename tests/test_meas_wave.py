@@ -1,5 +1,3 @@
-"""read_wrdata on a file that ngspice writes during the test, and on corrupted copies of it."""
-
 import math
 import shutil
 import subprocess

@@ -46,5 +46,5 @@ C {lab_pin.sym} 340 170 2 0 {name=l21 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 340 110 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 140 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {output pull-up: 8 TG gates in < 1 ns; L 0.25, off with VDD across at rest (DR-7)} 280 182 0 0 0.18 0.18 {}
+T {output pull-up: 8 TG gates in < 1 ns; L 0.25, off with VDD across at rest} 280 182 0 0 0.18 0.18 {}
 T {Y = A and B drives a segment-switch S line (8 NMOS gates) or a segment enable; YB drives the SB line.} 1320 -200 0 0 0.2 0.2 {}

@@ -59,5 +59,5 @@ C {lab_pin.sym} 980 170 2 0 {name=l29 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 940 140 0 0 {name=l30 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 980 110 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {output pull-up: 8 mux TG gates and two switch decoders; L 0.25 (DR-7)} 920 182 0 0 0.18 0.18 {}
+T {output pull-up: 8 mux TG gates and two switch decoders; L 0.25} 920 182 0 0 0.18 0.18 {}
 T {Y = A and B and C: a column-select line CS (mux NMOS gates) with its complement CSB (mux PMOS gates).} 1320 -200 0 0 0.2 0.2 {}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 20 170 2 0 {name=l17 sig_type=std_logic lab=Q}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 20 110 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {pull-up long L: write wins as a DC ratio at sf -40 C, pA off current at ff 85 C (DR-6, DR-7)} -40 182 0 0 0.18 0.18 {}
+T {pull-up long L: write wins as a DC ratio at sf -40 C, pA off current at ff 85 C} -40 182 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP2 W=0.42 L=0.35 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 170 2 0 {name=l21 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=Q}

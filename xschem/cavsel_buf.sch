@@ -32,4 +32,4 @@ C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {output pull-up: four sense-amplifier tails in < 0.3 ns; L 0.25, off at rest (DR-7)} 920 42 0 0 0.18 0.18 {}
+T {output pull-up: four sense-amplifier tails in < 0.3 ns; L 0.25, off at rest} 920 42 0 0 0.18 0.18 {}

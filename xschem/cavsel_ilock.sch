@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL precharge-off interlock (DR-3): WLEB WEB FAR0 FAR1 WLEN WEN VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {CAVSEL precharge-off interlock: WLEB WEB FAR0 FAR1 WLEN WEN VDD VSS} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=WLEB}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=WEB}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=FAR0}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 170 2 0 {name=l17 sig_type=std_logic lab=XW}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=WLEB}
 C {lab_pin.sym} 20 110 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {WLEN = NOR(WLEB, NF): series pull-up, L 0.25 off at rest (DR-7)} -40 182 0 0 0.18 0.18 {}
+T {WLEN = NOR(WLEB, NF): series pull-up, L 0.25 off at rest} -40 182 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP4 W=1.26 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 170 2 0 {name=l21 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=NF}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 20 310 2 0 {name=l33 sig_type=std_logic lab=XE}
 C {lab_pin.sym} -20 280 0 0 {name=l34 sig_type=std_logic lab=WEB}
 C {lab_pin.sym} 20 250 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 280 2 0 {name=l36 sig_type=std_logic lab=VDD}
-T {WEN = NOR(WEB, NF): series pull-up, L 0.25 (DR-7)} -40 322 0 0 0.18 0.18 {}
+T {WEN = NOR(WEB, NF): series pull-up, L 0.25} -40 322 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=MP6 W=1.26 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 310 2 0 {name=l37 sig_type=std_logic lab=WEN}
 C {lab_pin.sym} 300 280 0 0 {name=l38 sig_type=std_logic lab=NF}

@@ -21,7 +21,7 @@ C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=C}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {L 0.25: off with VDD across whenever IN is high (PCH at rest) (DR-7)} 280 42 0 0 0.18 0.18 {}
+T {L 0.25: off with VDD across whenever IN is high (PCH at rest)} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN2 W=0.64 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=T}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=C}
@@ -33,5 +33,5 @@ C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=T}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=C}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {L 0.25: off with VDD across whenever IN is low (DR-7)} 920 42 0 0 0.18 0.18 {}
+T {L 0.25: off with VDD across whenever IN is low} 920 42 0 0 0.18 0.18 {}
 T {C = not IN, T = IN. Both stages have long-L pull-ups because either level may be held at rest.} 1320 -200 0 0 0.2 0.2 {}

@@ -22,7 +22,7 @@ C {lab_pin.sym} 340 -30 2 0 {name=l5 sig_type=std_logic lab=X}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=WEN}
 C {lab_pin.sym} 340 30 2 0 {name=l7 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {OAI21: an active write holds precharge off (DR-3)} 280 42 0 0 0.18 0.18 {}
+T {OAI21: an active write holds precharge off} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN3 W=0.84 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=SEGEN}
@@ -58,6 +58,6 @@ C {lab_pin.sym} 980 170 2 0 {name=l29 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 940 140 0 0 {name=l30 sig_type=std_logic lab=X}
 C {lab_pin.sym} 980 110 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {line driver pull-up: about 60 fF of gate line; L 0.25, off at rest (DR-7)} 920 182 0 0 0.18 0.18 {}
+T {line driver pull-up: about 60 fF of gate line; L 0.25, off at rest} 920 182 0 0 0.18 0.18 {}
 T {PCB high = precharge off. PCB = SEGEN and (not PCH or WEN): precharge returns only after the internal} 1320 -200 0 0 0.2 0.2 {}
-T {write enable has fallen (the plan, Access sequence). Its far end feeds the interlock.} 1320 -178 0 0 0.2 0.2 {}
+T {write enable has fallen. Its far end feeds the interlock.} 1320 -178 0 0 0.2 0.2 {}

@@ -28,4 +28,4 @@ C {lab_pin.sym} 660 -30 2 0 {name=l11 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VPC}
 T {equaliser: minimum width, only has to share charge between the pair} 600 42 0 0 0.18 0.18 {}
 T {On at rest (PCB low): no off-state leakage. Body on VPC, the precharge rail (tied to VDD in the product).} 1320 -200 0 0 0.2 0.2 {}
-T {Width is held low because the selected segment's PCB line carries 48 of these gates (the plan, Budgets).} 1320 -178 0 0 0.2 0.2 {}
+T {Width is held low because the selected segment's PCB line carries 48 of these gates.} 1320 -178 0 0 0.2 0.2 {}

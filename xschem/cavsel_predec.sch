@@ -25,7 +25,7 @@ C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {L 0.25: off with VDD across when A1 is 1 (DR-7)} 280 42 0 0 0.18 0.18 {}
+T {L 0.25: off with VDD across when A1 is 1} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MI0 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=A0}

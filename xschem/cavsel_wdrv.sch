@@ -22,7 +22,7 @@ C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=D}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {L 0.25: off with VDD across when D is 1 (DR-7)} 280 42 0 0 0.18 0.18 {}
+T {L 0.25: off with VDD across when D is 1} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=WEB}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=WE}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 110 2 0 {name=l17 sig_type=std_logic lab=DL}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 20 170 2 0 {name=l19 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {DL pull-down stack: with mux and segment TGs keeps the write path near 1.5 kOhm at sf -40 C (DR-6)} -40 182 0 0 0.18 0.18 {}
+T {DL pull-down stack: with mux and segment TGs keeps the write path near 1.5 kOhm at sf -40 C} -40 182 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MN4 W=1.5 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 340 110 2 0 {name=l21 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=DB}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL wordline driver: NOR2 then two tapered inverters (DR-1): PA_B PB_B WL VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {CAVSEL wordline driver: NOR2 then two tapered inverters: PA_B PB_B WL VDD VSS} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=PA_B}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=PB_B}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=WL}
@@ -15,7 +15,7 @@ C {lab_pin.sym} 20 30 2 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PA_B}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {NOR2 series pull-up, L 0.25: off with VDD across at rest (DR-7)} -40 42 0 0 0.18 0.18 {}
+T {NOR2 series pull-up, L 0.25: off with VDD across at rest} -40 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MP2 W=0.84 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=SEL}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=PB_B}
@@ -59,4 +59,4 @@ C {lab_pin.sym} 980 110 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 140 2 0 {name=l32 sig_type=std_logic lab=VDD}
 T {inverter 2 pull-up: 35 fF wordline up in < 1 ns at ss; L 0.25 for off current at ff 85 C} 920 182 0 0 0.18 0.18 {}
 T {SEL = NOR(PA_B, PB_B) is already active high, so WL follows SEL through an even number of inversions:} 1320 -200 0 0 0.2 0.2 {}
-T {WL is low unless this row is selected (the plan's review, DR-1).} 1320 -178 0 0 0.2 0.2 {}
+T {WL is low unless this row is selected.} 1320 -178 0 0 0.2 0.2 {}

@@ -1,4 +1,6 @@
-* cavsel_host: bench-side harness of the CAVSEL access controller (not IP).
+.subckt cavsel_host CLK RST_N Q0 Q1 Q2 Q3 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE
++ RD0 RD1 RD2 RD3 DONE BUSY FIN VBUF VSS vdd=1.8
+* Bench-side harness of the CAVSEL access controller (not IP).
 * cavsel_ctrl and its program sequencer (benches/rtl/cavsel_host.sv) run in Icarus through
 * ngspice's d_cosim; each macro-side output reaches its pin through a dac_bridge and a kit
 * sky130_fd_sc_hd__buf_2 at transistor level on VBUF, so each macro input has a real edge and the
@@ -6,8 +8,6 @@
 * The deck defines the d_cosim model cavsel_host_sim (it names the program), and includes the kit's
 * sky130_fd_sc_hd SPICE and the device models; see the smoke bench for both.
 * vdd: the VBUF level, for the bridge thresholds (0.3 and 0.7 vdd) and the dac_bridge high level.
-.subckt cavsel_host CLK RST_N Q0 Q1 Q2 Q3 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE
-+ RD0 RD1 RD2 RD3 DONE BUSY FIN VBUF VSS vdd=1.8
 
 * analog to digital; the host Verilog keeps the last known level while an input is between the
 * thresholds; bridge delays set to 10 ps (the XSPICE default is 1 ns)

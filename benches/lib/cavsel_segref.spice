@@ -1,19 +1,19 @@
-* cavsel_segref: bench-side reference of the segment-saving row (DR-4). Not IP, never in the product.
+.subckt cavsel_segref VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
+* Bench-side reference of the segment-saving row. Not IP, never in the product.
 * The macro composition with its segmentation defeated: every segment switch is closed for good (S at
 * VDD, SB at VSS) and both segments' precharge is released together by PCH, so that a read discharges
 * one line of every local pair in both segments (32), every global line (16) and the selected data
-* lines (4), and the precharge rail VPC restores them all (the plan, Budgets: segment saving). The
+* lines (4), and the precharge rail VPC restores them all. The
 * segment bench checks the swing of both segments' lines in the selected columns. Everything else is
 * the product's: the same leaf cells, the same array, row decoder and column slices, the same wire loads.
-* Changes from the macro composition (the plan, Blocks and ports), and nothing more:
+* Changes from the macro composition, and nothing more:
 *  - the segment enables and the eight segment x column switch drivers are left out: their S and SB
 *    lines are the rails here, so their wire loads are left out too;
 *  - both precharge controls take CE (CET) as their segment enable, so both PCB lines fall together
-*    when CE is high and PCH low, and the interlock still reads both far ends (DR-3).
+*    when CE is high and PCH low, and the interlock still reads both far ends.
 * Ports and pin order: those of cavsel_macro, so a bench drives both the same way.
 * The deck includes the macro composition first: it defines cavsel_array, cavsel_rowdec and
 * cavsel_colslice, which this file uses.
-.subckt cavsel_segref VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
 * --- input buffers (true T, complement C), as in the macro
 xia0 A0 A0T A0C VDD VSS cavsel_inbuf
 xia1 A1 A1T A1C VDD VSS cavsel_inbuf
@@ -31,10 +31,10 @@ xcs0 CET A1C A0C CS0 CSB0 VDD VSS cavsel_and3drv
 xcs1 CET A1C A0T CS1 CSB1 VDD VSS cavsel_and3drv
 xcs2 CET A1T A0C CS2 CSB2 VDD VSS cavsel_and3drv
 xcs3 CET A1T A0T CS3 CSB3 VDD VSS cavsel_and3drv
-* --- precharge control: both segments enabled by CE alone, so one PCH releases both (DR-4)
+* --- precharge control: both segments enabled by CE alone, so one PCH releases both
 xpc0 CET PCHB WEN PCB0 VDD VSS cavsel_pcctl
 xpc1 CET PCHB WEN PCB1 VDD VSS cavsel_pcctl
-* the interlock, as in the macro: wordline and write enable once a PCB far end reads off (DR-3)
+* the interlock, as in the macro: wordline and write enable once a PCB far end reads off
 xil WLEB WEB PCB0 PCB1 WLEN WEN VDD VSS cavsel_ilock
 * --- row decoder and array, as in the macro
 xrd A2T A3T A4T A5T WLEN CET WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

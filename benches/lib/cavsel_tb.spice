@@ -1,4 +1,5 @@
-* cavsel_tb: bench-side wrapper around the CAVSEL macro (not IP). The access controller runs in
+.subckt cavsel_tb CLKS CKEN RSTS VDD VPC VBUF VSS RD0 RD1 RD2 RD3 DONE BUSY FIN vdd=1.8
+* Bench-side wrapper around the CAVSEL macro (not IP). The access controller runs in
 * d_cosim (cavsel_host); its outputs reach the macro through kit standard-cell buffers on VBUF.
 * The 40 MHz bench clock enters through 1 kOhm into a kit NAND2 whose second input (CKEN, also
 * through 1 kOhm) stops the clock for the standby bench; reset enters through 1 kOhm.
@@ -6,7 +7,6 @@
 * Each Q pin carries a kit standard-cell input load (the controller's flop) plus 20 fF of wire.
 * Ports: CLKS (clock source, inverted by the NAND), CKEN, RSTS, VDD, VPC, VBUF, VSS, and the
 * observation outputs RD[3:0] DONE BUSY FIN; vdd: the bench supply level.
-.subckt cavsel_tb CLKS CKEN RSTS VDD VPC VBUF VSS RD0 RD1 RD2 RD3 DONE BUSY FIN vdd=1.8
 rclk CLKS CLKI 1k
 rcke CKEN CKEI 1k
 xclk CLKI CKEI VSS VSS VBUF VBUF CLK sky130_fd_sc_hd__nand2_1

@@ -1,5 +1,8 @@
-* cavsel_tb2: bench-side wrapper of the segment-saving bench (not IP): one access controller drives two
-* macros, the product and the reference of the segment-saving row (DR-4), in one deck.
+
+.subckt cavsel_tb2 CLKS CKEN RSTS VDD VPC VBUF VSS RD0 RD1 RD2 RD3 DONE BUSY FIN
++ RA0 RA1 RA2 RA3 RA4 RA5 RDI0 RDI1 RDI2 RDI3 RCE RPCH RWLE RSAE RWE vdd=1.8
+* Bench-side wrapper of the segment-saving bench (not IP): one access controller drives two
+* macros, the product and the reference of the segment-saving row, in one deck.
 * The controller runs once, in d_cosim (cavsel_host, whose kit buffers give the macro-side signals);
 * each of those signals then fans out through two more kit sky130_fd_sc_hd__buf_2 on VBUF, one to the
 * product and one to the reference, so both macros see the same edge, the same source impedance and
@@ -15,9 +18,6 @@
 * as instance xtb and takes the same cell start values (the same file, so the names match): called
 * xref in the deck, the reference's cells are xref.xtb.xdut... and start as the product's do.
 * vdd: the bench supply level.
-
-.subckt cavsel_tb2 CLKS CKEN RSTS VDD VPC VBUF VSS RD0 RD1 RD2 RD3 DONE BUSY FIN
-+ RA0 RA1 RA2 RA3 RA4 RA5 RDI0 RDI1 RDI2 RDI3 RCE RPCH RWLE RSAE RWE vdd=1.8
 rclk CLKS CLKI 1k
 rcke CKEN CKEI 1k
 xclk CLKI CKEI VSS VSS VBUF VBUF CLK sky130_fd_sc_hd__nand2_1

@@ -1,14 +1,5 @@
+// Bench-side host of the access controller for ngspice's d_cosim, running an access program.
 `timescale 1ns/1ps
-// cavsel_host: bench-side host for ngspice's d_cosim (Icarus, simulation="ivlng"). Not IP.
-// Holds cavsel_ctrl and a sequencer that runs an access program named by the plusarg
-// +prog:FILE (ngspice's parser rejects '=' inside sim_args, so the plusarg uses ':'; it also
-// lower-cases sim_args, so FILE is taken relative to the working directory and must be lower case).
-// Program lines: "W addr data" (write), "R addr expect" (read and compare), "I n" (n idle cycles,
-// counted while the controller is not busy); addr decimal 0..63, data and expect one hex digit,
-// n decimal; '#' starts a comment. An idle cycle is one the controller spends at rest. Each access is requested as soon as the controller can take it
-// (busy = 0 or done = 1, the controller's handshake) and its req is held until then; fin rises one
-// edge after the last access has completed. Read errors are printed by $display.
-// d_cosim ports: inputs, then outputs, each vector most significant bit first.
 module cavsel_host (
   input  wire       clk,
   input  wire       rst_n,
@@ -25,6 +16,15 @@ module cavsel_host (
   output wire       busy,
   output reg        fin
 );
+  // Holds cavsel_ctrl and a sequencer that runs an access program named by the plusarg
+  // +prog:FILE (ngspice's parser rejects '=' inside sim_args, so the plusarg uses ':'; it also
+  // lower-cases sim_args, so FILE is taken relative to the working directory and must be lower case).
+  // Program lines: "W addr data" (write), "R addr expect" (read and compare), "I n" (n idle cycles,
+  // counted while the controller is not busy); addr decimal 0..63, data and expect one hex digit,
+  // n decimal; '#' starts a comment. An idle cycle is one the controller spends at rest. Each access is requested as soon as the controller can take it
+  // (busy = 0 or done = 1, the controller's handshake) and its req is held until then; fin rises one
+  // edge after the last access has completed. Read errors are printed by $display.
+  // d_cosim ports: inputs, then outputs, each vector most significant bit first.
   // adc_bridge gives x between its 0.3 and 0.7 vdd thresholds, and 0->x->1 would be two rising
   // edges: each input keeps its last known level (the thresholds act as hysteresis).
   logic       clk_k = 1'b0, rst_k = 1'b1;

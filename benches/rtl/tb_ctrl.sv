@@ -1,12 +1,5 @@
+// Self-checking Icarus bench of the access controller on its own.
 `timescale 1ns/1ps
-// tb_ctrl: self-checking Icarus bench of cavsel_ctrl (no model of the macro).
-// Checks, half cycle by half cycle, the edge sequence of the plan, Access sequence, for reads and
-// writes from idle, back-to-back accesses with req held through the previous access, req pulses
-// while busy (ignored), and a reset asserted in each half cycle of a read and of a write: WLE, WE,
-// SAE and PCH at rest at once, every output known and at rest after reset, A/D/CE changing only
-// with WLE at 0 for a clock or more, and a full access after each reset.
-// Run: iverilog -g2012 -o build/rtl/tb_ctrl.vvp rtl/cavsel_ctrl.sv benches/rtl/tb_ctrl.sv && vvp build/rtl/tb_ctrl.vvp
-// Last line: "N passed, N failed".
 module tb_ctrl;
   localparam real T = 25.0;
 
@@ -18,6 +11,13 @@ module tb_ctrl;
   wire        done, busy, CE, PCH, WLE, SAE, WE;
 
   cavsel_ctrl dut (.*);
+  // Checks, half cycle by half cycle, the controller's edge sequence for reads and
+  // writes from idle, back-to-back accesses with req held through the previous access, req pulses
+  // while busy (ignored), and a reset asserted in each half cycle of a read and of a write: WLE, WE,
+  // SAE and PCH at rest at once, every output known and at rest after reset, A/D/CE changing only
+  // with WLE at 0 for a clock or more, and a full access after each reset.
+  // Run: iverilog -g2012 -o build/rtl/tb_ctrl.vvp rtl/cavsel_ctrl.sv benches/rtl/tb_ctrl.sv && vvp build/rtl/tb_ctrl.vvp
+  // Last line: "N passed, N failed".
 
   always #(T/2) clk = ~clk;               // rising edges at 12.5 + 25 k ns
 
@@ -106,7 +106,7 @@ module tb_ctrl;
   always @(A or D or CE) if (mon)
     ok(WLE === 1'b0 && $realtime - t_wle_fell >= T - 0.001,
        $sformatf("A/D/CE changed %0.3f ns after WLE fell (WLE=%b)", $realtime - t_wle_fell, WLE));
-  // no macro input pulses shorter than half a cycle (DR-2), in normal running
+  // no macro input pulses shorter than half a cycle, in normal running
   realtime t_last[7];
   initial foreach (t_last[k]) t_last[k] = -1.0e9;
   logic [6:0] mac_prev = 7'b0100000;
