@@ -10,7 +10,7 @@ NET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 all: netlist rtl layout
 
 # The main job: the pattern bench (whole macro and controller, 32 accesses) at the typical corner.
-sim: netlist rtl
+sim: netlist rtl layout
 	signoff sim signoff/cavsel.toml pattern --corner tt
 
 # The tests: measurement package known answers, generated inputs, the controller's Icarus bench.
@@ -19,7 +19,7 @@ test:
 
 # The wall time of the access bench at tt (reset, then three 100 ns accesses: 480 ns simulated),
 # with the time per simulated 100 ns. One run, one ngspice thread.
-walltime: netlist rtl
+walltime: netlist rtl layout
 	@t0=$$(date +%s.%N); signoff sim -j 1 signoff/cavsel.toml access --corner tt >/dev/null; \
 	t1=$$(date +%s.%N); \
 	python3 -c "import sys; w=float(sys.argv[2])-float(sys.argv[1]); print(f'access bench at tt: {w:.1f} s wall for 480 ns simulated, {w/4.8:.1f} s per 100 ns access')" $$t0 $$t1
@@ -31,7 +31,7 @@ crossings: netlist rtl layout
 	benches/crossings.sh
 
 # The sign-off, whole: its last line is the verdict (only SIGNOFF PASS is signed off).
-signoff: netlist rtl
+signoff: netlist rtl layout
 	signoff run signoff/cavsel.toml
 
 netlist: $(NET)

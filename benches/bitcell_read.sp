@@ -1,14 +1,4 @@
 CAVSEL bitcell_read: read current of one drawn cell into its local bitline at the precharge level
-* One cell xc stores 0 on its BL side (Q = 0, QB = vdd). The seven other cells of its 8-row segment
-* sit on the same BL/BLB pair with their wordlines low and the opposite data (Q = vdd), as the line's
-* load and leakage. BL and BLB are held at vdd by ideal sources, the precharged level of the local
-* lines; the wordline rises at 1 ns through a kit buffer. The read current is the current the cell
-* sinks from BL, averaged over 4..5 ns, once the wordline has settled.
-* Figure:
-*   read_ua  read current into the cell at the precharge level (the plan's timing budget: >= 20 uA
-*            into about 50 fF of bitline)
-* The run fails (no figure) if the read cell flips: Q must stay below QB.
-* {vdd} and the temperature come from the sign-off corner.
 
 vdd vdd 0 {vdd}
 vbl bl 0 {vdd}
@@ -53,6 +43,17 @@ xo7 bl blb 0 vdd 0 cavsel_bitcell
 .ic v(xr6.q)=0 v(xr6.qb)={vdd} v(xr7.q)=0 v(xr7.qb)={vdd} v(xr8.q)=0 v(xr8.qb)={vdd} v(xr9.q)=0 v(xr9.qb)={vdd} v(xr10.q)=0 v(xr10.qb)={vdd}
 .ic v(xr11.q)=0 v(xr11.qb)={vdd} v(xr12.q)=0 v(xr12.qb)={vdd} v(xr13.q)=0 v(xr13.qb)={vdd} v(xr14.q)=0 v(xr14.qb)={vdd} v(xr15.q)=0 v(xr15.qb)={vdd}
 
+* How the figure is taken:
+* One cell xc stores 0 on its BL side (Q = 0, QB = vdd). The seven other cells of its 8-row segment
+* sit on the same BL/BLB pair with their wordlines low and the opposite data (Q = vdd), as the line's
+* load and leakage. BL and BLB are held at vdd by ideal sources, the precharged level of the local
+* lines; the wordline rises at 1 ns through a kit buffer. The read current is the current the cell
+* sinks from BL, averaged over 4..5 ns, once the wordline has settled.
+* Figure:
+*   read_ua  read current into the cell at the precharge level (the plan's timing budget: >= 20 uA
+*            into about 50 fF of bitline)
+* The run fails (no figure) if the read cell flips: Q must stay below QB.
+* {vdd} and the temperature come from the sign-off corner.
 .control
 tran 5p 5n
 * vbl's current is negative when it delivers current into the line
