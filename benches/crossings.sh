@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
+set -u
 # Each block's shortest bench at the crossings of process, supply and temperature that the
 # specification's ranges allow beyond the five sign-off corners; run by hand (make crossings), not in
 # CI. Each run's printout is kept in build/crossings/BENCH-CROSSING.log; the summary is the row lines.
-set -u
 cd "$(dirname "$0")/.."
 out=build/crossings
 mkdir -p "$out"

@@ -1,34 +1,160 @@
-Second review of the plan: cases that held
-==========================================
+CAVSEL review table
+===================
 
-A second review read the plan and the specification (nothing simulated) and raised three cases.
-Each held for the plan as written; this file says, briefly, what each was and what the project did.
-Tests, results and the runs that made them are rows of the project's review table (the review
-table, section "Second review of the plan").
+One row for each finding of the plan's design review (DR-1 to DR-15), and for the three cases of a
+second review of the plan (which read the plan and the specification; nothing was simulated for it).
+Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
+covers it, its result and the run that made it. "The CI run" is ``.ci/run`` of this landing on a
+fresh clone with an empty HOME (the README's run notes name its commit); every figure it gives is
+from the macro with the drawn cell and slice extracted (C only) and every other leaf from its
+schematic, unless the row says otherwise. Rows not built yet say so and stand in ``signoff/pending``.
 
-1. A reset in mid-access could open another row
------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 18 7 20 25 22 8
 
-With the plan's reset, the address can be cleared while the falling-edge wordline enable is still
-high, so a second row of the same segment opens onto bitlines that still hold the accessed row's
-data and its differing cells flip. Fixed in the controller: the reset forces WLE, WE and SAE low and
-PCH high at once, with no clock; A, D, CE and the sequencer clear only after the reset has passed two
-rising-edge flops, a clock or more after the wordline has fallen. A transistor bench (reset_phase)
-resets the whole circuit in four phases of a read and of a write and checks every cell after each.
-
-2. Cell margins were checked without mismatch
----------------------------------------------
-
-Only the sense amplifier had mismatch samples, so a cell whose nominal write or read margin is about
-1.5 sigma would pass every nominal bench while some cells of the array fail. Fixed in the benches,
-before the cell is drawn: the static write margin against the real write path at sf -40 C and the
-static read noise margin at fs 85 C run with 30 fixed-seed mismatch samples, and each row requires
-the mean to be at least 5 sigma above zero (sigma over mean at most 0.2).
-
-3. Flips counted only at the end can miss a stray write
--------------------------------------------------------
-
-If flips are counted once at the end, a stray write made by the first pass and undone by the inverse
-pass leaves no trace. Fixed in the pattern bench: every cell outside the eight words is sampled after
-every access, and a cell that left its start value at any sample counts as a flip even if a later
-write restored it.
+   * - Failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+     - Result
+     - Run
+   * - DR-1 Every wordline on at rest: the planned single inverter after the NOR made WL active low
+     - serious
+     - NOR2 then two tapered inverters in the wordline driver, an even number of inversions
+     - bench rowdec: enable low over 32 slots, enable high for all 16 addresses, each wordline on a
+       row of 16 drawn cells; rows rowdec_rest, rowdec_select, rowdec_addresses (five corners),
+       wordline_rise (ss); the standby bench's highest wordline at rest, row wordline_rest (tt, ff)
+     - @DR1
+     - the CI run
+   * - DR-2 Decode glitches on SAE, PCH and WE from a binary phase count
+     - serious
+     - every macro input the direct output of a flop, Gray-coded phase, rdata registered at C3 rise
+     - the controller's Icarus bench (``make test``) checks every output half cycle by half cycle at
+       zero delay; the gate-level test with cell delays and the list of each macro port's driver
+       come with the controller's flow
+     - zero-delay bench: no failed check. With cell delays: not built (pending: controller_flow)
+     - the CI run (make test)
+   * - DR-3 Clock stopped between precharge release and wordline; write driver against precharge
+     - serious
+     - PCH and WLE on the same falling edge; wordline and write enables gated by the far end of the
+       selected precharge line; precharge returns only after the internal write enable falls
+     - bench clockstop: the clock stopped 10 us at two points inside C1 of a read and of a write at
+       fs 85 C; rows clockstop_row, clockstop_read, clockstop_fight
+     - @DR3
+     - the CI run
+   * - DR-4 Segment-saving row passes on a false reference
+     - serious
+     - bitline energy at the precharge rail VPC; the reference is the same cells with every switch
+       closed and both segments released, one deck with the product
+     - bench segment (second read of two); no ratio unless both of the reference's segments swing to
+       within 10% of ground; stretch row segment_saving
+     - @DR4
+     - the CI run
+   * - DR-5 Read energy under-costed at ff
+     - serious
+     - a segment switch closes only for the selected segment and column; re-costed budget
+     - bench access at all five corners, rows read_energy and write_energy. The per-line breakdown
+       from the model's block runs comes with the model
+     - @DR5
+     - the CI run
+   * - DR-6 Write at sf -40 C is a static ratio, not a time
+     - serious
+     - cell pull-up 0.42/0.35 um; write path through switch and mux transmission gates
+     - bench write_margin at sf on the drawn cell: trip level on BL from a quasi-static ramp that
+       starts from the held state, against the level the write path holds BL at, nominal and 30
+       mismatch samples, and a transient write on a loaded local line; rows write_margin,
+       write_margin_mismatch, write_transient; also at the five crossings (crossings document)
+     - @DR6
+     - the CI run; make crossings
+   * - DR-7 Leakage at ff 85 C 1.98 V has no basis
+     - serious
+     - long-L pull-ups in the cell; long-L or stacked devices where the periphery sits off at rest
+     - bench leak_um at tt and ff (rows leak_pfet_periphery, leak_pfet_cell, leak_nfet_cell); bench
+       standby at tt and ff. The breakdown by block comes with the model's block runs
+     - @DR7
+     - the CI run
+   * - DR-8 CI run time
+     - serious
+     - one access timed first; ``minutes`` on every macro bench; one deck for the segment bench;
+       KLU; only measured nodes saved
+     - ``make walltime``, run once by hand since this landing (it left CI), and each bench's
+       CPU-minutes in the README's run notes
+     - @DR8
+     - make walltime; the CI run
+   * - DR-9 CI does not fit a two-core CI machine
+     - serious
+     - the sign-off's CPU-minutes are a budget of 200; 1 ns step caps on access, average, reset_phase
+       and segment (each moved no figure by more than 0.4%); the write-margin trip level from one
+       ramp (0.2% from the 1 mV DC sweep); faults aimed at benches of seconds; make walltime out of
+       CI; runs at once the smaller of the cores and the memory in 4 GB runs
+     - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
+     - @DR9
+     - the CI run
+   * - DR-10 Circuit faults in drawn leaves stop being caught
+     - serious
+     - the circuit slip sits in the sense amplifier's leaf schematic and is aimed at the sense
+       amplifier's own bench, which simulates that leaf from its schematic; a drawn cell's slip is
+       a layout slip
+     - fault_circuit (inputs of the input pair crossed) against row sa_alone_reads, in the
+       configuration of the macro
+     - @DR10
+     - the CI run
+   * - DR-11 The segment-saving reference must stay the same macro
+     - serious
+     - the reference composition uses the same slice and cell, which the sign-off supplies extracted
+       to both
+     - bench segment on the drawn slice and cell; the reference's swing check
+     - @DR11
+     - the CI run
+   * - DR-12 A layout fault that probes inner nets is voided, not caught
+     - serious
+     - DL, DLB, OUTP, OUTN, G0 to G3 and GB0 to GB3 are labelled on metal in the slice's top cell;
+       the layout slip is aimed at LVS
+     - fault_layout (the wordline contact of one access gate left out of the cell) against check
+       lvs, in the configuration of the cell
+     - @DR12
+     - the CI run
+   * - DR-13 The model is characterised on another netlist and counts leakage twice
+     - serious
+     - comes with the model: block runs on the extracted slice and cells, each term less its charge
+       at rest
+     - the model bench
+     - not built (pending: model_agreement)
+     - none
+   * - DR-14 Leakage against temperature from a model fitted at one temperature
+     - moderate
+     - comes with the model: leakage at three temperatures per corner, log-interpolated
+     - a make target against the standby bench at -40, 27 and 85 C
+     - not built (pending with the model)
+     - none
+   * - DR-15 Sense-amplifier kickback onto the selected line
+     - low
+     - none needed: the lines swing to the rail before SAE
+     - the access bench prints the high input's lowest level from SAE to the end of the read over
+       the four bits (high_input_min_mv); own row kickback_high_min at ss and ff, at least half the
+       lowest supply
+     - @DR15
+     - the CI run
+   * - Second review 1: a reset in mid-access opens another row
+     - serious
+     - the reset forces WLE, WE, SAE low and PCH high at once; A, D, CE clear two rising edges later
+     - bench reset_phase: a reset in four phases of a read and of a write, every cell checked after
+       each; rows reset_cells, reset_count (tt, fs); the controller's Icarus bench resets in each
+       half cycle
+     - @C1
+     - the CI run
+   * - Second review 2: cell margins checked without mismatch
+     - serious
+     - 30 fixed-seed mismatch samples on the write and the read margin, on the drawn cell
+     - benches write_margin (sf) and cell_margin (read noise margin, fs), rows
+       write_margin_mismatch and read_margin_mismatch (sigma over mean at most 0.2)
+     - @C2
+     - the CI run
+   * - Second review 3: a stray write undone before flips are counted
+     - serious
+     - every cell outside the eight words sampled after every access
+     - bench pattern, row no_flips, five corners; a unit test plants a flip that a later sample
+       undoes
+     - @C3
+     - the CI run

@@ -1,3 +1,4 @@
+load cavsel_bitcell
 # CAVSEL 6T bitcell, drawn under the kit's logic rules (no SRAM-rule relaxation).
 # Rows of diffusion as in a logic cell: NMOS row BL|A1|Q|N1|VSS|N2|QB|A2|BLB above the VSS rail,
 # PMOS row Q|P1|VDD|P2|QB under the VDD rail; gates vertical. Q and QB cross-couple on two li tracks
@@ -5,8 +6,6 @@
 # gate; BL and BLB are met2 edge to edge. Tiling: columns repeat at cell_w unmirrored; rows mirror
 # about the horizontal edges (VSS rail and p-tap shared below, VDD rail, n-tap and n-well above).
 # Coordinates in um on the 5 nm grid; x is left-right symmetric except the cross-coupling pads.
-
-load cavsel_bitcell
 box -2um -2um 6um 6um
 erase *
 erase labels

@@ -1,11 +1,10 @@
+load cavsel_colslice -force
 # CAVSEL column slice: four columns at the bitcell pitch, segment 1 at the top, segment 0 at the
 # bottom, mirrored. From the top edge down: L1/L1B enter on met2, precharge (VPC well), segment
 # switch N then P (VDD well), 4:1 mux P then N, the sense block, then segment 0's switch and
 # precharge mirrored, L0/L0B leaving at the bottom edge. Vertical lines are met2, horizontal control
 # lines met1 (edge to edge), the sense block's lines met3, global lines and rail straps met4 over it.
 # Coordinates in um on the 5 nm grid; "d" is the distance from the slice's outer edge of that half.
-
-load cavsel_colslice -force
 snap internal
 box -100um -100um 100um 100um
 select area

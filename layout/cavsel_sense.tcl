@@ -1,8 +1,8 @@
+load cavsel_sense -force
 # Sense block of the column slice: StrongARM (cavsel_sa), output latch (cavsel_dout), write driver
 # (cavsel_wdrv). Drawn on li, met1 and met2 only: the slice runs its lines over it on met3/met4.
 # Stack from the bottom: VSS rail, latch (N, P), VDD rail, SA PMOS, SA latch pair, SA input pair,
 # tail, VSS rail, write driver (N, P), VDD rail. The SA is centred on x = 6.
-load cavsel_sense -force
 snap internal
 # start from an empty cell even when an earlier build left one
 box -100um -100um 100um 100um

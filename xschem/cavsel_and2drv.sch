@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL AND2 line driver, true and complement: A B Y YB VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {AND2 line driver, true and complement} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=A}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=B}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=Y}

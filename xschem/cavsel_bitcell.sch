@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL 6T bitcell: BL BLB WL VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {6T bitcell} -400 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=BL}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=WL}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL two-stage line buffer (SAE): IN OUT VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Two-stage line buffer (SAE)} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 -170 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=VDD}

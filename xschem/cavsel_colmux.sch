@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL 4:1 column mux, transmission gates: GBL[3:0] GBLB[3:0] CS[3:0] CSB[3:0] DL DLB VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {4:1 column mux, transmission gates} -400 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=GBL0}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=GBL1}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=GBL2}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL sense output latch: OUTP OUTN Q VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Sense output latch} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=OUTP}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=OUTN}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=Q}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL precharge-off interlock: WLEB WEB FAR0 FAR1 WLEN WEN VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Precharge-off interlock} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=WLEB}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=WEB}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=FAR0}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL control input buffer, true and complement: IN T C VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Control input buffer, true and complement} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 -170 0 0 {name=p2 lab=T}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=C}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL precharge control and line driver, one per segment: SEGEN PCHB WEN PCB VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Precharge control and line driver, one per segment} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=SEGEN}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=PCHB}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=WEN}

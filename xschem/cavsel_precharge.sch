@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL bitline precharge and equalise: BL BLB PCB VPC} -400 -260 0 0 0.4 0.4 {}
+T {Bitline precharge and equalise} -400 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=BL}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=PCB}

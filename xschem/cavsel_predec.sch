@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL 2:4 predecoder, static NAND, active-low outputs: A1 A0 EN PB[3:0]} -400 -260 0 0 0.4 0.4 {}
+T {2:4 predecoder, static NAND, active-low outputs} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=A1}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=A0}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=EN}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL StrongARM sense amplifier: INP INN SAE OUTP OUTN VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {StrongARM sense amplifier} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=SAE}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL segment switch, one transmission gate per line: LBL LBLB GBL GBLB S SB VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Segment switch, one transmission gate per line} -400 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=LBL}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=LBLB}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=GBL}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL write driver, tri-state: D WE DL DLB VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Write driver, tri-state} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=D}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=WE}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=DL}

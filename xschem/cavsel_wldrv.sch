@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CAVSEL wordline driver: NOR2 then two tapered inverters: PA_B PB_B WL VDD VSS} -400 -260 0 0 0.4 0.4 {}
+T {Wordline driver: NOR2 then two tapered inverters} -400 -260 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=PA_B}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=PB_B}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=WL}
