@@ -3,17 +3,25 @@ CAVSEL rowdec: row decoder states with every address, enable low and high
 .include $ROOT/spice/cavsel_array.spice
 
 .param T=8n
+* hi: 0 for the run of slots 0..31 (enable low), 1 for the run of the enable-high slots
+.param hi=0
 vdd vdd 0 {vdd}
 vbl vbl 0 {vdd}
 
 * stimulus: 100 ps edges into the buffers
-va2 a2s 0 pulse(0 {vdd} {1*T} 100p 100p {1*T-100p} {2*T})
-va3 a3s 0 pulse(0 {vdd} {2*T} 100p 100p {2*T-100p} {4*T})
-va4 a4s 0 pulse(0 {vdd} {4*T} 100p 100p {4*T-100p} {8*T})
-va5 a5s 0 pulse(0 {vdd} {8*T} 100p 100p {8*T-100p} {16*T})
-vce ces 0 pwl(0 0 {16*T} 0 {16*T+100p} {vdd})
+va2 a2m 0 pulse(0 {(1-hi)*vdd} {1*T} 100p 100p {1*T-100p} {2*T})
+va3 a3m 0 pulse(0 {(1-hi)*vdd} {2*T} 100p 100p {2*T-100p} {4*T})
+va4 a4m 0 pulse(0 {(1-hi)*vdd} {4*T} 100p 100p {4*T-100p} {8*T})
+va5 a5m 0 pulse(0 {(1-hi)*vdd} {8*T} 100p 100p {8*T-100p} {16*T})
+* the enable-high run counts one slot behind, from address 15 (its slot 0 is slot 31 of the sequence,
+* so the decoder comes to the first enabled slot from the same state); in series with the above
+va2h a2s a2m pulse({hi*vdd} 0 {1*T} 100p 100p {1*T-100p} {2*T})
+va3h a3s a3m pulse({hi*vdd} 0 {1*T} 100p 100p {2*T-100p} {4*T})
+va4h a4s a4m pulse({hi*vdd} 0 {1*T} 100p 100p {4*T-100p} {8*T})
+va5h a5s a5m pulse({hi*vdd} 0 {1*T} 100p 100p {8*T-100p} {16*T})
+vce ces 0 pwl(0 {hi*vdd} {16*T} {hi*vdd} {16*T+100p} {vdd})
 * WLEN rises 2 ns into each slot from slot 32 on and falls 4.5 ns later, 1.5 ns before the address moves
-vwle wles 0 pulse(0 {vdd} {32*T+2n} 100p 100p 4.4n {T})
+vwle wles 0 pulse(0 {hi*vdd} {T + 2n} 100p 100p 4.4n {T})
 * kit buffers: A VGND VNB VPB VPWR X
 xba2 a2s 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
 xba3 a3s 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
@@ -146,6 +154,10 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 *   slots  0..15  CE low,  WLEN low   (at rest)
 *   slots 16..31  CE high, WLEN low   (an access before the wordline enable: C0 to C1 fall)
 *   slots 32..47  CE high, WLEN pulsed 4.5 ns in each slot, the address steady around it
+* Slots 0..31 and slots 31..47 are two runs of the deck (hi = 0, then 1), so that only the second,
+* which times the wordline rise, takes the 0.1 ns step cap; the second starts at slot 31's address
+* and state. Against one 0.1 ns run of all 48 slots: the same counts, wl_rise_ns 0.90977 against
+* 0.91139 ns at ss (0.2%).
 * Figures:
 *   en_low_high    over slots 0..31, the count of (slot, wordline) pairs whose wordline rises above
 *                  half supply anywhere in the slot: must be 0
@@ -158,7 +170,9 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 * The run fails with no wl_rise_ns when an addressed wordline never crosses half supply.
 .control
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
-tran 10p 384n 0 100p
+* the enable-low phase alone first, whose figure is a count of wordlines above half supply: a 0.5 ns
+* step cap; then the enable-high phase, whose rise time needs 0.1 ns, as a run of its own
+tran 10p 256n 0 500p
 * a uniform 10 ps grid, so that slots are index ranges
 linearize v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
 let vh = 0.5 * v(vdd)[0]
@@ -178,20 +192,30 @@ foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
     end
   end
 end
-* enable high: slots 32..47, address k = slot - 32, wordline k addressed in slot 32 + k
+set nlow_s = $&nlow
+alterparam hi = 1
+reset
+tran 10p 136n 0 100p
+linearize v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
+let vh = 0.5 * v(vdd)[0]
+let dt = time[1] - time[0]
+let nslot = 8n / dt
+let nlow = $nlow_s
+* enable high: the second run's slots 1..16 stand for slots 32..47 of the sequence; address k,
+* wordline k addressed in slot k + 1
 let nerr = 0
 let nmiss = 0
 let naddr = 0
 let rise_max = 0
 let k = 0
 foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-  let i1 = (32 + k) * nslot
+  let i1 = (k + 1) * nslot
   let i2 = i1 + nslot - 1
-  * unaddressed: the slots before and after its own (slots 32..47 less slot 32 + k)
+  * unaddressed: the slots before and after its own
   if k > 0
-    if vecmax(v($w)[32*nslot,i1-1]) > vh
-      let s = 32
-      while s < 32 + k
+    if vecmax(v($w)[nslot,i1-1]) > vh
+      let s = 1
+      while s < k + 1
         if vecmax(v($w)[s*nslot,(s+1)*nslot-1]) > vh
           let nerr = nerr + 1
         end
@@ -200,9 +224,9 @@ foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
     end
   end
   if k < 15
-    if vecmax(v($w)[i2+1,48*nslot-1]) > vh
-      let s = 33 + k
-      while s < 48
+    if vecmax(v($w)[i2+1,17*nslot-1]) > vh
+      let s = 2 + k
+      while s < 17
         if vecmax(v($w)[s*nslot,(s+1)*nslot-1]) > vh
           let nerr = nerr + 1
         end
