@@ -25,7 +25,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - bench rowdec: enable low over 32 slots, enable high for all 16 addresses, each wordline on a
        row of 16 drawn cells; rows rowdec_rest, rowdec_select, rowdec_addresses (five corners),
        wordline_rise (ss); the standby bench's highest wordline at rest, row wordline_rest (tt, ff)
-     - @DR1
+     - met at all five corners: 0 wordlines high with the enable low, 0 errors with it high, 16 addresses; slowest rise 0.910 ns at ss against the plan's 1 ns (0.82 ns on the last landing's schematic: each drawn cell adds 0.99 fF of wordline wiring against the 0.45 fF estimate); highest wordline at rest 1.8e-6 mV at tt, 4.3e-6 mV at ff
      - the CI run
    * - DR-2 Decode glitches on SAE, PCH and WE from a binary phase count
      - serious
@@ -41,7 +41,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        selected precharge line; precharge returns only after the internal write enable falls
      - bench clockstop: the clock stopped 10 us at two points inside C1 of a read and of a write at
        fs 85 C; rows clockstop_row, clockstop_read, clockstop_fight
-     - @DR3
+     - met at fs 85 C: 0 cells of the row changed, 0 read errors; mean current over a stop 0.53 uA (a fight would draw about 400 uA a bit); peaks of 465 uA at C1 and 614 uA at C3 are the lines' charge and restore
      - the CI run
    * - DR-4 Segment-saving row passes on a false reference
      - serious
@@ -49,14 +49,14 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        closed and both segments released, one deck with the product
      - bench segment (second read of two); no ratio unless both of the reference's segments swing to
        within 10% of ground; stretch row segment_saving
-     - @DR4
+     - stretch row met: 48.5 to 49.4% (plan 50%); the product's unselected segment stays at vdd
      - the CI run
    * - DR-5 Read energy under-costed at ff
      - serious
      - a segment switch closes only for the selected segment and column; re-costed budget
      - bench access at all five corners, rows read_energy and write_energy. The per-line breakdown
        from the model's block runs comes with the model
-     - @DR5
+     - read 2.16 to 3.54 pJ (ff) against the plan's 4.5 pJ and the limit of 6; write 1.94 to 2.97 pJ. Against the last landing's schematic (2.11 pJ at tt) the drawn slice's 211 fF of wiring adds 0.7 pJ
      - the CI run
    * - DR-6 Write at sf -40 C is a static ratio, not a time
      - serious
@@ -65,14 +65,14 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        starts from the held state, against the level the write path holds BL at, nominal and 30
        mismatch samples, and a transient write on a loaded local line; rows write_margin,
        write_margin_mismatch, write_transient; also at the five crossings (crossings document)
-     - @DR6
+     - met on the drawn cell: it trips at 686.7 mV on BL, the path holds BL at 33.0 mV against the cell's 10.3 uA: margin 653.7 mV; 30 samples sigma/mean 0.085; the transient write completes. The path is 3.2 kOhm there, above the plan's 1.5 kOhm, as on the schematic; at the crossings the margin is 576 mV or more
      - the CI run; make crossings
    * - DR-7 Leakage at ff 85 C 1.98 V has no basis
      - serious
      - long-L pull-ups in the cell; long-L or stacked devices where the periphery sits off at rest
      - bench leak_um at tt and ff (rows leak_pfet_periphery, leak_pfet_cell, leak_nfet_cell); bench
        standby at tt and ff. The breakdown by block comes with the model's block runs
-     - @DR7
+     - met: at ff 85 C 3.1 pA/um (p, L 0.25), 1.0 (p, L 0.35), 44.7 (n, L 0.15) against 10, 10 and 100; standby 4.49 nA at tt (plan 100 nA, limit 300) and 19.9 nA at ff (plan 2.5 uA)
      - the CI run
    * - DR-8 CI run time
      - serious
@@ -80,7 +80,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        KLU; only measured nodes saved
      - ``make walltime``, run once by hand since this landing (it left CI), and each bench's
        CPU-minutes in the README's run notes
-     - @DR8
+     - one access bench at tt: 106.8 s wall for 480 ns simulated, 22.3 s per 100 ns access (162 s on the last landing's schematic with a 0.2 ns step cap)
      - make walltime; the CI run
    * - DR-9 CI does not fit a two-core CI machine
      - serious
@@ -89,7 +89,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        ramp (0.2% from the 1 mV DC sweep); faults aimed at benches of seconds; make walltime out of
        CI; runs at once the smaller of the cores and the memory in 4 GB runs
      - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
-     - @DR9
+     - 200.8 CPU-minutes for the sign-off in the second CI run (196.5 in the first), at the budget of 200; .ci/run 2454 s on 8 cores; about 100 minutes expected on two
      - the CI run
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious
@@ -98,14 +98,14 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        a layout slip
      - fault_circuit (inputs of the input pair crossed) against row sa_alone_reads, in the
        configuration of the macro
-     - @DR10
+     - caught: with the patch the sense amplifier alone resolves reads wrongly and row sa_alone_reads fails (faults: 1 of 1 passed)
      - the CI run
    * - DR-11 The segment-saving reference must stay the same macro
      - serious
      - the reference composition uses the same slice and cell, which the sign-off supplies extracted
        to both
      - bench segment on the drawn slice and cell; the reference's swing check
-     - @DR11
+     - the reference's discharging lines reach -15 to -33 mV in both segments at all five corners (within 10% of ground); ratio 48.5 to 49.4%
      - the CI run
    * - DR-12 A layout fault that probes inner nets is voided, not caught
      - serious
@@ -113,7 +113,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        the layout slip is aimed at LVS
      - fault_layout (the wordline contact of one access gate left out of the cell) against check
        lvs, in the configuration of the cell
-     - @DR12
+     - caught: LVS of the patched cell fails (faults: 1 of 1 passed in the cell's configuration)
      - the CI run
    * - DR-13 The model is characterised on another netlist and counts leakage twice
      - serious
@@ -134,7 +134,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - the access bench prints the high input's lowest level from SAE to the end of the read over
        the four bits (high_input_min_mv); own row kickback_high_min at ss and ff, at least half the
        lowest supply
-     - @DR15
+     - printed at all five corners: lowest high input 1133 mV at ss (a 0.49 V dip from 1.62 V) and 1326 mV at ff, 1081 mV at sf; the rows at ss and ff are met
      - the CI run
    * - Second review 1: a reset in mid-access opens another row
      - serious
@@ -142,19 +142,19 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - bench reset_phase: a reset in four phases of a read and of a write, every cell checked after
        each; rows reset_cells, reset_count (tt, fs); the controller's Icarus bench resets in each
        half cycle
-     - @C1
+     - met at tt and fs: 8 resets where meant, 0 cells changed, 0 read errors
      - the CI run
    * - Second review 2: cell margins checked without mismatch
      - serious
      - 30 fixed-seed mismatch samples on the write and the read margin, on the drawn cell
      - benches write_margin (sf) and cell_margin (read noise margin, fs), rows
        write_margin_mismatch and read_margin_mismatch (sigma over mean at most 0.2)
-     - @C2
+     - met on the drawn cell: write margin sigma/mean 0.085 at sf, read noise margin sigma/mean 0.050 at fs (both at most 0.2)
      - the CI run
    * - Second review 3: a stray write undone before flips are counted
      - serious
      - every cell outside the eight words sampled after every access
      - bench pattern, row no_flips, five corners; a unit test plants a flip that a later sample
        undoes
-     - @C3
+     - met at all five corners: 0 flips, 0 errors, 32 accesses
      - the CI run

@@ -12,8 +12,9 @@
 *  - both precharge controls take CE (CET) as their segment enable, so both PCB lines fall together
 *    when CE is high and PCH low, and the interlock still reads both far ends.
 * Ports and pin order: those of cavsel_macro, so a bench drives both the same way.
-* The deck includes the macro composition first: it defines cavsel_array, cavsel_rowdec and
-* cavsel_colslice, which this file uses.
+* The deck includes the macro composition first: it defines cavsel_array and cavsel_rowdec, which this
+* file uses; cavsel_colslice and cavsel_bitcell are the drawn cells, which the sign-off supplies as
+* extracted to the product and the reference alike.
 * --- input buffers (true T, complement C), as in the macro
 xia0 A0 A0T A0C VDD VSS cavsel_inbuf
 xia1 A1 A1T A1C VDD VSS cavsel_inbuf
