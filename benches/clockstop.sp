@@ -81,9 +81,10 @@ save v(fin) v(busy) v(vdd) i(vdd) i(vpc) v(xtb.clk) v(cken)
 + v(xtb.xdut.xarr.xs0.xr5.xc9.q) v(xtb.xdut.xarr.xs0.xr5.xc10.q) v(xtb.xdut.xarr.xs0.xr5.xc11.q)
 + v(xtb.xdut.xarr.xs0.xr5.xc12.q) v(xtb.xdut.xarr.xs0.xr5.xc13.q) v(xtb.xdut.xarr.xs0.xr5.xc14.q)
 + v(xtb.xdut.xarr.xs0.xr5.xc15.q)
-* steps of at most 5 ns: the source's breakpoints and the truncation error resolve every edge (the
-* figures agree within 0.1% with 0.5 ns steps on a 1 us stop at fs)
-tran 0.1n 40.5u 0 5n
+* steps of at most 50 ns: the sources' breakpoints and the truncation error resolve every edge, and
+* the stops are quiet (at fs every figure agreed within 0.01% with 5 ns steps, which agreed within
+* 0.1% with 0.5 ns steps on a 1 us stop)
+tran 0.1n 40.5u 0 50n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"
   quit 1

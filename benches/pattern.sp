@@ -35,7 +35,8 @@ xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={v
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/pattern.prog pattern.prog
 save v(fin) v(done) v(rd0) v(rd1) v(rd2) v(rd3) v(vdd)
-tran 1n 3450n 0 1n
+* the program ends (FIN) at 3362.6 ns at every corner; the run stops 12 ns later
+tran 1n 3375n 0 1n
 let half = 0.5*v(vdd)[0]
 if vecmax(v(fin)) < half
   echo "ERROR: FIN never rose: the program did not finish (d_cosim not loaded, or accesses hung)"

@@ -170,9 +170,10 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 * The run fails with no wl_rise_ns when an addressed wordline never crosses half supply.
 .control
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
-* the enable-low phase alone first, whose figure is a count of wordlines above half supply: a 0.5 ns
-* step cap; then the enable-high phase, whose rise time needs 0.1 ns, as a run of its own
-tran 10p 256n 0 500p
+* the enable-low phase alone first, whose figure is a count of wordlines above half supply: a 2 ns
+* step cap (the same counts and rise time as with 0.5 ns at ss); then the enable-high phase, whose
+* rise time needs 0.1 ns (0.2 ns moved it 2.7% at ss), as a run of its own
+tran 10p 256n 0 2n
 * a uniform 10 ps grid, so that slots are index ranges
 linearize v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(wlen) v(vdd)
 let vh = 0.5 * v(vdd)[0]

@@ -21,8 +21,8 @@ vbuf vbuf 0 {vdd}
 * 40 MHz: the NAND inverts, so CLK rises at 12.5 + 25k ns; 200 ps source edges
 vclk clks 0 pulse({vdd} 0 12.4n 200p 200p 12.3n 25n)
 vcke cken 0 {vdd}
-* reset low for the first two clock cycles
-vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd})
+* reset low for the first clock cycle (the lines precharge from 0.3 ns on, long before the first read)
+vrst rsts 0 pwl(0 0 25n 0 25.2n {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin
 + ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle rsae rwe cavsel_tb2 vdd={vdd}
 xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle rsae rwe rq0 rq1 rq2 rq3
@@ -56,11 +56,10 @@ xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle 
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/segment.prog segment.prog
-tran 0.1n 370n 0 1n
-if vecmax(v(fin)) < 0.5*v(vdd)[0]
-  echo "ERROR: FIN never rose: the program did not finish"
-  quit 1
-end
+* the run ends 3 ns after the second read's window (PCH falls at 150.4 and 250.4 ns, the window ends
+* at 312.9 ns), before the program's FIN: the post fails if the window is not wholly simulated and
+* checks both Q words itself
+tran 0.1n 316n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata segment.dat all

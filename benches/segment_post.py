@@ -77,6 +77,9 @@ def main():
         raise MeasureError(f"PCH falls differ by {abs(f_prod[1] - f_ref[1]) * 1e9:.3f} ns")
     t0 = f_prod[1] - T_C0_TO_PCH
     t1 = t0 + T_ACCESS
+    if t[-1] < t1:
+        raise MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the second read's window ends "
+                           f"at {t1 * 1e9:.1f} ns")
 
     # both macros must have read the word
     for name, q in (("product", "xtb.q"), ("reference", "rq")):
