@@ -74,70 +74,70 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 cavsel_arow
 
 * start values: a checkerboard
-.ic v(xr0.xc0.q)=0 v(xr0.xc0.qb)={vdd} v(xr0.xc1.q)={vdd} v(xr0.xc1.qb)=0 v(xr0.xc2.q)=0 v(xr0.xc2.qb)={vdd} v(xr0.xc3.q)={vdd} v(xr0.xc3.qb)=0
-+ v(xr0.xc4.q)=0 v(xr0.xc4.qb)={vdd} v(xr0.xc5.q)={vdd} v(xr0.xc5.qb)=0 v(xr0.xc6.q)=0 v(xr0.xc6.qb)={vdd} v(xr0.xc7.q)={vdd} v(xr0.xc7.qb)=0
-+ v(xr0.xc8.q)=0 v(xr0.xc8.qb)={vdd} v(xr0.xc9.q)={vdd} v(xr0.xc9.qb)=0 v(xr0.xc10.q)=0 v(xr0.xc10.qb)={vdd} v(xr0.xc11.q)={vdd} v(xr0.xc11.qb)=0
-+ v(xr0.xc12.q)=0 v(xr0.xc12.qb)={vdd} v(xr0.xc13.q)={vdd} v(xr0.xc13.qb)=0 v(xr0.xc14.q)=0 v(xr0.xc14.qb)={vdd} v(xr0.xc15.q)={vdd} v(xr0.xc15.qb)=0
-.ic v(xr1.xc0.q)={vdd} v(xr1.xc0.qb)=0 v(xr1.xc1.q)=0 v(xr1.xc1.qb)={vdd} v(xr1.xc2.q)={vdd} v(xr1.xc2.qb)=0 v(xr1.xc3.q)=0 v(xr1.xc3.qb)={vdd}
-+ v(xr1.xc4.q)={vdd} v(xr1.xc4.qb)=0 v(xr1.xc5.q)=0 v(xr1.xc5.qb)={vdd} v(xr1.xc6.q)={vdd} v(xr1.xc6.qb)=0 v(xr1.xc7.q)=0 v(xr1.xc7.qb)={vdd}
-+ v(xr1.xc8.q)={vdd} v(xr1.xc8.qb)=0 v(xr1.xc9.q)=0 v(xr1.xc9.qb)={vdd} v(xr1.xc10.q)={vdd} v(xr1.xc10.qb)=0 v(xr1.xc11.q)=0 v(xr1.xc11.qb)={vdd}
-+ v(xr1.xc12.q)={vdd} v(xr1.xc12.qb)=0 v(xr1.xc13.q)=0 v(xr1.xc13.qb)={vdd} v(xr1.xc14.q)={vdd} v(xr1.xc14.qb)=0 v(xr1.xc15.q)=0 v(xr1.xc15.qb)={vdd}
-.ic v(xr2.xc0.q)=0 v(xr2.xc0.qb)={vdd} v(xr2.xc1.q)={vdd} v(xr2.xc1.qb)=0 v(xr2.xc2.q)=0 v(xr2.xc2.qb)={vdd} v(xr2.xc3.q)={vdd} v(xr2.xc3.qb)=0
-+ v(xr2.xc4.q)=0 v(xr2.xc4.qb)={vdd} v(xr2.xc5.q)={vdd} v(xr2.xc5.qb)=0 v(xr2.xc6.q)=0 v(xr2.xc6.qb)={vdd} v(xr2.xc7.q)={vdd} v(xr2.xc7.qb)=0
-+ v(xr2.xc8.q)=0 v(xr2.xc8.qb)={vdd} v(xr2.xc9.q)={vdd} v(xr2.xc9.qb)=0 v(xr2.xc10.q)=0 v(xr2.xc10.qb)={vdd} v(xr2.xc11.q)={vdd} v(xr2.xc11.qb)=0
-+ v(xr2.xc12.q)=0 v(xr2.xc12.qb)={vdd} v(xr2.xc13.q)={vdd} v(xr2.xc13.qb)=0 v(xr2.xc14.q)=0 v(xr2.xc14.qb)={vdd} v(xr2.xc15.q)={vdd} v(xr2.xc15.qb)=0
-.ic v(xr3.xc0.q)={vdd} v(xr3.xc0.qb)=0 v(xr3.xc1.q)=0 v(xr3.xc1.qb)={vdd} v(xr3.xc2.q)={vdd} v(xr3.xc2.qb)=0 v(xr3.xc3.q)=0 v(xr3.xc3.qb)={vdd}
-+ v(xr3.xc4.q)={vdd} v(xr3.xc4.qb)=0 v(xr3.xc5.q)=0 v(xr3.xc5.qb)={vdd} v(xr3.xc6.q)={vdd} v(xr3.xc6.qb)=0 v(xr3.xc7.q)=0 v(xr3.xc7.qb)={vdd}
-+ v(xr3.xc8.q)={vdd} v(xr3.xc8.qb)=0 v(xr3.xc9.q)=0 v(xr3.xc9.qb)={vdd} v(xr3.xc10.q)={vdd} v(xr3.xc10.qb)=0 v(xr3.xc11.q)=0 v(xr3.xc11.qb)={vdd}
-+ v(xr3.xc12.q)={vdd} v(xr3.xc12.qb)=0 v(xr3.xc13.q)=0 v(xr3.xc13.qb)={vdd} v(xr3.xc14.q)={vdd} v(xr3.xc14.qb)=0 v(xr3.xc15.q)=0 v(xr3.xc15.qb)={vdd}
-.ic v(xr4.xc0.q)=0 v(xr4.xc0.qb)={vdd} v(xr4.xc1.q)={vdd} v(xr4.xc1.qb)=0 v(xr4.xc2.q)=0 v(xr4.xc2.qb)={vdd} v(xr4.xc3.q)={vdd} v(xr4.xc3.qb)=0
-+ v(xr4.xc4.q)=0 v(xr4.xc4.qb)={vdd} v(xr4.xc5.q)={vdd} v(xr4.xc5.qb)=0 v(xr4.xc6.q)=0 v(xr4.xc6.qb)={vdd} v(xr4.xc7.q)={vdd} v(xr4.xc7.qb)=0
-+ v(xr4.xc8.q)=0 v(xr4.xc8.qb)={vdd} v(xr4.xc9.q)={vdd} v(xr4.xc9.qb)=0 v(xr4.xc10.q)=0 v(xr4.xc10.qb)={vdd} v(xr4.xc11.q)={vdd} v(xr4.xc11.qb)=0
-+ v(xr4.xc12.q)=0 v(xr4.xc12.qb)={vdd} v(xr4.xc13.q)={vdd} v(xr4.xc13.qb)=0 v(xr4.xc14.q)=0 v(xr4.xc14.qb)={vdd} v(xr4.xc15.q)={vdd} v(xr4.xc15.qb)=0
-.ic v(xr5.xc0.q)={vdd} v(xr5.xc0.qb)=0 v(xr5.xc1.q)=0 v(xr5.xc1.qb)={vdd} v(xr5.xc2.q)={vdd} v(xr5.xc2.qb)=0 v(xr5.xc3.q)=0 v(xr5.xc3.qb)={vdd}
-+ v(xr5.xc4.q)={vdd} v(xr5.xc4.qb)=0 v(xr5.xc5.q)=0 v(xr5.xc5.qb)={vdd} v(xr5.xc6.q)={vdd} v(xr5.xc6.qb)=0 v(xr5.xc7.q)=0 v(xr5.xc7.qb)={vdd}
-+ v(xr5.xc8.q)={vdd} v(xr5.xc8.qb)=0 v(xr5.xc9.q)=0 v(xr5.xc9.qb)={vdd} v(xr5.xc10.q)={vdd} v(xr5.xc10.qb)=0 v(xr5.xc11.q)=0 v(xr5.xc11.qb)={vdd}
-+ v(xr5.xc12.q)={vdd} v(xr5.xc12.qb)=0 v(xr5.xc13.q)=0 v(xr5.xc13.qb)={vdd} v(xr5.xc14.q)={vdd} v(xr5.xc14.qb)=0 v(xr5.xc15.q)=0 v(xr5.xc15.qb)={vdd}
-.ic v(xr6.xc0.q)=0 v(xr6.xc0.qb)={vdd} v(xr6.xc1.q)={vdd} v(xr6.xc1.qb)=0 v(xr6.xc2.q)=0 v(xr6.xc2.qb)={vdd} v(xr6.xc3.q)={vdd} v(xr6.xc3.qb)=0
-+ v(xr6.xc4.q)=0 v(xr6.xc4.qb)={vdd} v(xr6.xc5.q)={vdd} v(xr6.xc5.qb)=0 v(xr6.xc6.q)=0 v(xr6.xc6.qb)={vdd} v(xr6.xc7.q)={vdd} v(xr6.xc7.qb)=0
-+ v(xr6.xc8.q)=0 v(xr6.xc8.qb)={vdd} v(xr6.xc9.q)={vdd} v(xr6.xc9.qb)=0 v(xr6.xc10.q)=0 v(xr6.xc10.qb)={vdd} v(xr6.xc11.q)={vdd} v(xr6.xc11.qb)=0
-+ v(xr6.xc12.q)=0 v(xr6.xc12.qb)={vdd} v(xr6.xc13.q)={vdd} v(xr6.xc13.qb)=0 v(xr6.xc14.q)=0 v(xr6.xc14.qb)={vdd} v(xr6.xc15.q)={vdd} v(xr6.xc15.qb)=0
-.ic v(xr7.xc0.q)={vdd} v(xr7.xc0.qb)=0 v(xr7.xc1.q)=0 v(xr7.xc1.qb)={vdd} v(xr7.xc2.q)={vdd} v(xr7.xc2.qb)=0 v(xr7.xc3.q)=0 v(xr7.xc3.qb)={vdd}
-+ v(xr7.xc4.q)={vdd} v(xr7.xc4.qb)=0 v(xr7.xc5.q)=0 v(xr7.xc5.qb)={vdd} v(xr7.xc6.q)={vdd} v(xr7.xc6.qb)=0 v(xr7.xc7.q)=0 v(xr7.xc7.qb)={vdd}
-+ v(xr7.xc8.q)={vdd} v(xr7.xc8.qb)=0 v(xr7.xc9.q)=0 v(xr7.xc9.qb)={vdd} v(xr7.xc10.q)={vdd} v(xr7.xc10.qb)=0 v(xr7.xc11.q)=0 v(xr7.xc11.qb)={vdd}
-+ v(xr7.xc12.q)={vdd} v(xr7.xc12.qb)=0 v(xr7.xc13.q)=0 v(xr7.xc13.qb)={vdd} v(xr7.xc14.q)={vdd} v(xr7.xc14.qb)=0 v(xr7.xc15.q)=0 v(xr7.xc15.qb)={vdd}
-.ic v(xr8.xc0.q)=0 v(xr8.xc0.qb)={vdd} v(xr8.xc1.q)={vdd} v(xr8.xc1.qb)=0 v(xr8.xc2.q)=0 v(xr8.xc2.qb)={vdd} v(xr8.xc3.q)={vdd} v(xr8.xc3.qb)=0
-+ v(xr8.xc4.q)=0 v(xr8.xc4.qb)={vdd} v(xr8.xc5.q)={vdd} v(xr8.xc5.qb)=0 v(xr8.xc6.q)=0 v(xr8.xc6.qb)={vdd} v(xr8.xc7.q)={vdd} v(xr8.xc7.qb)=0
-+ v(xr8.xc8.q)=0 v(xr8.xc8.qb)={vdd} v(xr8.xc9.q)={vdd} v(xr8.xc9.qb)=0 v(xr8.xc10.q)=0 v(xr8.xc10.qb)={vdd} v(xr8.xc11.q)={vdd} v(xr8.xc11.qb)=0
-+ v(xr8.xc12.q)=0 v(xr8.xc12.qb)={vdd} v(xr8.xc13.q)={vdd} v(xr8.xc13.qb)=0 v(xr8.xc14.q)=0 v(xr8.xc14.qb)={vdd} v(xr8.xc15.q)={vdd} v(xr8.xc15.qb)=0
-.ic v(xr9.xc0.q)={vdd} v(xr9.xc0.qb)=0 v(xr9.xc1.q)=0 v(xr9.xc1.qb)={vdd} v(xr9.xc2.q)={vdd} v(xr9.xc2.qb)=0 v(xr9.xc3.q)=0 v(xr9.xc3.qb)={vdd}
-+ v(xr9.xc4.q)={vdd} v(xr9.xc4.qb)=0 v(xr9.xc5.q)=0 v(xr9.xc5.qb)={vdd} v(xr9.xc6.q)={vdd} v(xr9.xc6.qb)=0 v(xr9.xc7.q)=0 v(xr9.xc7.qb)={vdd}
-+ v(xr9.xc8.q)={vdd} v(xr9.xc8.qb)=0 v(xr9.xc9.q)=0 v(xr9.xc9.qb)={vdd} v(xr9.xc10.q)={vdd} v(xr9.xc10.qb)=0 v(xr9.xc11.q)=0 v(xr9.xc11.qb)={vdd}
-+ v(xr9.xc12.q)={vdd} v(xr9.xc12.qb)=0 v(xr9.xc13.q)=0 v(xr9.xc13.qb)={vdd} v(xr9.xc14.q)={vdd} v(xr9.xc14.qb)=0 v(xr9.xc15.q)=0 v(xr9.xc15.qb)={vdd}
-.ic v(xr10.xc0.q)=0 v(xr10.xc0.qb)={vdd} v(xr10.xc1.q)={vdd} v(xr10.xc1.qb)=0 v(xr10.xc2.q)=0 v(xr10.xc2.qb)={vdd} v(xr10.xc3.q)={vdd} v(xr10.xc3.qb)=0
-+ v(xr10.xc4.q)=0 v(xr10.xc4.qb)={vdd} v(xr10.xc5.q)={vdd} v(xr10.xc5.qb)=0 v(xr10.xc6.q)=0 v(xr10.xc6.qb)={vdd} v(xr10.xc7.q)={vdd} v(xr10.xc7.qb)=0
-+ v(xr10.xc8.q)=0 v(xr10.xc8.qb)={vdd} v(xr10.xc9.q)={vdd} v(xr10.xc9.qb)=0 v(xr10.xc10.q)=0 v(xr10.xc10.qb)={vdd} v(xr10.xc11.q)={vdd} v(xr10.xc11.qb)=0
-+ v(xr10.xc12.q)=0 v(xr10.xc12.qb)={vdd} v(xr10.xc13.q)={vdd} v(xr10.xc13.qb)=0 v(xr10.xc14.q)=0 v(xr10.xc14.qb)={vdd} v(xr10.xc15.q)={vdd} v(xr10.xc15.qb)=0
-.ic v(xr11.xc0.q)={vdd} v(xr11.xc0.qb)=0 v(xr11.xc1.q)=0 v(xr11.xc1.qb)={vdd} v(xr11.xc2.q)={vdd} v(xr11.xc2.qb)=0 v(xr11.xc3.q)=0 v(xr11.xc3.qb)={vdd}
-+ v(xr11.xc4.q)={vdd} v(xr11.xc4.qb)=0 v(xr11.xc5.q)=0 v(xr11.xc5.qb)={vdd} v(xr11.xc6.q)={vdd} v(xr11.xc6.qb)=0 v(xr11.xc7.q)=0 v(xr11.xc7.qb)={vdd}
-+ v(xr11.xc8.q)={vdd} v(xr11.xc8.qb)=0 v(xr11.xc9.q)=0 v(xr11.xc9.qb)={vdd} v(xr11.xc10.q)={vdd} v(xr11.xc10.qb)=0 v(xr11.xc11.q)=0 v(xr11.xc11.qb)={vdd}
-+ v(xr11.xc12.q)={vdd} v(xr11.xc12.qb)=0 v(xr11.xc13.q)=0 v(xr11.xc13.qb)={vdd} v(xr11.xc14.q)={vdd} v(xr11.xc14.qb)=0 v(xr11.xc15.q)=0 v(xr11.xc15.qb)={vdd}
-.ic v(xr12.xc0.q)=0 v(xr12.xc0.qb)={vdd} v(xr12.xc1.q)={vdd} v(xr12.xc1.qb)=0 v(xr12.xc2.q)=0 v(xr12.xc2.qb)={vdd} v(xr12.xc3.q)={vdd} v(xr12.xc3.qb)=0
-+ v(xr12.xc4.q)=0 v(xr12.xc4.qb)={vdd} v(xr12.xc5.q)={vdd} v(xr12.xc5.qb)=0 v(xr12.xc6.q)=0 v(xr12.xc6.qb)={vdd} v(xr12.xc7.q)={vdd} v(xr12.xc7.qb)=0
-+ v(xr12.xc8.q)=0 v(xr12.xc8.qb)={vdd} v(xr12.xc9.q)={vdd} v(xr12.xc9.qb)=0 v(xr12.xc10.q)=0 v(xr12.xc10.qb)={vdd} v(xr12.xc11.q)={vdd} v(xr12.xc11.qb)=0
-+ v(xr12.xc12.q)=0 v(xr12.xc12.qb)={vdd} v(xr12.xc13.q)={vdd} v(xr12.xc13.qb)=0 v(xr12.xc14.q)=0 v(xr12.xc14.qb)={vdd} v(xr12.xc15.q)={vdd} v(xr12.xc15.qb)=0
-.ic v(xr13.xc0.q)={vdd} v(xr13.xc0.qb)=0 v(xr13.xc1.q)=0 v(xr13.xc1.qb)={vdd} v(xr13.xc2.q)={vdd} v(xr13.xc2.qb)=0 v(xr13.xc3.q)=0 v(xr13.xc3.qb)={vdd}
-+ v(xr13.xc4.q)={vdd} v(xr13.xc4.qb)=0 v(xr13.xc5.q)=0 v(xr13.xc5.qb)={vdd} v(xr13.xc6.q)={vdd} v(xr13.xc6.qb)=0 v(xr13.xc7.q)=0 v(xr13.xc7.qb)={vdd}
-+ v(xr13.xc8.q)={vdd} v(xr13.xc8.qb)=0 v(xr13.xc9.q)=0 v(xr13.xc9.qb)={vdd} v(xr13.xc10.q)={vdd} v(xr13.xc10.qb)=0 v(xr13.xc11.q)=0 v(xr13.xc11.qb)={vdd}
-+ v(xr13.xc12.q)={vdd} v(xr13.xc12.qb)=0 v(xr13.xc13.q)=0 v(xr13.xc13.qb)={vdd} v(xr13.xc14.q)={vdd} v(xr13.xc14.qb)=0 v(xr13.xc15.q)=0 v(xr13.xc15.qb)={vdd}
-.ic v(xr14.xc0.q)=0 v(xr14.xc0.qb)={vdd} v(xr14.xc1.q)={vdd} v(xr14.xc1.qb)=0 v(xr14.xc2.q)=0 v(xr14.xc2.qb)={vdd} v(xr14.xc3.q)={vdd} v(xr14.xc3.qb)=0
-+ v(xr14.xc4.q)=0 v(xr14.xc4.qb)={vdd} v(xr14.xc5.q)={vdd} v(xr14.xc5.qb)=0 v(xr14.xc6.q)=0 v(xr14.xc6.qb)={vdd} v(xr14.xc7.q)={vdd} v(xr14.xc7.qb)=0
-+ v(xr14.xc8.q)=0 v(xr14.xc8.qb)={vdd} v(xr14.xc9.q)={vdd} v(xr14.xc9.qb)=0 v(xr14.xc10.q)=0 v(xr14.xc10.qb)={vdd} v(xr14.xc11.q)={vdd} v(xr14.xc11.qb)=0
-+ v(xr14.xc12.q)=0 v(xr14.xc12.qb)={vdd} v(xr14.xc13.q)={vdd} v(xr14.xc13.qb)=0 v(xr14.xc14.q)=0 v(xr14.xc14.qb)={vdd} v(xr14.xc15.q)={vdd} v(xr14.xc15.qb)=0
-.ic v(xr15.xc0.q)={vdd} v(xr15.xc0.qb)=0 v(xr15.xc1.q)=0 v(xr15.xc1.qb)={vdd} v(xr15.xc2.q)={vdd} v(xr15.xc2.qb)=0 v(xr15.xc3.q)=0 v(xr15.xc3.qb)={vdd}
-+ v(xr15.xc4.q)={vdd} v(xr15.xc4.qb)=0 v(xr15.xc5.q)=0 v(xr15.xc5.qb)={vdd} v(xr15.xc6.q)={vdd} v(xr15.xc6.qb)=0 v(xr15.xc7.q)=0 v(xr15.xc7.qb)={vdd}
-+ v(xr15.xc8.q)={vdd} v(xr15.xc8.qb)=0 v(xr15.xc9.q)=0 v(xr15.xc9.qb)={vdd} v(xr15.xc10.q)={vdd} v(xr15.xc10.qb)=0 v(xr15.xc11.q)=0 v(xr15.xc11.qb)={vdd}
-+ v(xr15.xc12.q)={vdd} v(xr15.xc12.qb)=0 v(xr15.xc13.q)=0 v(xr15.xc13.qb)={vdd} v(xr15.xc14.q)={vdd} v(xr15.xc14.qb)=0 v(xr15.xc15.q)=0 v(xr15.xc15.qb)={vdd}
+.ic v(xr0.xc0.q)=0 v(xr0.xc1.q)={vdd} v(xr0.xc2.q)=0 v(xr0.xc3.q)={vdd}
++ v(xr0.xc4.q)=0 v(xr0.xc5.q)={vdd} v(xr0.xc6.q)=0 v(xr0.xc7.q)={vdd}
++ v(xr0.xc8.q)=0 v(xr0.xc9.q)={vdd} v(xr0.xc10.q)=0 v(xr0.xc11.q)={vdd}
++ v(xr0.xc12.q)=0 v(xr0.xc13.q)={vdd} v(xr0.xc14.q)=0 v(xr0.xc15.q)={vdd}
+.ic v(xr1.xc0.q)={vdd} v(xr1.xc1.q)=0 v(xr1.xc2.q)={vdd} v(xr1.xc3.q)=0
++ v(xr1.xc4.q)={vdd} v(xr1.xc5.q)=0 v(xr1.xc6.q)={vdd} v(xr1.xc7.q)=0
++ v(xr1.xc8.q)={vdd} v(xr1.xc9.q)=0 v(xr1.xc10.q)={vdd} v(xr1.xc11.q)=0
++ v(xr1.xc12.q)={vdd} v(xr1.xc13.q)=0 v(xr1.xc14.q)={vdd} v(xr1.xc15.q)=0
+.ic v(xr2.xc0.q)=0 v(xr2.xc1.q)={vdd} v(xr2.xc2.q)=0 v(xr2.xc3.q)={vdd}
++ v(xr2.xc4.q)=0 v(xr2.xc5.q)={vdd} v(xr2.xc6.q)=0 v(xr2.xc7.q)={vdd}
++ v(xr2.xc8.q)=0 v(xr2.xc9.q)={vdd} v(xr2.xc10.q)=0 v(xr2.xc11.q)={vdd}
++ v(xr2.xc12.q)=0 v(xr2.xc13.q)={vdd} v(xr2.xc14.q)=0 v(xr2.xc15.q)={vdd}
+.ic v(xr3.xc0.q)={vdd} v(xr3.xc1.q)=0 v(xr3.xc2.q)={vdd} v(xr3.xc3.q)=0
++ v(xr3.xc4.q)={vdd} v(xr3.xc5.q)=0 v(xr3.xc6.q)={vdd} v(xr3.xc7.q)=0
++ v(xr3.xc8.q)={vdd} v(xr3.xc9.q)=0 v(xr3.xc10.q)={vdd} v(xr3.xc11.q)=0
++ v(xr3.xc12.q)={vdd} v(xr3.xc13.q)=0 v(xr3.xc14.q)={vdd} v(xr3.xc15.q)=0
+.ic v(xr4.xc0.q)=0 v(xr4.xc1.q)={vdd} v(xr4.xc2.q)=0 v(xr4.xc3.q)={vdd}
++ v(xr4.xc4.q)=0 v(xr4.xc5.q)={vdd} v(xr4.xc6.q)=0 v(xr4.xc7.q)={vdd}
++ v(xr4.xc8.q)=0 v(xr4.xc9.q)={vdd} v(xr4.xc10.q)=0 v(xr4.xc11.q)={vdd}
++ v(xr4.xc12.q)=0 v(xr4.xc13.q)={vdd} v(xr4.xc14.q)=0 v(xr4.xc15.q)={vdd}
+.ic v(xr5.xc0.q)={vdd} v(xr5.xc1.q)=0 v(xr5.xc2.q)={vdd} v(xr5.xc3.q)=0
++ v(xr5.xc4.q)={vdd} v(xr5.xc5.q)=0 v(xr5.xc6.q)={vdd} v(xr5.xc7.q)=0
++ v(xr5.xc8.q)={vdd} v(xr5.xc9.q)=0 v(xr5.xc10.q)={vdd} v(xr5.xc11.q)=0
++ v(xr5.xc12.q)={vdd} v(xr5.xc13.q)=0 v(xr5.xc14.q)={vdd} v(xr5.xc15.q)=0
+.ic v(xr6.xc0.q)=0 v(xr6.xc1.q)={vdd} v(xr6.xc2.q)=0 v(xr6.xc3.q)={vdd}
++ v(xr6.xc4.q)=0 v(xr6.xc5.q)={vdd} v(xr6.xc6.q)=0 v(xr6.xc7.q)={vdd}
++ v(xr6.xc8.q)=0 v(xr6.xc9.q)={vdd} v(xr6.xc10.q)=0 v(xr6.xc11.q)={vdd}
++ v(xr6.xc12.q)=0 v(xr6.xc13.q)={vdd} v(xr6.xc14.q)=0 v(xr6.xc15.q)={vdd}
+.ic v(xr7.xc0.q)={vdd} v(xr7.xc1.q)=0 v(xr7.xc2.q)={vdd} v(xr7.xc3.q)=0
++ v(xr7.xc4.q)={vdd} v(xr7.xc5.q)=0 v(xr7.xc6.q)={vdd} v(xr7.xc7.q)=0
++ v(xr7.xc8.q)={vdd} v(xr7.xc9.q)=0 v(xr7.xc10.q)={vdd} v(xr7.xc11.q)=0
++ v(xr7.xc12.q)={vdd} v(xr7.xc13.q)=0 v(xr7.xc14.q)={vdd} v(xr7.xc15.q)=0
+.ic v(xr8.xc0.q)=0 v(xr8.xc1.q)={vdd} v(xr8.xc2.q)=0 v(xr8.xc3.q)={vdd}
++ v(xr8.xc4.q)=0 v(xr8.xc5.q)={vdd} v(xr8.xc6.q)=0 v(xr8.xc7.q)={vdd}
++ v(xr8.xc8.q)=0 v(xr8.xc9.q)={vdd} v(xr8.xc10.q)=0 v(xr8.xc11.q)={vdd}
++ v(xr8.xc12.q)=0 v(xr8.xc13.q)={vdd} v(xr8.xc14.q)=0 v(xr8.xc15.q)={vdd}
+.ic v(xr9.xc0.q)={vdd} v(xr9.xc1.q)=0 v(xr9.xc2.q)={vdd} v(xr9.xc3.q)=0
++ v(xr9.xc4.q)={vdd} v(xr9.xc5.q)=0 v(xr9.xc6.q)={vdd} v(xr9.xc7.q)=0
++ v(xr9.xc8.q)={vdd} v(xr9.xc9.q)=0 v(xr9.xc10.q)={vdd} v(xr9.xc11.q)=0
++ v(xr9.xc12.q)={vdd} v(xr9.xc13.q)=0 v(xr9.xc14.q)={vdd} v(xr9.xc15.q)=0
+.ic v(xr10.xc0.q)=0 v(xr10.xc1.q)={vdd} v(xr10.xc2.q)=0 v(xr10.xc3.q)={vdd}
++ v(xr10.xc4.q)=0 v(xr10.xc5.q)={vdd} v(xr10.xc6.q)=0 v(xr10.xc7.q)={vdd}
++ v(xr10.xc8.q)=0 v(xr10.xc9.q)={vdd} v(xr10.xc10.q)=0 v(xr10.xc11.q)={vdd}
++ v(xr10.xc12.q)=0 v(xr10.xc13.q)={vdd} v(xr10.xc14.q)=0 v(xr10.xc15.q)={vdd}
+.ic v(xr11.xc0.q)={vdd} v(xr11.xc1.q)=0 v(xr11.xc2.q)={vdd} v(xr11.xc3.q)=0
++ v(xr11.xc4.q)={vdd} v(xr11.xc5.q)=0 v(xr11.xc6.q)={vdd} v(xr11.xc7.q)=0
++ v(xr11.xc8.q)={vdd} v(xr11.xc9.q)=0 v(xr11.xc10.q)={vdd} v(xr11.xc11.q)=0
++ v(xr11.xc12.q)={vdd} v(xr11.xc13.q)=0 v(xr11.xc14.q)={vdd} v(xr11.xc15.q)=0
+.ic v(xr12.xc0.q)=0 v(xr12.xc1.q)={vdd} v(xr12.xc2.q)=0 v(xr12.xc3.q)={vdd}
++ v(xr12.xc4.q)=0 v(xr12.xc5.q)={vdd} v(xr12.xc6.q)=0 v(xr12.xc7.q)={vdd}
++ v(xr12.xc8.q)=0 v(xr12.xc9.q)={vdd} v(xr12.xc10.q)=0 v(xr12.xc11.q)={vdd}
++ v(xr12.xc12.q)=0 v(xr12.xc13.q)={vdd} v(xr12.xc14.q)=0 v(xr12.xc15.q)={vdd}
+.ic v(xr13.xc0.q)={vdd} v(xr13.xc1.q)=0 v(xr13.xc2.q)={vdd} v(xr13.xc3.q)=0
++ v(xr13.xc4.q)={vdd} v(xr13.xc5.q)=0 v(xr13.xc6.q)={vdd} v(xr13.xc7.q)=0
++ v(xr13.xc8.q)={vdd} v(xr13.xc9.q)=0 v(xr13.xc10.q)={vdd} v(xr13.xc11.q)=0
++ v(xr13.xc12.q)={vdd} v(xr13.xc13.q)=0 v(xr13.xc14.q)={vdd} v(xr13.xc15.q)=0
+.ic v(xr14.xc0.q)=0 v(xr14.xc1.q)={vdd} v(xr14.xc2.q)=0 v(xr14.xc3.q)={vdd}
++ v(xr14.xc4.q)=0 v(xr14.xc5.q)={vdd} v(xr14.xc6.q)=0 v(xr14.xc7.q)={vdd}
++ v(xr14.xc8.q)=0 v(xr14.xc9.q)={vdd} v(xr14.xc10.q)=0 v(xr14.xc11.q)={vdd}
++ v(xr14.xc12.q)=0 v(xr14.xc13.q)={vdd} v(xr14.xc14.q)=0 v(xr14.xc15.q)={vdd}
+.ic v(xr15.xc0.q)={vdd} v(xr15.xc1.q)=0 v(xr15.xc2.q)={vdd} v(xr15.xc3.q)=0
++ v(xr15.xc4.q)={vdd} v(xr15.xc5.q)=0 v(xr15.xc6.q)={vdd} v(xr15.xc7.q)=0
++ v(xr15.xc8.q)={vdd} v(xr15.xc9.q)=0 v(xr15.xc10.q)={vdd} v(xr15.xc11.q)=0
++ v(xr15.xc12.q)={vdd} v(xr15.xc13.q)=0 v(xr15.xc14.q)={vdd} v(xr15.xc15.q)=0
 
 * How the figures are taken:
 * The row decoder composition (cavsel_rowdec: two cavsel_predec and 16 cavsel_wldrv with the
@@ -146,7 +146,8 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 * vdd, the precharged level that every wordline rises onto. A supply rather than precharge devices:
 * the bench judges the decoder, and on shared precharged lines a wrongly open row would fight the
 * addressed one and might flip cells, turning a decoder fault into a data fault; on a held line each
-* cell loads its wordline as in a read. Every cell starts from a checkerboard (.ic below).
+* cell loads its wordline as in a read. Every cell starts from a checkerboard (.ic below, on q alone:
+* the cell sets qb, and each .ic node costs operating-point time).
 * Inputs A2..A5, WLEN and CE: ideal pulse sources through kit sky130_fd_sc_hd__buf_2 on the bench
 * supply (real edges and source impedance), plus the 20 um control-net wire of the macro (3 fF).
 * Slots of T = 8 ns; the address counts 0..15 once per 16 slots (A2 the least significant bit), so
