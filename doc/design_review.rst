@@ -87,10 +87,13 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - the sign-off's CPU-minutes are a budget of 200; 1 ns step caps on access, average, reset_phase
        and segment (each moved no figure by more than 0.4%); the write-margin trip level from one
        ramp (0.2% from the 1 mV DC sweep); faults aimed at benches of seconds; make walltime out of
-       CI; runs at once the smaller of the cores and the memory in 4 GB runs
+       CI; runs at once the smaller of the cores and the memory in 4 GB runs; then cells started
+       from ``.ic`` on q alone (ngspice's operating point costs in proportion to held nodes), the
+       standby clock source stopped, 50 ns and 2 ns caps on the clock-stop and row decoder's
+       enable-low runs, shorter segment and pattern runs (figures equal, or within 0.06%)
      - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
-     - 200.8 CPU-minutes for the sign-off in the second CI run (196.5 in the first), at the budget of 200; .ci/run 2454 s on 8 cores; about 100 minutes expected on two
-     - the CI run
+     - 137.2 CPU-minutes for the sign-off (200.8 in the previous landing's CI run), .ci/run 1674 s on 8 cores; about 71 minutes expected on two
+     - the CI run on 199e58c
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious
      - the circuit slip sits in the sense amplifier's leaf schematic and is aimed at the sense

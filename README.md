@@ -31,7 +31,7 @@ simulates them as extracted.
 ## Results
 
 From the CI run of this landing (`.ci/run` on a fresh clone with an empty HOME, 2026-12-24, commit
-014dc5d; `signoff run signoff/cavsel.toml -j 5`: SIGNOFF OPEN, with only the model, logic and flow
+199e58c; `signoff run signoff/cavsel.toml -j 5`: SIGNOFF OPEN, with only the model, logic and flow
 rows open; `signoff/cavsel_bitcell.toml` and `signoff/cavsel_colslice.toml`: SIGNOFF PASS). "Extracted"
 means the macro with the drawn bitcell (all 256) and the drawn column slice (all four) extracted
 from their layouts (capacitance only), the row decoder and control leaves from their schematics.
@@ -51,8 +51,8 @@ Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 
 | write_energy | at most 8 pJ | 2.973 pJ (2.065) | ff | extracted | met |
 | standby | at most 300 nA | 4.49 nA (3.43) | tt | extracted | met |
 | average_power | at most 70 uW | 28.56 uW (20.58) | tt | extracted | met |
-| standby_fast (stretch) | at most 5000 nA | 19.88 nA (19.46) | ff | extracted | met |
-| segment_saving (stretch) | at most 75 % | 49.37 % (48.13) | ss (48.52 to 49.19 elsewhere) | extracted | met |
+| standby_fast (stretch) | at most 5000 nA | 19.87 nA (19.46) | ff | extracted | met |
+| segment_saving (stretch) | at most 75 % | 49.37 % (48.13) | ss (48.53 to 49.19 elsewhere) | extracted | met |
 | model_agreement, logic_bench, logic_checks, logic_reset | | | | | not built (signoff/pending) |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | | | | not built (signoff/pending) |
 
@@ -127,34 +127,57 @@ and prints the pending list.
 
 ## Run notes
 
-From the two CI runs of this landing, on this 8-core machine (`.ci/run` on fresh clones with an
-empty HOME, 5 runs at once): a12cca4 (2427 s, passed) and 014dc5d (2454 s, passed; the same figures
-but the row decoder's rise time, which its two-run bench moved from 0.9114 to 0.9098 ns at ss).
-CPU-minutes per bench of the second, from its run folders' times (each run's first file to its last):
+From the CI runs of this landing on this 8-core machine (`.ci/run` on fresh clones with an empty
+HOME, 5 runs at once). The last, on 199e58c, passed in 1674 s (28 min). CPU-minutes per bench, from
+its run folders' times (each run's first file to its last), against the previous landing's second
+run (014dc5d):
 
-| bench | runs | CPU-min | longest run, min |
-|---|---|---|---|
-| pattern | 5 | 81.8 | 17.3 |
-| segment | 5 | 56.6 | 16.8 |
-| reset_phase | 2 | 12.1 | 6.4 |
-| rowdec | 5 | 11.0 | 3.1 |
-| access | 5 | 9.6 | 2.5 |
-| clockstop | 1 | 6.8 | 6.8 |
-| standby | 2 | 6.6 | 3.4 |
-| average | 1 | 3.8 | 3.8 |
-| write_margin | 31 | 3.7 | 0.4 |
-| bitline | 1 | 3.1 | 3.1 |
-| sa_offset | 100 | 3.0 | 0.0 |
-| cell_margin, sa_delay, leak_um | 37 | 0.7 | 0.0 |
-| signoff/cavsel_colslice.toml, signoff/cavsel_bitcell.toml | 8 | 2.2 | 0.5 |
+| bench | runs | CPU-min | longest run, min | previous landing |
+|---|---|---|---|---|
+| pattern | 5 | 61.7 | 13.1 | 81.8 |
+| segment | 5 | 24.3 | 6.4 | 56.6 |
+| reset_phase | 2 | 10.3 | 5.4 | 12.1 |
+| rowdec | 5 | 9.9 | 2.7 | 11.0 |
+| access | 5 | 7.8 | 2.0 | 9.6 |
+| write_margin | 31 | 5.4 | 0.7 | 3.7 |
+| sa_offset | 100 | 3.5 | 0.1 | 3.0 |
+| average | 1 | 3.3 | 3.3 | 3.8 |
+| standby | 2 | 2.5 | 1.3 | 6.6 |
+| bitline | 1 | 2.2 | 2.2 | 3.1 |
+| clockstop | 1 | 2.0 | 2.0 | 6.8 |
+| cell_margin, sa_delay, leak_um | 37 | 1.0 | 0.0 | 0.7 |
+| signoff/cavsel_colslice.toml, signoff/cavsel_bitcell.toml | 8 | 3.1 | 0.5 | 2.2 |
 
-Sum: 200.8 CPU-minutes (198.6 for the macro's configuration), at the budget of 200; the first run
-summed 196.5 with the row decoder at 17.2. The pattern bench alone moved from 69.4 to 81.8 between the
-two runs on the same decks, so the figure varies by some 10% with what else the machine runs; the
-sign-off is at its budget and the next landing must take more off (the segment bench's second read,
-the pattern bench). `.ci/run`'s wall time was 2427 and 2454 s (40 and 41 min; aim 30, limit 120). On
-two cores, two runs at once, expect about 200 / 2 = 100 minutes of sign-off plus 2 of build and
-tests: within 120, with little room.
+Sum: 137.2 CPU-minutes (134.1 for the macro's configuration), against the budget of 200 and the
+previous landing's 200.8. On two cores, two runs at once, expect about 137 / 2 = 69 minutes of
+sign-off plus 2 of build and tests, within 120. What took the time off, each checked against the old
+setting on the same corner (all other figures of the CI run equal to the previous landing's to the
+printed digit):
+
+- Every macro bench starts its cells from `.ic` on q alone (`tests/cases/cells_ic.spice`, written by
+  `benches/pattern_def.py`; the row decoder bench likewise). ngspice clears the matrix row of each
+  `.ic` node against every node at each operating-point iteration, so the operating point cost time
+  in proportion to held nodes times circuit size: about 1.6 s an iteration for the segment bench's
+  two macros, with several hundred iterations where the operating point needs gmin stepping (ff, sf
+  and fs). The cell sets qb itself; the segment ratio at sf, the pattern at sf, the access figures
+  at ff and the row decoder at sf were unchanged.
+- The segment bench holds reset for one clock cycle instead of two and ends 3 ns after the second
+  read's window (316 instead of 370 ns); its post fails if the window is not wholly simulated. Ratio
+  48.84% at tt and 49.37% at ss, as before.
+- The pattern bench ends at 3375 ns, 12 ns after the program's end (was 3450).
+- The standby bench's clock source stops after its 18th pulse, in which the clock enable falls,
+  so the hold is quiet and takes a 25 ns step cap: 4.4927 against 4.4898 nA at tt (0.06%).
+- The clock-stop bench takes a 50 ns step cap (was 5 ns): every figure within 0.01% at fs.
+- The row decoder's enable-low run takes a 2 ns step cap (was 0.5 ns): the same counts and rise
+  time at ss; 0.2 ns on the enable-high run moved the rise time 2.7%, so that run keeps 0.1 ns.
+- Tried and not kept: one read instead of two in the segment bench (from the operating point the
+  global and data lines sit near half supply, and the first read's ratio is 54.50% at tt against the
+  second's 48.84%; with those lines set by `.ic`, tried in the previous landing's work, 49.33%, 1.0%
+  off); a relative tolerance of 2e-3 on the pattern bench (15% fewer
+  iterations, but a looser simulation); an earlier end of the reset bench (its last read's output is
+  sampled after the program's FIN).
+- An intermediate CI run on d7ff6a6 (everything above but the `.ic` change) passed in 2387 s with
+  192.3 CPU-minutes: the segment bench was still 56.7, its operating point the cost.
 
 - One access at tt, run once by hand (`make walltime`, no longer in CI): 106.8 s wall for 480 ns
   simulated, 22.3 s per 100 ns access (the drawn slice extracted, a 1 ns step cap).
