@@ -92,7 +92,7 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        standby clock source stopped, 50 ns and 2 ns caps on the clock-stop and row decoder's
        enable-low runs, shorter segment and pattern runs (figures equal, or within 0.06%)
      - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
-     - 137.2 CPU-minutes for the sign-off (200.8 in the previous landing's CI run), .ci/run 1674 s on 8 cores; about 71 minutes expected on two
+     - 137.2 CPU-minutes for the sign-off (200.8 in the previous landing's CI run), .ci/run 1674 s on 8 cores; 166.3 and 2053 s in a second run of the same decks on a busier machine; 71 to 85 minutes expected on two
      - the CI run on 199e58c
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious

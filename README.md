@@ -149,8 +149,11 @@ run (014dc5d):
 | signoff/cavsel_colslice.toml, signoff/cavsel_bitcell.toml | 8 | 3.1 | 0.5 | 2.2 |
 
 Sum: 137.2 CPU-minutes (134.1 for the macro's configuration), against the budget of 200 and the
-previous landing's 200.8. On two cores, two runs at once, expect about 137 / 2 = 69 minutes of
-sign-off plus 2 of build and tests, within 120. What took the time off, each checked against the old
+previous landing's 200.8. A second run of the same decks, on bb1b20a (which adds only this text and
+the review table's), passed in 2053 s with 166.3 CPU-minutes (pattern 70.4, segment 37.6, the
+figures equal to the digit): the same work takes some 20% longer when the machine is busier. On two
+cores, two runs at once, expect about 137 / 2 to 166 / 2, so 69 to 83 minutes of sign-off plus 2 of
+build and tests, within 120. What took the time off, each checked against the old
 setting on the same corner (all other figures of the CI run equal to the previous landing's to the
 printed digit):
 
