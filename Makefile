@@ -64,6 +64,41 @@ build/rtl:
 	mkdir -p $@
 # --- end rtl ---
 
+# --- controller: logic bench around the model, and the stock flow ---
+# The controller driving the real-number model in Icarus (figures: failures, checks, reset_unknowns).
+.PHONY: logic flow
+logic:
+	SIGNOFF_DIR=build/logic bash benches/logic.sh
+
+# The controller through the stock OpenROAD flow (sky130hd): violations, slack at the slow and fast
+# corners with a 5% derate, and the review's DR-2 test on the routed netlist. Run folder: build/flow.
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh
+# --- end controller ---
+
+# --- model: parameters at every corner, datasheet curves, sweeps outside CI ---
+# The model bench at every corner (about 3 CPU-minutes a corner); its run folders are kept in
+# build/model_params/model/CORNER (parameters, header, netlist) for the targets below.
+.PHONY: model-params datasheet dr14 sweeps
+model-params: netlist rtl layout
+	signoff sim signoff/cavsel.toml model
+	rm -rf build/model_params && mkdir -p build/model_params
+	cp -r build/signoff/cavsel.sim.model/spec/model build/model_params/model
+
+# The datasheet's model curves (doc/img/model_*.png, doc/model_curves.csv) from the model alone.
+datasheet:
+	python3 doc/datasheet.py
+
+# DR-14: the transistor standby bench at tt at -40, 27, 85 C against the model's leakage curve.
+dr14: netlist rtl layout
+	python3 doc/sweeps.py leakage
+
+# The model against transistors at other supplies and at 1 MHz (doc/sweeps/*.md).
+sweeps: netlist rtl layout dr14
+	python3 doc/sweeps.py supply
+	python3 doc/sweeps.py rate
+# --- end model ---
+
 # --- layout (drawn cells) ---
 # Each drawn cell is one Magic Tcl script, run in batch from build/mag (where it saves its .mag, so a
 # parent script can load its subcells) and writing build/gds/CELL.gds. A parent's rule lists its

@@ -61,13 +61,13 @@ C {lab_pin.sym} 940 140 0 0 {name=l30 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 980 170 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 140 2 0 {name=l32 sig_type=std_logic lab=VSS}
 T {pull-down: precharge on (NF high) forces the enable low} 920 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MP5 W=1.26 L=0.25 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MP5 W=3.78 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 20 310 2 0 {name=l33 sig_type=std_logic lab=XE}
 C {lab_pin.sym} -20 280 0 0 {name=l34 sig_type=std_logic lab=WEB}
 C {lab_pin.sym} 20 250 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 280 2 0 {name=l36 sig_type=std_logic lab=VDD}
-T {WEN = NOR(WEB, NF): series pull-up, L 0.25} -40 322 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=MP6 W=1.26 L=0.25 nf=1 model=pfet_01v8}
+T {WEN = NOR(WEB, NF): series pull-up, L 0.25; 3.78 um so WEN rises fast into the four write drivers} -40 322 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=MP6 W=3.78 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 310 2 0 {name=l37 sig_type=std_logic lab=WEN}
 C {lab_pin.sym} 300 280 0 0 {name=l38 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 340 250 2 0 {name=l39 sig_type=std_logic lab=XE}

@@ -1,0 +1,47 @@
+CAVSEL model bench: one transistor read and write of the whole macro, then the clock stopped
+.include $ROOT/spice/cavsel_macro.spice
+.include $ROOT/benches/lib/cavsel_host.spice
+.include $ROOT/benches/lib/cavsel_tb.spice
+.include $ROOT/tests/cases/cells_ic.spice
+
+.options klu
+
+.model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
++ sim_args=["host.vvp" "+prog:access.prog"]
+
+vdd vdd 0 {vdd}
+vpc vpc 0 {vdd}
+vbuf vbuf 0 {vdd}
+* 20 pulses, and the clock enable falls at 490 ns while the source is low and CLK high, after the
+* program's last access (done at 462.5 ns): the clock stops with no edge and the macro holds its data
+vclk clks 0 pulse({vdd} 0 12.4n 200p 200p 12.3n 25n 20)
+vcke cken 0 pwl(0 {vdd} 490n {vdd} 490.2n 0)
+vrst rsts 0 pwl(0 0 50n 0 50.2n {vdd})
+xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={vdd}
+
+* How the figures are taken (benches/model.py): the whole circuit (controller in d_cosim through
+* kit buffers), all cells at their start values; the program reads address 21 (a), writes 5 and
+* reads it back, as the model's own run does. Energy of VDD and VPC over the write (second access)
+* and the second read (third access), each from C0 rise; bitline development in the third access,
+* wordline 5 at half supply to 120 mV between the sense-amplifier inputs (slowest bit); the
+* standby current, VDD and VPC, with the clock stopped: over 1.6..2.0 us (as the standby bench) and
+* settled, over 16..20 us (the model's leakage is the settled state: at tt the macro still draws
+* some 1 nA more at 2 us, 3.53 nA by 16 us against 3.56 nA at its DC operating point).
+* Step cap 500 ns: against a 1 ns cap at tt the read and write energies moved by 0.04% and 0.02%,
+* the bitline development by 2.3% (runs of 2026-12-24 on the decks of this commit).
+.control
+shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
+shell cp $ROOT/tests/cases/access.prog access.prog
+save v(fin) v(busy) v(vdd) i(vdd) i(vpc) v(xtb.pch) v(xtb.sae) v(xtb.q0) v(xtb.q1) v(xtb.q2) v(xtb.q3)
++ v(xtb.xdut.wl5) v(xtb.xdut.xb0.dl) v(xtb.xdut.xb0.dlb) v(xtb.xdut.xb1.dl) v(xtb.xdut.xb1.dlb)
++ v(xtb.xdut.xb2.dl) v(xtb.xdut.xb2.dlb) v(xtb.xdut.xb3.dl) v(xtb.xdut.xb3.dlb)
+tran 1n 20000n 0 500n
+if vecmax(v(fin)) < 0.5*v(vdd)[0]
+  echo "ERROR: FIN never rose: the program did not finish"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+wrdata macro.dat all
+.endc
+.end

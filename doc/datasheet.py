@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""The datasheet's model curves: energy per access against access rate, and leakage against
+temperature, from the real-number model alone (rtl/cavsel_model.sv in Icarus), with the parameters
+the model bench wrote at each corner.
+
+    python3 doc/datasheet.py [RUN_FOLDER ...]      (make datasheet)
+
+Parameters: RUN_FOLDER/model/CORNER/model.params, from `make model-params` (build/model_params,
+the model bench at every corner) or a sign-off run (build/signoff/cavsel/spec); the first folder
+that holds a corner is used. Writes doc/img/model_energy_rate.png,
+doc/img/model_leakage_temp.png and doc/model_curves.csv, and prints the points.
+
+Energy against rate: the controller reads two words of inverse data in turn (addresses 21 and 22,
+every Q bit changes each read), with idle cycles between reads; the energy per access is the
+model's whole account (dynamic terms at each access, V I_leak over all the time) between the
+second and the last precharge release, over the accesses between them, and the rate is one over
+their mean spacing. Leakage: the model's I_leak at each temperature, -40 to 85 C by 5 C.
+"""
+from __future__ import annotations
+
+import csv
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+RATES_HZ = [1e3, 1e4, 1e5, 1e6, 1e7]
+T_CLK_NS = 25.0
+READS = 6
+
+
+def params_for(corner: str, folders: list[Path]) -> Path | None:
+    for f in folders:
+        p = f / "model" / corner / "model.params"
+        if p.exists():
+            return p
+    return None
+
+
+def build(work: Path) -> Path:
+    vvp = work / "tb_model.vvp"
+    src = [ROOT / "rtl/cavsel_ctrl.sv", ROOT / "rtl/cavsel_model.sv",
+           ROOT / "benches/rtl/cavsel_host.sv", ROOT / "benches/rtl/tb_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_model", "-o", str(vvp), *map(str, src)],
+                   check=True, capture_output=True)
+    return vvp
+
+
+def run(vvp: Path, work: Path, prog: str, params: Path, extra: list[str] = ()) -> str:
+    (work / "rate.prog").write_text(prog)
+    r = subprocess.run(["vvp", "-n", str(vvp), "+prog:rate.prog", f"+params={params}",
+                        f"+mem={ROOT / 'tests/cases/cells_mem.hex'}", *extra],
+                       cwd=work, capture_output=True, text=True)
+    out = r.stdout + r.stderr
+    if r.returncode != 0 or re.search(r"^(VVP )?ERROR|^Error", out, re.M) or " 0 read errors" not in out \
+            and "program done" in out:
+        raise SystemExit(f"model run failed:\n{out[-2000:]}")
+    return out
+
+
+def energy_at_rate(vvp: Path, work: Path, params: Path, rate: float) -> tuple[float, float]:
+    idle = max(0, round(1e9 / rate / T_CLK_NS) - 4)
+    lines = []
+    for k in range(READS):
+        lines.append(f"R {21 + (k % 2)} {'a' if k % 2 == 0 else '5'}")
+        if idle and k < READS - 1:
+            lines.append(f"I {idle}")
+    out = run(vvp, work, "\n".join(lines) + "\n", params)
+    marks = [(float(a), float(b)) for a, b in re.findall(r"model mark t_ns=(\S+) e_total_pj=(\S+)", out)]
+    if len(marks) != READS:
+        raise SystemExit(f"{len(marks)} accesses in the rate run, {READS} expected")
+    (t0, e0), (t1, e1) = marks[1], marks[-1]
+    n = READS - 2
+    return 1e9 / ((t1 - t0) / n), (e1 - e0) / n
+
+
+def leakage_at(vvp: Path, work: Path, params: Path, temp: float) -> float:
+    out = run(vvp, work, "# no access\n", params, [f"+temp={temp}", "+tend=1"])
+    m = re.search(r"standby_na=(\S+)", out)
+    if m is None:
+        raise SystemExit(f"no standby figure:\n{out[-1000:]}")
+    return float(m.group(1))
+
+
+def main() -> None:
+    folders = [Path(a) for a in sys.argv[1:]] or [ROOT / "build/model_params",
+                                                  ROOT / "build/signoff/cavsel/spec"]
+    found = {c: params_for(c, folders) for c in CORNERS}
+    missing = [c for c, p in found.items() if p is None]
+    if missing:
+        raise SystemExit(f"no model parameters for {', '.join(missing)} in {', '.join(map(str, folders))}: "
+                         "run the sign-off or make model-params first")
+    rows = []
+    with tempfile.TemporaryDirectory() as d:
+        work = Path(d)
+        vvp = build(work)
+        curves_e, curves_l = {}, {}
+        for c in CORNERS:
+            pts = [energy_at_rate(vvp, work, found[c], f) for f in RATES_HZ]
+            curves_e[c] = pts
+            temps = list(range(-40, 90, 5))
+            curves_l[c] = [(t, leakage_at(vvp, work, found[c], t)) for t in temps]
+            rows += [(c, "energy", f"{r:.6g}", f"{e:.6g}") for r, e in pts]
+            rows += [(c, "leakage", f"{t}", f"{i:.6g}") for t, i in curves_l[c]]
+            print(f"{c}: " + ", ".join(f"{r / 1e6:.4g} MHz {e:.4g} pJ" for r, e in pts))
+    with open(ROOT / "doc/model_curves.csv", "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["# generated by doc/datasheet.py from the model with the model bench's parameters; do not edit"])
+        w.writerow(["corner", "curve", "x (Hz or C)", "y (pJ per access or nA)"])
+        w.writerows(rows)
+
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=110)
+    for c in CORNERS:
+        ax.loglog([r for r, _ in curves_e[c]], [e for _, e in curves_e[c]], marker="o", ms=3, label=c)
+    ax.axhline(6.0, color="k", lw=0.8, ls="--")
+    ax.text(1.2e3, 6.3, "read limit 6 pJ", fontsize=7)
+    ax.set_xlabel("access rate (Hz)")
+    ax.set_ylabel("energy per read (pJ)")
+    ax.set_title("Energy per read against rate (model)", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc/img/model_energy_rate.png")
+
+    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=110)
+    for c in CORNERS:
+        ax.semilogy([t for t, _ in curves_l[c]], [i for _, i in curves_l[c]], label=c)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("leakage at rest (nA)")
+    ax.set_title("Leakage against temperature (model), each corner's supply", fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc/img/model_leakage_temp.png")
+
+
+if __name__ == "__main__":
+    main()

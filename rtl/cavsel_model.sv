@@ -1,0 +1,276 @@
+// Real-number model of the CAVSEL macro (64 words x 4 bits), pin-compatible with the transistor
+// macro (SPICE ports VDD VPC VSS A0..A5 D0..D3 CE PCH WLE SAE WE Q0..Q3; here as buses).
+//
+// Per access (the plan's section "Model"; every term is one block's supply charge times V from a
+// short block run at the same corner, less that block's charge at rest over the same window):
+//
+//   E_read  = 16 E_local + 4 E_sel + E_row + sum_bits E_sense + E_ctl,read  + V I_leak T
+//   E_write = 16 E_local + 4 E_sel + E_row + 4 E_drive      + E_ctl,write + V I_leak T
+//   t_dev   = t_path + t_1,  a t_1 + (1 - a) t_1^2 / (2 t_wl) = C_line 120 mV / I_cell
+//             (wordline at half supply to 120 mV at the SA: the cell current rises linearly from
+//             a I_cell, its value with the wordline at half supply, to I_cell as the wordline rises
+//             over t_wl, into the selected line's C_line; past t_wl it is I_cell; the data lines
+//             follow t_path later)
+//   I_leak  = 256 I_cell,off + I_periphery      (log I interpolated against temperature)
+//
+//   E_local  one local line pair with its eight cells and its precharge, half-selected (16 a read)
+//   E_sel    the selected column's global and data lines, less its local pair's E_local (4)
+//   E_row    row decoder and one wordline with its 16 cells' gates
+//   E_sense  sense amplifier and output latch of one bit, with its Q load: E_sense,rise when Q
+//            rises, E_sense,fall when it falls, E_sense,hold when it keeps its value
+//   E_drive  one bit's write driver and the full-swing restore of its written column, less that
+//            slice's read share (4 E_local + E_sel)
+//   E_ctl    input buffers, select and switch line drivers, precharge control, interlock and SAE
+//            buffer, with the four slices' gate loads on their lines
+//   T        the access, 100 ns (four 25 ns cycles)
+//
+// Parameters come from a file named by +params=FILE (lines "name value", written by the model
+// bench from its block runs); without it the model keeps the typical figures below: the model
+// bench's results at tt (schematic row decoder and control, extracted slice and cells), from its
+// run recorded in doc/model.md. +temp=T sets the temperature the leakage is taken at (C). Energies in pJ, currents in nA
+// (leakage) or uA (cell read current), capacitance in fF, times in ns.
+//
+// Pin checks, as the macro expects its pins (each an $error, counted in n_errors):
+//   - wordline enable without precharge off: WLE high while PCH stays high past t_pair, or PCH
+//     rising while WLE is high;
+//   - two wordlines at once: A or CE changing while WLE is high;
+//   - write during precharge: PCH rising while WE is high;
+//   - sense during a write: SAE and WE high together;
+//   - an unknown control pin (CE, PCH, WLE, SAE, WE) once the model has seen its rest state.
+// Reads before the bitlines have developed 120 mV (SAE rising less than t_dev after the wordline
+// opens) give Q = x, as the transistor macro would give a random word.
+`timescale 1ns/1ps
+module cavsel_model (
+  inout  wire        VDD,
+  inout  wire        VPC,
+  inout  wire        VSS,
+  input  logic [5:0] A,
+  input  logic [3:0] D,
+  input  logic       CE,
+  input  logic       PCH,     // 1 = precharging (at rest)
+  input  logic       WLE,
+  input  logic       SAE,
+  input  logic       WE,
+  output logic [3:0] Q
+);
+  // ---- parameters (typical corner; replaced by +params=FILE) -------------------------------
+  real vdd          = 1.8;     // V
+  real temp         = 27.0;    // C
+  real t_acc        = 100.0;   // ns, one access
+  real e_local      = 0.0354;  // pJ
+  real e_sel        = 0.1033;
+  real e_row        = 0.2236;
+  real e_sense_rise = 0.2781;
+  real e_sense_fall = 0.1929;
+  real e_sense_hold = 0.1474;
+  real e_drive      = 0.0625;
+  real e_ctl_read   = 0.6057;
+  real e_ctl_write  = 0.5867;
+  real c_line       = 44.25;   // fF, selected local + global + data line
+  real i_cell       = 144.4;   // uA, cell read current into a line at VPC
+  real i_cell_half  = 7.95;    // uA, the same with the wordline at half supply
+  real t_wl         = 0.3094;  // ns, wordline rise from half supply to full
+  real t_path       = 0.1112;  // ns, data lines' delay beyond the charge time
+  real t_sense      = 1.0;     // ns, SAE at half supply to Q
+  real t_pair       = 1.0;     // ns, WLE may lead PCH's fall by this much (same clock edge)
+  // leakage at rest at three temperatures: cell (one cell) and periphery (all else), nA
+  real lt[3]        = '{-40.0, 27.0, 85.0};
+  real lcell[3]     = '{0.01048, 0.01072, 0.01946};
+  real lper[3]      = '{0.6715, 0.8113, 1.482};
+
+  int  n_errors = 0;           // pin-check and parameter-file errors, for benches
+  int  n_params = 0;           // parameter lines read
+  int  n_access = 0;           // accesses seen (PCH falls)
+  real e_last   = 0.0;         // pJ, the last completed access, leakage over t_acc included
+  real e_dyn    = 0.0;         // pJ, its dynamic part
+  real e_total  = 0.0;         // pJ, all energy since time 0 (dynamic at each access, leakage as time passes)
+  bit  last_write = 0;
+
+  logic [3:0] mem [0:63];
+
+  // ---- leakage against temperature: log-linear between the three points --------------------
+  function automatic real loginterp(input real y0, input real y1, input real x0, input real x1,
+                                    input real x);
+    return $exp($ln(y0) + ($ln(y1) - $ln(y0)) * (x - x0) / (x1 - x0));
+  endfunction
+
+  function automatic real leak_at(input real t, input bit is_cell);
+    real y0, y1, y2;
+    y0 = is_cell ? lcell[0] : lper[0];
+    y1 = is_cell ? lcell[1] : lper[1];
+    y2 = is_cell ? lcell[2] : lper[2];
+    if (t <= lt[1]) return loginterp(y0, y1, lt[0], lt[1], t);
+    return loginterp(y1, y2, lt[1], lt[2], t);
+  endfunction
+
+  // I_leak in nA at temperature t
+  function automatic real i_leak_na(input real t);
+    return 256.0 * leak_at(t, 1) + leak_at(t, 0);
+  endfunction
+
+  function automatic real t_dev_ns();
+    real t_c, a, b;
+    t_c = c_line * 0.120 / i_cell;                  // fF * V / uA = ns
+    a = i_cell_half / i_cell;
+    if (t_c >= t_wl * (1.0 + a) / 2.0) return t_path + t_wl + t_c - t_wl * (1.0 + a) / 2.0;
+    b = (1.0 - a) / (2.0 * t_wl);                   // b t^2 + a t - t_c = 0
+    return t_path + (-a + $sqrt(a * a + 4.0 * b * t_c)) / (2.0 * b);
+  endfunction
+
+  // ---- parameter file -------------------------------------------------------------------------
+  task automatic load_params(input string fname);
+    int fd, n;
+    string key;
+    real val;
+    fd = $fopen(fname, "r");
+    if (fd == 0) begin
+      $error("cavsel_model: cannot open parameter file %s", fname);
+      n_errors++;
+      return;
+    end
+    while (!$feof(fd)) begin
+      n = $fscanf(fd, "%s %f\n", key, val);
+      if (n != 2) begin
+        if (!$feof(fd)) begin
+          $error("cavsel_model: unreadable line in %s", fname);
+          n_errors++;
+        end
+        break;
+      end
+      if (key == "vdd") vdd = val;
+      else if (key == "temp") temp = val;
+      else if (key == "t_acc_ns") t_acc = val;
+      else if (key == "e_local_pj") e_local = val;
+      else if (key == "e_sel_pj") e_sel = val;
+      else if (key == "e_row_pj") e_row = val;
+      else if (key == "e_sense_rise_pj") e_sense_rise = val;
+      else if (key == "e_sense_fall_pj") e_sense_fall = val;
+      else if (key == "e_sense_hold_pj") e_sense_hold = val;
+      else if (key == "e_drive_pj") e_drive = val;
+      else if (key == "e_ctl_read_pj") e_ctl_read = val;
+      else if (key == "e_ctl_write_pj") e_ctl_write = val;
+      else if (key == "c_line_ff") c_line = val;
+      else if (key == "i_cell_ua") i_cell = val;
+      else if (key == "i_cell_half_ua") i_cell_half = val;
+      else if (key == "t_sense_ns") t_sense = val;
+      else if (key == "t_wl_ns") t_wl = val;
+      else if (key == "t_path_ns") t_path = val;
+      else if (key == "leak_t0_c") lt[0] = val;
+      else if (key == "leak_t1_c") lt[1] = val;
+      else if (key == "leak_t2_c") lt[2] = val;
+      else if (key == "i_cell_off_t0_na") lcell[0] = val;
+      else if (key == "i_cell_off_t1_na") lcell[1] = val;
+      else if (key == "i_cell_off_t2_na") lcell[2] = val;
+      else if (key == "i_periphery_t0_na") lper[0] = val;
+      else if (key == "i_periphery_t1_na") lper[1] = val;
+      else if (key == "i_periphery_t2_na") lper[2] = val;
+      else begin
+        $error("cavsel_model: unknown parameter %s in %s", key, fname);
+        n_errors++;
+      end
+      n_params++;
+    end
+    $fclose(fd);
+  endtask
+
+  string pfile;
+  string mfile;
+  real   temp_arg;
+  initial begin
+    for (int i = 0; i < 64; i++) mem[i] = 4'bx;
+    if ($value$plusargs("params=%s", pfile)) load_params(pfile);
+    if ($value$plusargs("mem=%s", mfile)) $readmemh(mfile, mem);
+    if ($value$plusargs("temp=%f", temp_arg)) temp = temp_arg;
+    Q = 4'bx;
+  end
+
+  // ---- leakage, integrated as time passes ----------------------------------------------------
+  realtime t_last = 0;
+  task automatic leak_to_now();
+    e_total += vdd * i_leak_na(temp) * 1e-9 * ($realtime - t_last) * 1e-9 * 1e12;
+    t_last = $realtime;
+  endtask
+
+  // ---- pin state -----------------------------------------------------------------------------
+  bit armed = 0;                         // rest state seen once: pin checks on
+  wire rest = (CE === 1'b0) && (PCH === 1'b1) && (WLE === 1'b0) && (SAE === 1'b0) && (WE === 1'b0);
+  always @(rest) if (rest) armed = 1;
+
+  task automatic pin_error(input string what);
+    if (armed) begin
+      n_errors++;
+      $error("cavsel_model at %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
+  wire ctl_unknown = $isunknown({CE, PCH, WLE, SAE, WE});
+  always @(ctl_unknown) if (ctl_unknown) pin_error("unknown control input");
+
+  // the wordline of row A[5:2] is open while WLE is high with precharge off and CE high
+  wire wl_open = (WLE === 1'b1) && (PCH === 1'b0) && (CE === 1'b1);
+  realtime t_open = 0;                   // when the wordline last opened
+  always @(posedge wl_open) t_open = $realtime;
+
+  always @(posedge WLE) begin
+    #(t_pair);
+    if (WLE === 1'b1 && PCH !== 1'b0) pin_error("wordline enable without precharge off");
+  end
+  always @(A or CE) if (WLE === 1'b1) pin_error("two wordlines at once: A or CE changed with WLE high");
+  always @(SAE or WE) if (SAE === 1'b1 && WE === 1'b1) pin_error("sense during a write: SAE and WE high together");
+
+  // ---- access accounting: an access is one precharge release (PCH fall) with CE high --------
+  bit  acc_write = 0;
+  int  acc_rises = 0, acc_falls = 0;
+  always @(negedge PCH) if (CE === 1'b1) begin
+    n_access++;
+    acc_write   = (WE === 1'b1);         // WE rises a half cycle before PCH falls
+    acc_rises   = 0;
+    acc_falls   = 0;
+  end
+  always @(posedge WE) if (PCH === 1'b0) acc_write = 1;
+
+  always @(posedge PCH) begin
+    if (WLE === 1'b1) pin_error("precharge returned with WLE high");
+    if (WE === 1'b1) pin_error("write during precharge: PCH rose with WE high");
+    if (n_access > 0) begin
+      leak_to_now();
+      if (acc_write)
+        e_dyn = 16.0 * e_local + 4.0 * e_sel + e_row + 4.0 * e_drive + e_ctl_write;
+      else
+        e_dyn = 16.0 * e_local + 4.0 * e_sel + e_row
+              + acc_rises * e_sense_rise + acc_falls * e_sense_fall
+              + (4 - acc_rises - acc_falls) * e_sense_hold + e_ctl_read;
+      e_total += e_dyn;
+      e_last = e_dyn + vdd * i_leak_na(temp) * 1e-9 * t_acc * 1e-9 * 1e12;
+      last_write = acc_write;
+    end
+  end
+
+  // ---- read: SAE samples the developed lines -------------------------------------------------
+  always @(posedge SAE) begin
+    logic [3:0] v;
+    if (!wl_open || $isunknown(A)) v = 4'bx;
+    else if ($realtime - t_open < t_dev_ns()) v = 4'bx;     // lines not yet 120 mV apart
+    else v = mem[A];
+    for (int b = 0; b < 4; b++) begin
+      if (v[b] === 1'b1 && Q[b] !== 1'b1) acc_rises++;
+      else if (v[b] === 1'b0 && Q[b] !== 1'b0) acc_falls++;
+    end
+    Q <= #(t_sense) v;
+  end
+
+  // ---- write: the cell takes D while the wordline is open with WE high; stored at its close --
+  always @(negedge wl_open) begin
+    if (WE === 1'b1) begin
+      if ($isunknown(A)) begin
+        pin_error("write with an unknown address");
+      end else mem[A] = D;
+    end
+  end
+  always @(D) if (wl_open && WE === 1'b1) pin_error("D changed during a write");
+
+  // ---- reporting -------------------------------------------------------------------------------
+  function automatic real standby_na();
+    return i_leak_na(temp);
+  endfunction
+endmodule

@@ -1,0 +1,64 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Known answers of the real-number model's equations (rtl/cavsel_model.sv), with round parameters:
+# the controller reads address 21 (a), writes 5 and reads 5, as the model bench runs it.
+PARAMS = {
+    "vdd": 2.0, "temp": 27, "t_acc_ns": 100,
+    "e_local_pj": 0.01, "e_sel_pj": 0.1, "e_row_pj": 0.2,
+    "e_sense_rise_pj": 0.3, "e_sense_fall_pj": 0.25, "e_sense_hold_pj": 0.15, "e_drive_pj": 0.05,
+    "e_ctl_read_pj": 0.6, "e_ctl_write_pj": 0.5,
+    "c_line_ff": 40.0, "i_cell_ua": 100.0, "i_cell_half_ua": 10.0, "t_path_ns": 0.1, "t_wl_ns": 0.3,
+    "leak_t0_c": -40, "i_cell_off_t0_na": 0.01, "i_periphery_t0_na": 1.0,
+    "leak_t1_c": 27, "i_cell_off_t1_na": 0.1, "i_periphery_t1_na": 10.0,
+    "leak_t2_c": 85, "i_cell_off_t2_na": 1.0, "i_periphery_t2_na": 100.0,
+}
+
+
+def run_model(tmp_path: Path, extra: list[str] = ()) -> str:
+    vvp = tmp_path / "tb_model.vvp"
+    src = ["rtl/cavsel_ctrl.sv", "rtl/cavsel_model.sv", "benches/rtl/cavsel_host.sv",
+           "benches/rtl/tb_model.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_model", "-o", str(vvp), *[str(ROOT / s) for s in src]],
+                   check=True)
+    (tmp_path / "p.params").write_text("".join(f"{k} {v}\n" for k, v in PARAMS.items()))
+    shutil.copy(ROOT / "tests/cases/access.prog", tmp_path / "access.prog")
+    return subprocess.run(["vvp", "-n", str(vvp), "+prog:access.prog", "+params=p.params",
+                           f"+mem={ROOT / 'tests/cases/cells_mem.hex'}", *extra], cwd=tmp_path,
+                          check=True, capture_output=True, text=True, timeout=120).stdout
+
+
+def test_model_equations(tmp_path: Path) -> None:
+    out = run_model(tmp_path)
+    acc = {int(k): (kind, float(e)) for k, kind, e in re.findall(r"model access (\d+) (read|write) e_pj=(\S+)", out)}
+    end = re.search(r"t_dev_ns=(\S+) standby_na=(\S+) errors=(\d+) accesses=(\d+) read_errors=(\d+) params=(\d+)", out)
+    assert end and int(end.group(3)) == 0 and int(end.group(5)) == 0
+    assert int(end.group(6)) == len(PARAMS)
+    p = PARAMS
+    leak_na = 256 * p["i_cell_off_t1_na"] + p["i_periphery_t1_na"]          # 35.6 nA at 27 C
+    assert math.isclose(float(end.group(2)), leak_na, rel_tol=1e-6)
+    leak_pj = p["vdd"] * leak_na * 1e-9 * 100e-9 * 1e12
+    # write: 16 E_local + 4 E_sel + E_row + 4 E_drive + E_ctl,write + V I_leak T
+    e_w = 16 * 0.01 + 4 * 0.1 + 0.2 + 4 * 0.05 + 0.5 + leak_pj
+    assert acc[2][0] == "write" and math.isclose(acc[2][1], e_w, abs_tol=2e-6)
+    # third access, read of 5 after a: bits 0 and 2 rise, 1 and 3 fall
+    e_r = 16 * 0.01 + 4 * 0.1 + 0.2 + 2 * 0.3 + 2 * 0.25 + 0.6 + leak_pj
+    assert acc[3][0] == "read" and math.isclose(acc[3][1], e_r, abs_tol=2e-6)
+    # t_dev: a t + (1 - a) t^2 / (2 t_wl) = C 120 mV / I with a = 0.1, t_c = 0.048 ns
+    a, t_wl, t_c = 0.1, 0.3, 40.0 * 0.12 / 100.0
+    b = (1 - a) / (2 * t_wl)
+    t1 = (-a + math.sqrt(a * a + 4 * b * t_c)) / (2 * b)
+    assert math.isclose(float(end.group(1)), 0.1 + t1, rel_tol=1e-5)
+
+
+def test_model_leakage_interpolates_log_against_temperature(tmp_path: Path) -> None:
+    # halfway between 27 and 85 C, each leakage is the geometric mean of its two points
+    out = run_model(tmp_path, ["+temp=56", "+tend=1"])
+    got = float(re.search(r"standby_na=(\S+)", out).group(1))
+    want = 256 * math.sqrt(0.1 * 1.0) + math.sqrt(10.0 * 100.0)
+    assert math.isclose(got, want, rel_tol=1e-6)

@@ -100,3 +100,72 @@ Cause: a single read from the operating point gave a ratio of 54.1% against 49.0
 read: nodes left floating at rest (data lines on the sense amplifier's gates) start away from their
 restored level, and the first read recharges them. Fix: the bench keeps two reads and measures the
 second, and takes a 1 ns step cap (the same 48.98% as 0.2 ns, 268 s against 397 s).
+
+## Model bench: the write read 12 to 17% low against the transistors (model bench, tt and ss)
+Cause: the first block runs held one column slice and took the other three slices' share of each
+control line from the charge the line carried into that slice. The line then had a quarter of the
+macro's load, so the write enable WEN rose faster than in the macro, and the written cell's
+pull-down fought the write driver's high side for less time: the slices drew 0.07 pJ a bit less VDD
+at the start of the write than the macro's (a split-supply run of the whole macro at tt: 0.543 pJ
+for four slices against 4 x 0.065 in the block run). Fix: three more extracted slices, without
+cells, hang on the control lines as their load (on supplies not counted), and the control term is
+its block's supply charge alone. Write error 2.2% at tt and 1.6% at ss (from 12.5 and 17.1%).
+
+## The write driver against the cell: E_drive 0.65 pJ at ff against the plan's 0.44 pJ line
+Cause: with the macro's edges (the finding above), WEN rises through the interlock's series pull-up
+(two 1.26/0.25 um PMOS) into four write drivers and 8.7 fF of wire; the written cell holds its
+line low against the driver's high side until the driver's slowly rising pull-down flips it.
+Fix: the interlock's WEN pull-up pair widened to 3.78/0.25 um (still long, off at rest). At ff the
+drive term fell to 0.365 pJ and the transistor write from 2.97 to 2.66 pJ (model bench, ff).
+
+## Model: bitline development, five attempts (model bench, schematic decks)
+1. t_dev = C_line 120 mV / I_cell: 0.033 ns against 0.227 ns at tt; the wordline's rise and the
+   switch and mux delay to the data lines were missing.
+2. Adding the data line's lag behind the local line under a 10 uA ramp: 0.70 ns. At such a slow
+   ramp the lines sit near the rail, where the switches conduct through their PMOS alone; the lag
+   is not the read's.
+3. A cell current rising linearly with the wordline from its half-supply value, and the lag under
+   a 100 uA step: +12% at tt, +36% at ff.
+4. The lag taken from the second slice's own cell raised in 50 ps onto its joined lines, less the
+   charge time: +10% at tt, +22.5% at ff, -2.5% at ss, +2.2% at fs.
+5. The cell current piecewise linear through the lone cell's currents with the wordline at half,
+   three quarters and all of the supply: worse, +37% at tt, +20% at ss, +43% at ff, +22% at fs. The
+   read develops faster while the wordline rises than those DC currents say (at tt, 0.219 ns from
+   the wordline's half-supply point, against 0.148 ns with the row raised in 50 ps). Attempt 4 is
+   kept; its worst error, 22.5% at ff, is under the project's 25% row with little margin.
+
+## Model: standby 22 to 28% under the transistors at tt and ss (model bench)
+Cause: the model's leakage is each block at its DC rest; the transistor figure was taken as the
+standby bench takes it, 1.6 to 2.0 us after the clock stops, when the macro still draws about 1 nA
+more (tt: 4.55 nA at 2 us, 3.77 at 5 us, 3.53 at 16..20 us, against 3.56 nA at the DC operating
+point). Fix: the model bench runs the macro on to 20 us (500 ns step cap; read and write energies
+moved by 0.04%) and compares the settled standby (16..20 us); it prints the 2 us figure too.
+The specification's standby row (300 nA) is met either way.
+
+## Model parameters silently not loaded (Icarus 13)
+Cause: a case statement on a string compiles in Icarus but never matches; the model ran with zero
+energies (read 0.0008 pJ). Fix: an if-else chain; an unknown key is an $error, and the bench checks
+that the model read every parameter it wrote.
+
+## Model rest runs: 64 uA of standby from a balanced output latch (model bench, tt)
+Cause: the whole macro at rest from its operating point, with the output latches free: the
+operating point found them balanced between their states. Fix: start values on the latches;
+then the whole macro's three operating points cost 4 minutes a corner, so the rest runs hold the
+blocks alone and the macro's standby comes from its own run (the finding above).
+
+## Model: line capacitance test did not settle at ss and sf
+Cause: 100 uA for 0.3 ns took the joined lines to 0.9 V, where the switches conduct through their
+PMOS alone at -40 C; after 6.7 ns the local and data lines were still 85 mV apart. Fix: the pulse
+is 0.15 ns (lines stay above 1.2 V), 13 ns to settle, and 20 mV of difference allowed (the mean
+of the two is taken).
+
+## Logic bench: $isunknown on an array word is wrong in Icarus 13
+Cause: `$isunknown(m[a])` returned 1 for a known word when the index was a 6-bit logic (a stand-alone
+test reproduces it). Fix: the bench tests a word with its own `(^v) === 1'bx`; the model uses
+$isunknown on nets only.
+
+## Flow: a delay cell on every port, and an SDF Icarus could not read
+Cause: left to itself, the flow's port buffering took sky130_fd_sc_hd__clkdlybuf4s15_1, a delay cell
+(slow-corner setup slack 0.93 ns of the 3 ns macro-pin budget); OpenSTA's write_sdf leaves the
+typical value of each triple empty, which Icarus reads. Fix: BUFFER_PORTS_ARGS names buf_2 (slack
+1.19 ns); write_sdf -include_typ, and the header's voltage and temperature get a typical value.
