@@ -73,11 +73,14 @@ def energy_at_rate(vvp: Path, work: Path, params: Path, rate: float) -> tuple[fl
         lines.append(f"R {21 + (k % 2)} {'a' if k % 2 == 0 else '5'}")
         if idle and k < READS - 1:
             lines.append(f"I {idle}")
+    # a last read back to back: the bench host ends a program as soon as its last access is taken
+    # when that access follows an idle gap (doc/failures.md), which would cut the sixth read short
+    lines.append("R 21 a")
     out = run(vvp, work, "\n".join(lines) + "\n", params)
     marks = [(float(a), float(b)) for a, b in re.findall(r"model mark t_ns=(\S+) e_total_pj=(\S+)", out)]
-    if len(marks) != READS:
-        raise SystemExit(f"{len(marks)} accesses in the rate run, {READS} expected")
-    (t0, e0), (t1, e1) = marks[1], marks[-1]
+    if len(marks) != READS + 1:
+        raise SystemExit(f"{len(marks)} accesses in the rate run, {READS + 1} expected")
+    (t0, e0), (t1, e1) = marks[1], marks[READS - 1]
     n = READS - 2
     return 1e9 / ((t1 - t0) / n), (e1 - e0) / n
 
@@ -117,29 +120,32 @@ def main() -> None:
         w.writerow(["corner", "curve", "x (Hz or C)", "y (pJ per access or nA)"])
         w.writerows(rows)
 
-    fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=110)
-    for c in CORNERS:
-        ax.loglog([r for r, _ in curves_e[c]], [e for _, e in curves_e[c]], marker="o", ms=3, label=c)
-    ax.axhline(6.0, color="k", lw=0.8, ls="--")
-    ax.text(1.2e3, 6.3, "read limit 6 pJ", fontsize=7)
-    ax.set_xlabel("access rate (Hz)")
-    ax.set_ylabel("energy per read (pJ)")
-    ax.set_title("Energy per read against rate (model)", fontsize=9)
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(ROOT / "doc/img/model_energy_rate.png")
+    plot({c: curves_e[c] for c in CORNERS}, "access rate (Hz)", "energy per read (pJ)",
+         "Energy per read against rate (model)", "model_energy_rate.png", logx=True,
+         limit=(6.0, "6 pJ: read_energy limit, one 100 ns access"))
+    plot({c: curves_l[c] for c in CORNERS}, "temperature (C)", "leakage at rest (nA)",
+         "Leakage against temperature (model; log-linear between -40, 27, 85 C)",
+         "model_leakage_temp.png")
 
+
+def plot(curves, xlabel, ylabel, title, name, logx=False, limit=None) -> None:
+    """One small PNG in doc/img: a curve for each corner, log y (and log x if asked)."""
     fig, ax = plt.subplots(figsize=(5.2, 3.6), dpi=110)
-    for c in CORNERS:
-        ax.semilogy([t for t, _ in curves_l[c]], [i for _, i in curves_l[c]], label=c)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("leakage at rest (nA)")
-    ax.set_title("Leakage against temperature (model), each corner's supply", fontsize=9)
+    for c, pts in curves.items():
+        ax.plot([x for x, _ in pts], [y for _, y in pts], marker="o" if logx else None, ms=3, label=c)
+    ax.set_yscale("log")
+    if logx:
+        ax.set_xscale("log")
+    if limit:
+        ax.axhline(limit[0], color="k", lw=0.8, ls="--")
+        ax.text(min(x for pts in curves.values() for x, _ in pts) * 1.2, limit[0] * 1.05, limit[1], fontsize=7)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(ROOT / "doc/img/model_leakage_temp.png")
+    fig.savefig(ROOT / "doc/img" / name)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 CAVSEL review table
 ===================
 
-One row for each finding of the plan's design review (DR-1 to DR-15), and for the three cases of a
-second review of the plan (which read the plan and the specification; nothing was simulated for it).
+One row for each finding of the plan's design review (DR-1 to DR-15), for the three cases of a
+second review of the plan (which read the plan and the specification; nothing was simulated for it),
+and for the findings of this project's model bench.
 Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
 covers it, its result and the run that made it. "The CI run" is ``.ci/run`` of this landing on a
 fresh clone with an empty HOME (the README's run notes name its commit); every figure it gives is
@@ -30,11 +31,13 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
    * - DR-2 Decode glitches on SAE, PCH and WE from a binary phase count
      - serious
      - every macro input the direct output of a flop, Gray-coded phase, rdata registered at C3 rise
-     - the controller's Icarus bench (``make test``) checks every output half cycle by half cycle at
-       zero delay; the gate-level test with cell delays and the list of each macro port's driver
-       come with the controller's flow
-     - zero-delay bench: no failed check. With cell delays: not built (pending: controller_flow)
-     - the CI run (make test)
+     - bench flow: the stock OpenROAD flow on the controller, the routed netlist with its SDF at the
+       slow and fast corners in Icarus driving the model, a pulse monitor on every macro input, and
+       each macro input's driver traced from the netlist; rows dr2_short_pulses, dr2_pulses,
+       dr2_drivers. The logic bench checks the pin order edge by edge (logic_bench)
+     - 0 of 4358 pulses shorter than half a cycle; all 15 macro inputs driven by a flop through a
+       buf_2; logic bench 93650 checks, 0 failures
+     - the CI run
    * - DR-3 Clock stopped between precharge release and wordline; write driver against precharge
      - serious
      - PCH and WLE on the same falling edge; wordline and write enables gated by the far end of the
@@ -54,9 +57,9 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
    * - DR-5 Read energy under-costed at ff
      - serious
      - a segment switch closes only for the selected segment and column; re-costed budget
-     - bench access at all five corners, rows read_energy and write_energy. The per-line breakdown
-       from the model's block runs comes with the model
-     - read 2.16 to 3.54 pJ (ff) against the plan's 4.5 pJ and the limit of 6; write 1.94 to 2.97 pJ. Against the last landing's schematic (2.11 pJ at tt) the drawn slice's 211 fF of wiring adds 0.7 pJ
+     - bench access at all five corners, rows read_energy and write_energy; the model bench's terms
+       against the plan's budget lines at ff (rows budget_*)
+     - read 2.17 to 3.54 pJ (ff) against the plan's 4.5 pJ and the limit of 6; write 1.59 to 2.65 pJ. The model's per-term breakdown at ff (budget rows, doc/datasheet.md): every term within its line plus 10 %
      - the CI run
    * - DR-6 Write at sf -40 C is a static ratio, not a time
      - serious
@@ -96,12 +99,16 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - the CI run on 199e58c
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious
-     - the circuit slip sits in the sense amplifier's leaf schematic and is aimed at the sense
-       amplifier's own bench, which simulates that leaf from its schematic; a drawn cell's slip is
-       a layout slip
-     - fault_circuit (inputs of the input pair crossed) against row sa_alone_reads, in the
-       configuration of the macro
-     - caught: with the patch the sense amplifier alone resolves reads wrongly and row sa_alone_reads fails (faults: 1 of 1 passed)
+     - the circuit slips sit in leaves that the benches simulate from their schematics: the sense
+       amplifier's (aimed at its own bench) and the wordline driver's (the macro keeps the row
+       decoder schematic); a drawn cell's slip is a layout slip
+     - fault_circuit (inputs of the input pair crossed) against row sa_alone_reads;
+       fault_circuit_model (the wordline driver's output PMOS at L 0.15 instead of 0.25) against
+       the model's periphery leakage budget at ff; fault_logic (SAE from the falling-edge flops)
+       against logic_bench; all in the configuration of the macro
+     - caught, all three (faults: 3 of 3 passed). Under fault_circuit_model the periphery leaks
+       1528 nA at ff against the 1.2 uA budget (reads still right); under fault_logic the logic bench reports
+       2083 failures
      - the CI run
    * - DR-11 The segment-saving reference must stay the same macro
      - serious
@@ -120,25 +127,55 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - the CI run
    * - DR-13 The model is characterised on another netlist and counts leakage twice
      - serious
-     - comes with the model: block runs on the extracted slice and cells, each term less its charge
-       at rest
-     - the model bench
-     - not built (pending: model_agreement)
-     - none
+     - block runs on the extracted slice and cells, each block on a supply of its own; each term is
+       its block's charge less its charge at rest over a window as long; leakage enters once
+     - bench model at every corner: the model's read energy against one transistor read of the
+       whole macro (model_agreement), the same for write, bitline development and standby
+       (model_write, model_develop, model_standby), each term against its budget line at ff
+       (budget_*)
+     - read error 1.3 to 2.7 %, write 0.1 to 2.2 %, standby 0.1 to 2.8 %, bitline development
+       0.1 to 22 % (ff); every budget row met (doc/datasheet.md). Two findings on the way, in the
+       rows below
+     - the CI run
    * - DR-14 Leakage against temperature from a model fitted at one temperature
      - moderate
-     - comes with the model: leakage at three temperatures per corner, log-interpolated
-     - a make target against the standby bench at -40, 27 and 85 C
-     - not built (pending with the model)
-     - none
-   * - DR-15 Sense-amplifier kickback onto the selected line
+     - the model bench's rest runs at -40, 27 and 85 C at every corner; the model interpolates log
+       I_leak against temperature
+     - ``make dr14``: the transistor standby bench at tt at the three temperatures against the
+       model (doc/sweeps/leakage.md)
+     - -21 % at -40 and 27 C, -1 % at 85 C: the bench reads 2 us after the clock stops, when the
+       macro still settles by about 0.9 nA; against the settled macro (16 to 20 us, model bench)
+       the model is within 0.6 % at tt and 2.8 % at every corner
+     - make dr14, 2026-12-24
+   * - Model bench 1 (this project): one slice's control lines are a quarter loaded
+     - moderate
+     - three more extracted slices, without cells, hang on the block run's control lines
+     - bench model, write error against the transistors
+     - the write read 12.5 % (tt) and 17.1 % (ss) low before, 0.1 to 2.2 % after
+     - scratch runs of the model bench, 2026-12-24; the CI run
+   * - Model bench 2 (this project): the write driver fights the cell through a slow enable edge
+     - moderate
+     - the interlock's WEN pull-up pair widened from 1.26 to 3.78 um (L 0.25)
+     - row budget_drive at ff
+     - E_drive 0.648 pJ at ff against 0.44 before, 0.365 after; the transistor write at ff fell
+       from 2.97 to 2.65 pJ
+     - scratch runs of the model bench at ff, 2026-12-24; the CI run
+   * - Model bench 3 (this project): the bench host declares a program done as its last access begins
      - low
-     - none needed: the lines swing to the rail before SAE
-     - the access bench prints the high input's lowest level from SAE to the end of the read over
-       the four bits (high_input_min_mv); own row kickback_high_min at ss and ff, at least half the
-       lowest supply
-     - printed at all five corners: lowest high input 1133 mV at ss (a 0.49 V dip from 1.62 V) and 1326 mV at ff, 1081 mV at sf; the rows at ss and ff are met
-     - the CI run
+     - not fixed: a fix made the reset bench's program never finish and was taken back; programs
+       end with an access back to back with the one before, and the reset bench checks its last
+       read from its waveform (doc/failures.md)
+     - found by the datasheet's rate runs in Icarus (6 accesses counted, 5 made)
+     - open; no transistor bench's figure depends on it
+     - 2026-12-24
+   * - Model bench 4 (this project): the model misses the lines' drift over an idle gap
+     - moderate
+     - not fixed: a model term for the global and data lines' drift against idle time is not built
+     - ``make sweeps``: the whole macro on transistors at 1 MHz against the model
+       (doc/sweeps/rate.md)
+     - transistors 3.54 pJ a read at 1 MHz (2.82 back to back), model 2.76: 22 % low; the
+       datasheet's energy curve says so
+     - make sweeps, 2026-12-24
    * - Second review 1: a reset in mid-access opens another row
      - serious
      - the reset forces WLE, WE, SAE low and PCH high at once; A, D, CE clear two rising edges later

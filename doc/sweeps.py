@@ -138,7 +138,9 @@ def rate() -> None:
     work.mkdir(parents=True, exist_ok=True)
     for n in ("header.spice", "cells.spice", ".spiceinit"):
         shutil.copy(run_dir / n, work / n)
-    prog = "R 21 a\nI 36\nR 22 5\nI 36\nR 21 a\nI 36\nR 22 5\n"
+    # the last read back to back: the bench host ends a program when its last access is taken if
+    # that access follows an idle gap (doc/failures.md)
+    prog = "R 21 a\nI 36\nR 22 5\nI 36\nR 21 a\nI 36\nR 22 5\nR 21 a\n"
     (work / "rate.prog").write_text(prog)
     deck = (ROOT / "benches/model/macro.sp").read_text().replace("$ROOT", str(ROOT))
     title, body = deck.split("\n", 1)
@@ -146,8 +148,11 @@ def rate() -> None:
             .replace("shell cp " + str(ROOT) + "/tests/cases/access.prog access.prog", "")
             .replace("pulse({vdd} 0 12.4n 200p 200p 12.3n 25n 20)", "pulse({vdd} 0 12.4n 200p 200p 12.3n 25n)")
             .replace("vcke cken 0 pwl(0 {vdd} 490n {vdd} 490.2n 0)", "vcke cken 0 {vdd}")
-            .replace("tran 1n 2000n 0 25n", "tran 1n 3600n 0 25n")
+            .replace("tran 1n 20000n 0 500n", "tran 1n 3600n 0 25n")
             .replace("wrdata macro.dat", "wrdata rate.dat"))
+    for want in ("+prog:rate.prog", "tran 1n 3600n", "vcke cken 0 {vdd}", "wrdata rate.dat"):
+        if want not in body:
+            raise SystemExit(f"the macro deck changed: '{want}' could not be set in the rate deck")
     (work / "rate.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n.param vdd=1.8\n{body}")
     r = subprocess.run(["ngspice", "-b", "rate.sp"], cwd=work, capture_output=True, text=True)
     (work / "rate.log").write_text(r.stdout + r.stderr)
@@ -157,7 +162,7 @@ def rate() -> None:
         w = read_wrdata(work / "rate.dat")
         t = w["time"]
         falls = crossings(t, w["v(xtb.pch)"], 0.9, "fall")
-        if len(falls) != 4:
+        if len(falls) != 5:
             ok = False
         else:
             t0, t1 = falls[1], falls[3]

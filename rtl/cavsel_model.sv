@@ -26,9 +26,9 @@
 //
 // Parameters come from a file named by +params=FILE (lines "name value", written by the model
 // bench from its block runs); without it the model keeps the typical figures below: the model
-// bench's results at tt (schematic row decoder and control, extracted slice and cells), from its
-// run recorded in doc/model.md. +temp=T sets the temperature the leakage is taken at (C). Energies in pJ, currents in nA
-// (leakage) or uA (cell read current), capacitance in fF, times in ns.
+// bench's results at tt (schematic row decoder and control, extracted slice and cells), from the
+// CI run recorded in doc/datasheet.md. +temp=T sets the temperature the leakage is taken at (C).
+// Energies in pJ, currents in nA (leakage) or uA (cell read current), capacitance in fF, times in ns.
 //
 // Pin checks, as the macro expects its pins (each an $error, counted in n_errors):
 //   - wordline enable without precharge off: WLE high while PCH stays high past t_pair, or PCH

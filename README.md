@@ -31,12 +31,14 @@ simulates them as extracted.
 ## Results
 
 From the CI run of this landing (`.ci/run` on a fresh clone with an empty HOME, 2026-12-24, commit
-199e58c; `signoff run signoff/cavsel.toml -j 5`: SIGNOFF OPEN, with only the model, logic and flow
-rows open; `signoff/cavsel_bitcell.toml` and `signoff/cavsel_colslice.toml`: SIGNOFF PASS). "Extracted"
+bf11ae4; `signoff run` on `signoff/cavsel.toml`, `signoff/cavsel_bitcell.toml` and
+`signoff/cavsel_colslice.toml`: SIGNOFF PASS on all three, the pending list empty). "Extracted"
 means the macro with the drawn bitcell (all 256) and the drawn column slice (all four) extracted
-from their layouts (capacitance only), the row decoder and control leaves from their schematics.
-Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V
--40 C; fs 1.62 V 85 C); the last landing's schematic figure in brackets.
+from their layouts (capacitance only), the row decoder and control leaves from their schematics
+(signoff's table says "on the schematic" for every row of this kind-models configuration). Worst over
+the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.62 V
+85 C); the last landing's figure in brackets where this landing moved it. The datasheet,
+`doc/datasheet.md`, gives the figures corner by corner.
 
 | row (the specification's) | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -44,21 +46,34 @@ Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 
 | function: pattern errors | 0 bits | 0 | all five | extracted | met |
 | function_accesses | at least 32 | 32 | all five | extracted | met |
 | no_flips: cells that ever left their start value | 0 cells | 0 | all five | extracted | met |
-| bitline_develop | at most 1.5 ns | 0.402 ns (0.243) | ss | extracted | met |
-| sense_delay: SAE to Q | at most 5 ns | 1.777 ns (1.168) | ss | extracted | met |
-| sa_offset: one sigma, 100 samples | at most 12 mV | 8.42 mV (8.42) | tt | schematic (as the specification sets it) | met |
-| read_energy | at most 6 pJ | 3.538 pJ (2.700) | ff (2.164 to 2.811 elsewhere) | extracted | met |
-| write_energy | at most 8 pJ | 2.973 pJ (2.065) | ff | extracted | met |
-| standby | at most 300 nA | 4.49 nA (3.43) | tt | extracted | met |
-| average_power | at most 70 uW | 28.56 uW (20.58) | tt | extracted | met |
-| standby_fast (stretch) | at most 5000 nA | 19.87 nA (19.46) | ff | extracted | met |
-| segment_saving (stretch) | at most 75 % | 49.37 % (48.13) | ss (48.53 to 49.19 elsewhere) | extracted | met |
-| model_agreement, logic_bench, logic_checks, logic_reset | | | | | not built (signoff/pending) |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | | | | not built (signoff/pending) |
+| bitline_develop | at most 1.5 ns | 0.400 ns | ss | extracted | met |
+| sense_delay: SAE to Q | at most 5 ns | 1.777 ns | ss | extracted | met |
+| sa_offset: one sigma, 100 samples | at most 12 mV | 8.42 mV | tt | schematic (as the specification sets it) | met |
+| read_energy | at most 6 pJ | 3.543 pJ | ff (2.170 to 2.818 elsewhere) | extracted | met |
+| write_energy | at most 8 pJ | 2.652 pJ (2.973) | ff | extracted | met |
+| standby | at most 300 nA | 4.49 nA | tt | extracted | met |
+| average_power | at most 70 uW | 27.62 uW (28.56) | tt | extracted | met |
+| standby_fast (stretch) | at most 5000 nA | 19.88 nA | ff | extracted | met |
+| segment_saving (stretch) | at most 75 % | 49.36 % | ss (48.53 to 49.20 elsewhere) | extracted | met |
+| model_agreement: model read energy against the transistors | at most 15 % | 2.69 % | ss (1.34 to 2.40 elsewhere) | model against extracted | met |
+| logic_bench, logic_checks, logic_reset | 0, at least 32, 0 | 0 failures, 93650 checks, 0 unknown | Icarus | RTL and model | met |
+| flow_violations | 0 | 0 | stock flow, sky130hd | routed | met |
+| flow_slack_slow, flow_slack_fast (5 % derate) | at least 0 ns | 0.125 ns, 0.058 ns (hold) | ss_n40C_1v60, ff_n40C_1v95 | routed, SPEF | met |
+| flow_derate | at least 5 % | 5 % (read back from the timer) | | | met |
 
-Read energy at tt is 2.811 pJ extracted against 2.11 pJ on the last landing's schematic, and at ff
-3.538 pJ against 2.70: the drawn slice carries 211 fF of wiring (data lines 10.4 fF each against the
-2.25 fF estimate, global lines 8 to 10 fF against 3 fF), which the schematic's estimates missed.
+The write energy fell from 2.97 to 2.65 pJ at ff because the interlock's write-enable pull-up was
+widened: the model bench found the write driver fighting the cell through a slow enable edge
+(`doc/failures.md`); the average power fell with it. The other transistor figures moved by less than
+1 % from the last landing (read energy at ff 3.538 to 3.543 pJ, at tt 2.811 to 2.818 pJ; bitline
+development at ss 0.402 to 0.400 ns).
+
+The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run; the datasheet has the
+table): read error 1.34 to 2.69 %, write error 0.09 to 2.23 %, standby error 0.11 to 2.75 % against the
+settled macro, bitline development 0.06 to 22.2 % (ff, the equation's weakest point). Every term of the
+equation is within its line of the plan's budget table at ff, and the leakage within its tt and ff
+budgets. The planted faults are all caught: fault_circuit, fault_circuit_model (the wordline
+driver's pull-up at minimum length: periphery leakage 1528 nA at ff against 1200), fault_logic (SAE
+half a cycle early: 2083 failures) and the layout fault of the cell's configuration.
 
 The drawn cells, from the same run (`signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml`,
 both SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, LVS match):
@@ -105,7 +120,11 @@ failed stands in `signoff/pending`.
 `$HOME/.xschem` first), `make rtl` compiles the controller and bench host for ngspice's d_cosim,
 `make layout` runs the layout scripts into `build/gds/`, `make pictures` redraws the layout
 pictures, `make walltime` times one access bench at tt, `make crossings` runs each block's shortest
-bench at the crossings, `make signoff` runs the macro's sign-off. `.ci/run` installs what the project
+bench at the crossings, `make signoff` runs the macro's sign-off. `make logic` and `make flow` run
+the controller's logic bench and its stock flow; `make model-params` runs the model bench at every
+corner and keeps its parameters, from which `make datasheet` draws the model's curves (it needs
+matplotlib, `pip install matplotlib`); `make dr14` and `make sweeps` check the model against the
+transistors outside CI (`doc/sweeps/`). `.ci/run` installs what the project
 uses, builds from source, runs `make test`, then `signoff run` on each configuration in `signoff/`,
 and prints the pending list.
 
@@ -117,77 +136,55 @@ and prints the pending list.
 | `layout/cavsel_{bitcell,colslice,sense}.tcl` | the drawn cells, one Magic script each (the sense block is a subcell of the slice); `layout/pictures.py` |
 | `spice/cavsel_{array,rowdec,colslice,macro}.spice` | compositions; the slice's is its LVS schematic, the macro takes the slice from the sign-off |
 | `rtl/cavsel_ctrl.sv` | the access controller (synthesisable SystemVerilog) |
+| `rtl/cavsel_model.sv` | the macro's real-number model (SystemVerilog, pin-compatible with the macro) |
+| `benches/model.py`, `benches/model/` | the model bench: block runs (the composition `core.spice`), the whole macro's read and write, the model in Icarus |
+| `benches/logic.sh`, `benches/rtl/tb_logic.sv` | the controller's logic bench around the model |
+| `flow/` | the controller through the stock OpenROAD flow (`config.mk`, `constraint.sdc`, `run.sh`), its timing and the DR-2 gate-level test |
 | `benches/*.sp`, `benches/*.py` | plain ngspice decks and their Python posts; `benches/crossings.sh` |
 | `benches/lib/`, `benches/rtl/` | bench-side wrappers: the controller in d_cosim through kit buffers |
 | `meas/` | measurement package: energy from supply current, crossings, data checks |
 | `tests/` | pytest tests; `tests/cases/` test inputs written here (some generated, as they say); `tests/faults/` the planted faults |
 | `signoff/cavsel.toml` | the macro's sign-off configuration (kind models), including the locked limits |
 | `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` | the drawn cells (kind analog) |
-| `doc/` | the review table, the failures, the crossings, the layout pictures |
+| `doc/` | the datasheet, the review table, the failures, the crossings, the model's results and sweeps (`doc/sweeps/`), the pictures and the scripts that make them (`datasheet.py`, `sweeps.py`) |
 
 ## Run notes
 
-From the CI runs of this landing on this 8-core machine (`.ci/run` on fresh clones with an empty
-HOME, 5 runs at once). The last, on 199e58c, passed in 1674 s (28 min). CPU-minutes per bench, from
-its run folders' times (each run's first file to its last), against the previous landing's second
-run (014dc5d):
+From the CI run of bf11ae4 on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
+runs at once): passed in 2257 s (37.6 min). CPU-minutes per bench, from its run folders' times (each
+run's first file to its last; the faults' runs under `faults/*/run`), against the last landing's
+run of 199e58c:
 
-| bench | runs | CPU-min | longest run, min | previous landing |
+| bench | runs | CPU-min | longest run, min | last landing |
 |---|---|---|---|---|
-| pattern | 5 | 61.7 | 13.1 | 81.8 |
-| segment | 5 | 24.3 | 6.4 | 56.6 |
-| reset_phase | 2 | 10.3 | 5.4 | 12.1 |
-| rowdec | 5 | 9.9 | 2.7 | 11.0 |
-| access | 5 | 7.8 | 2.0 | 9.6 |
-| write_margin | 31 | 5.4 | 0.7 | 3.7 |
-| sa_offset | 100 | 3.5 | 0.1 | 3.0 |
-| average | 1 | 3.3 | 3.3 | 3.8 |
-| standby | 2 | 2.5 | 1.3 | 6.6 |
-| bitline | 1 | 2.2 | 2.2 | 3.1 |
-| clockstop | 1 | 2.0 | 2.0 | 6.8 |
-| cell_margin, sa_delay, leak_um | 37 | 1.0 | 0.0 | 0.7 |
-| signoff/cavsel_colslice.toml, signoff/cavsel_bitcell.toml | 8 | 3.1 | 0.5 | 2.2 |
+| pattern | 5 | 74.2 | 15.6 | 61.7 |
+| segment | 5 | 30.3 | 9.5 | 24.3 |
+| model (new) | 5 | 15.2 | 3.8 | |
+| reset_phase | 2 | 10.6 | 5.4 | 10.3 |
+| rowdec | 5 | 9.3 | 2.5 | 9.9 |
+| access | 5 | 8.8 | 2.3 | 7.8 |
+| write_margin | 31 | 4.2 | 0.5 | 5.4 |
+| average | 1 | 3.7 | 3.7 | 3.3 |
+| sa_offset | 100 | 3.6 | 0.1 | 3.5 |
+| bitline | 1 | 2.8 | 2.8 | 2.2 |
+| standby | 2 | 2.7 | 1.4 | 2.5 |
+| fault_circuit_model (the model bench at ff) | 1 | 2.6 | 2.6 | |
+| clockstop | 1 | 2.4 | 2.4 | 2.0 |
+| flow (new; one thread) | 1 | 1.9 | 1.9 | |
+| cell_margin, sa_delay, leak_um, logic, fault_circuit, fault_logic | 44 | 0.9 | 0.1 | 1.0 |
+| signoff/cavsel_colslice.toml, signoff/cavsel_bitcell.toml | 13 | 2.6 | 0.4 | 3.1 |
 
-Sum: 137.2 CPU-minutes (134.1 for the macro's configuration), against the budget of 200 and the
-previous landing's 200.8. A second run of the same decks, on bb1b20a (which adds only this text and
-the review table's), passed in 2053 s with 166.3 CPU-minutes (pattern 70.4, segment 37.6, the
-figures equal to the digit): the same work takes some 20% longer when the machine is busier. On two
-cores, two runs at once, expect about 137 / 2 to 166 / 2, so 69 to 83 minutes of sign-off plus 2 of
-build and tests, within 120. What took the time off, each checked against the old
-setting on the same corner (all other figures of the CI run equal to the previous landing's to the
-printed digit):
+Sum: 175.7 CPU-minutes against the budget of 200 (the last landing's 137.2 on the same decks now
+reads 156.0: this run shared the machine with other work at its start, as the last landing's second
+run did at 166.3). The model bench adds 15.2, its fault 2.6, the flow 1.9 and the logic bench and its
+fault under 0.1. On two cores, two runs at once, expect about 88 minutes of sign-off plus 2 of build
+and tests, within 120; the margin is thinner than before (the 20% swing seen between two runs of the
+same decks would take it to 105 minutes).
 
-- Every macro bench starts its cells from `.ic` on q alone (`tests/cases/cells_ic.spice`, written by
-  `benches/pattern_def.py`; the row decoder bench likewise). ngspice clears the matrix row of each
-  `.ic` node against every node at each operating-point iteration, so the operating point cost time
-  in proportion to held nodes times circuit size: about 1.6 s an iteration for the segment bench's
-  two macros, with several hundred iterations where the operating point needs gmin stepping (ff, sf
-  and fs). The cell sets qb itself; the segment ratio at sf, the pattern at sf, the access figures
-  at ff and the row decoder at sf were unchanged.
-- The segment bench holds reset for one clock cycle instead of two and ends 3 ns after the second
-  read's window (316 instead of 370 ns); its post fails if the window is not wholly simulated. Ratio
-  48.84% at tt and 49.37% at ss, as before.
-- The pattern bench ends at 3375 ns, 12 ns after the program's end (was 3450).
-- The standby bench's clock source stops after its 18th pulse, in which the clock enable falls,
-  so the hold is quiet and takes a 25 ns step cap: 4.4927 against 4.4898 nA at tt (0.06%).
-- The clock-stop bench takes a 50 ns step cap (was 5 ns): every figure within 0.01% at fs.
-- The row decoder's enable-low run takes a 2 ns step cap (was 0.5 ns): the same counts and rise
-  time at ss; 0.2 ns on the enable-high run moved the rise time 2.7%, so that run keeps 0.1 ns.
-- Tried and not kept: one read instead of two in the segment bench (from the operating point the
-  global and data lines sit near half supply, and the first read's ratio is 54.50% at tt against the
-  second's 48.84%; with those lines set by `.ic`, tried in the previous landing's work, 49.33%, 1.0%
-  off); a relative tolerance of 2e-3 on the pattern bench (15% fewer
-  iterations, but a looser simulation); an earlier end of the reset bench (its last read's output is
-  sampled after the program's FIN).
-- An intermediate CI run on d7ff6a6 (everything above but the `.ic` change) passed in 2387 s with
-  192.3 CPU-minutes: the segment bench was still 56.7, its operating point the cost.
-
-- One access at tt, run once by hand (`make walltime`, no longer in CI): 106.8 s wall for 480 ns
-  simulated, 22.3 s per 100 ns access (the drawn slice extracted, a 1 ns step cap).
-- Budget check against the plan (Budgets), extracted: read energy 2.81 pJ at tt and 3.54 pJ at ff
-  against the plan's 4.5 pJ (6 pJ limit); standby 4.49 nA at tt and 19.9 nA at ff against 100 nA and
-  2.5 uA; bitline development 0.402 ns at ss against 0.9 ns (1.5 ns limit); wordline rise 0.910 ns at
-  ss against 1 ns.
-- Not yet built, and listed in `signoff/pending`: the real-number model and its bench, the logic
-  bench around the model, the controller's stock flow, and the model's and the logic's planted
-  faults.
+- The model bench, per corner at tt: block runs 51 s (two slices with their cells, three slices as
+  the control lines' load, the row decoder and control), rest runs at three temperatures 18 s, the
+  whole macro's read, write and 20 us of clock stop 100 s (a 500 ns step cap; the access energies
+  moved by 0.04% against a 1 ns cap), the model in Icarus under a second.
+- The flow: synthesis to routed GDS, the KLayout DRC, timing at two corners and the DR-2 gate-level
+  runs at two corners on one thread in 1.9 minutes.
+- Sweeps outside CI (`make dr14`, `make sweeps`): `doc/sweeps/`.

@@ -169,3 +169,20 @@ Cause: left to itself, the flow's port buffering took sky130_fd_sc_hd__clkdlybuf
 (slow-corner setup slack 0.93 ns of the 3 ns macro-pin budget); OpenSTA's write_sdf leaves the
 typical value of each triple empty, which Icarus reads. Fix: BUFFER_PORTS_ARGS names buf_2 (slack
 1.19 ns); write_sdf -include_typ, and the header's voltage and temperature get a typical value.
+
+## Bench host: a program ends as its last access begins, if an idle gap comes before it (open)
+Cause: benches/rtl/cavsel_host.sv raises FIN when the program is at its end and the controller was
+not busy at the previous falling edge; after an idle gap that is already true at the edge that takes
+the last access, so FIN rises as that access begins, and the host never compares its read (found by
+the datasheet's rate runs in Icarus: 6 accesses counted, 5 made). A fix that waits for the last
+access's done made the reset bench's program never finish (its resets abandon accesses), and was
+taken back untried further. Standing: no transistor bench's figure depends on it (the reset bench,
+whose program ends so, checks its last read from the waveform); the rate runs end with a read
+back to back with the one before.
+
+## Model: energy per read at 1 MHz is 22% under the transistors (doc/sweeps/rate.md, tt)
+Cause: between accesses the global and data lines float, and over an idle gap they drift from the
+precharge level; the next access restores them from VPC. The model's terms come from back-to-back
+accesses. On transistors at 1 MHz a read costs 3.54 pJ against 2.82 back to back; the model gives
+2.76 at both. Open: the datasheet's energy curve is low by up to that much below 10 MHz; a term for
+the lines' drift against idle time (from a block run with a long gap) is not built.
