@@ -181,6 +181,9 @@ fault under 0.1. On two cores, two runs at once, expect about 88 minutes of sign
 and tests, within 120; the margin is thinner than before (the 20% swing seen between two runs of the
 same decks would take it to 105 minutes).
 
+- A second CI run, on fa5a8a7 (this text's first version, the datasheet and its scripts, comments
+  in the model), passed in 2310 s with 178.9 CPU-minutes and gave the same figures to the digit.
+  The commit after it changes only this note.
 - The model bench, per corner at tt: block runs 51 s (two slices with their cells, three slices as
   the control lines' load, the row decoder and control), rest runs at three temperatures 18 s, the
   whole macro's read, write and 20 us of clock stop 100 s (a 500 ns step cap; the access energies
