@@ -141,7 +141,7 @@ def block_terms(run: Path, vdd: float) -> dict[str, float]:
     # beyond it, at the cell's current)
     t_step = crossing(t, w["v(wlb5)"], 0.5 * vdd, "rise", after=T_STEP)
     t_b = first_reach(t, np.abs(dl - w["v(xsb.dlb)"]), 0.12, after=t_step) - t_step
-    i_cell = mean_current(t, w["i(vlb1)"], *REST)
+    i_cell = mean_current(t, w["i(vlb1)"], *REST)      # the lone cell's read current, wordline high
     out["t_b_ns"] = t_b * 1e9
     out["t_path_ns"] = (t_b - out["c_line_ff"] * 1e-15 * 0.12 / i_cell) * 1e9
     if out["t_path_ns"] <= 0:
@@ -151,8 +151,10 @@ def block_terms(run: Path, vdd: float) -> dict[str, float]:
     t50 = crossing(t, w["v(wl5)"], 0.5 * vdd, "rise", after=C0[2])
     t90 = crossing(t, w["v(wl5)"], 0.9 * vdd, "rise", after=t50)
     out["t_wl_ns"] = 1.25 * (t90 - t50) * 1e9
-    out["i_cell_ua"] = mean_current(t, w["i(vlb1)"], *REST) * 1e6
-    out["i_cell_half_ua"] = mean_current(t, w["i(vlb2)"], *REST) / 2 * 1e6   # both lines on VLB2
+    out["i_cell_ua"] = i_cell * 1e6
+    # both of xlc2's lines are on VLB2, but only the side whose node holds 0 conducts: its current
+    # is VLB2's whole current
+    out["i_cell_half_ua"] = mean_current(t, w["i(vlb2)"], *REST) * 1e6
     if not 0 < out["i_cell_half_ua"] < out["i_cell_ua"]:
         raise MeasureError("block run: no cell read current, or none at half wordline")
     # rest currents of the blocks at the corner temperature (the same rest window), nA

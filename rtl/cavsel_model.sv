@@ -68,7 +68,7 @@ module cavsel_model (
   real e_ctl_write  = 0.5867;
   real c_line       = 44.25;   // fF, selected local + global + data line
   real i_cell       = 144.4;   // uA, cell read current into a line at VPC
-  real i_cell_half  = 7.95;    // uA, the same with the wordline at half supply
+  real i_cell_half  = 15.90;   // uA, the same with the wordline at half supply
   real t_wl         = 0.3094;  // ns, wordline rise from half supply to full
   real t_path       = 0.1112;  // ns, data lines' delay beyond the charge time
   real t_sense      = 1.0;     // ns, SAE at half supply to Q

@@ -71,7 +71,6 @@ vhb VHB 0 {vdd}
 cbq BQ 0 4.5f
 .ic v(xsb.xdo_qbi)={vdd}
 * PCB is active low: 0 precharges, vdd releases
-* PCB is active low: 0 precharges, vdd releases
 vbpc BPCB0 0 pwl(0 0 258n 0 258.2n {vdd} 308n {vdd} 308.2n 0
 + 340n 0 340.2n {vdd} 355n {vdd} 355.2n 0 365n 0 365.2n {vdd} 375n {vdd} 375.2n 0)
 vbwl WLB5 0 pwl(0 0 258.5n 0 259n {vdd} 283n {vdd} 283.5n 0 370n 0 370.05n {vdd} 372n {vdd} 372.05n 0)

@@ -10,8 +10,9 @@
 *   VDDX, VPCX  the other 12 cells of the addressed row 5 and their lines (not counted: in the
 *         macro those are the other slices' columns, counted through E_local)
 * The three other slices of the macro are there as the control lines' load only (xd1..xd3, no
-* cells, on supplies not counted), so the control term and the slice's edges are the macro's. Macro pins enter through kit buf_2 cells on VBUF (as in the
-* transistor benches), from the deck's sources on nodes P_*; the slice is bit 1 of the macro
+* cells, on supplies not counted), so the control term and the slice's edges are the macro's.
+* Macro pins enter through kit buf_2 cells on VBUF (as in the transistor benches), from the deck's
+* sources on nodes P_*; the slice is bit 1 of the macro
 * (columns 4..7), so its cells start as the macro's bit-1 cells do (tests/cases/model_ic.spice).
 * Lone cells: xlc1 with its wordline high gives the cell read current into a line at VPC, xlc2 the
 * same with its wordline at half supply (VWLH), xlc0 with its wordline low the cell's whole leakage;

@@ -186,3 +186,11 @@ precharge level; the next access restores them from VPC. The model's terms come 
 accesses. On transistors at 1 MHz a read costs 3.54 pJ against 2.82 back to back; the model gives
 2.76 at both. Open: the datasheet's energy curve is low by up to that much below 10 MHz; a term for
 the lines' drift against idle time (from a block run with a long gap) is not built.
+
+## Model: the cell current at half wordline read half its value (found at the review of the change)
+Cause: the lone cell for the current with its wordline at half supply has both lines on one source;
+the model bench divided that source's current by two, as if both sides conducted, but only the side
+whose node holds 0 does. The model's current ramp then started from half its true value, and the
+bitline development read long: +13.9% at tt and +22.2% at ff in the CI run of fa5a8a7. Fix: the
+whole current is the cell's; scratch runs of the model bench then gave +8.4% at tt, +10.7% at ff
+and -1.6% at ss (the CI run's figures are in the README).
