@@ -134,7 +134,8 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        (model_write, model_develop, model_standby), each term against its budget line at ff
        (budget_*)
      - read error 1.3 to 2.7 %, write 0.1 to 2.2 %, standby 0.1 to 2.8 %, bitline development
-       0.1 to 22 % (ff); every budget row met (doc/datasheet.md). Two findings on the way, in the
+       1.6 to 10.7 % (ff; 22 % before the fix of the half-wordline cell current, doc/failures.md);
+       every budget row met (doc/datasheet.md). Two findings on the way, in the
        rows below
      - the CI run
    * - DR-14 Leakage against temperature from a model fitted at one temperature

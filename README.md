@@ -69,7 +69,8 @@ development at ss 0.402 to 0.400 ns).
 
 The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run; the datasheet has the
 table): read error 1.34 to 2.69 %, write error 0.09 to 2.23 %, standby error 0.11 to 2.75 % against the
-settled macro, bitline development 0.06 to 22.2 % (ff, the equation's weakest point). Every term of the
+settled macro, bitline development 1.6 to 10.7 % (ff, the equation's weakest point; from the CI run
+of 4bce3c3, which corrected the bench's cell current at half wordline: 0.06 to 22.2 % before). Every term of the
 equation is within its line of the plan's budget table at ff, and the leakage within its tt and ff
 budgets. The planted faults are all caught: fault_circuit, fault_circuit_model (the wordline
 driver's pull-up at minimum length: periphery leakage 1528 nA at ff against 1200), fault_logic (SAE
@@ -183,7 +184,13 @@ same decks would take it to 105 minutes).
 
 - A second CI run, on fa5a8a7 (this text's first version, the datasheet and its scripts, comments
   in the model), passed in 2310 s with 178.9 CPU-minutes and gave the same figures to the digit.
-  The commit after it changes only this note.
+- A third, on 4bce3c3 (the model bench's cell current at half wordline corrected), passed in 2502 s
+  with 194.6 CPU-minutes: every figure the same except the model's bitline development (1.6 to
+  10.7 % from the transistors, was 0.06 to 22.2 %). Every bench took 5 to 15 % longer than in the
+  first run (pattern 79.9 against 74.2); three model-bench runs of mine shared the machine during
+  its first minutes. That is 5.4 CPU-minutes under the budget of 200: the next change that adds a
+  bench must take time off first (the pattern and segment benches hold 115 of it). The commit
+  after it changes only the docs.
 - The model bench, per corner at tt: block runs 51 s (two slices with their cells, three slices as
   the control lines' load, the row decoder and control), rest runs at three temperatures 18 s, the
   whole macro's read, write and 20 us of clock stop 100 s (a 500 ns step cap; the access energies

@@ -5,7 +5,8 @@ Preliminary. Every figure names the run that made it and says what it was simula
 capacitance only; the row decoder and control from their schematics), **schematic** (a leaf from its
 schematic alone), or **model** (the real-number model `rtl/cavsel_model.sv` alone). "The CI run" is
 `.ci/run` of commit bf11ae4 on a fresh clone with an empty HOME (2026-12-24, SIGNOFF PASS on all three
-configurations).
+configurations); a later run of 4bce3c3 gave the same figures but the model's bitline development,
+whose figures below are that run's.
 
 ## 1. Design
 
@@ -147,11 +148,13 @@ The model bench (`benches/model.py`, the CI run) does the following at each corn
 | read error (%) | 2.40 | 2.69 | 1.34 | 1.91 | 1.92 | model_agreement, at most 15 |
 | model write energy (pJ) | 2.041 | 1.644 | 2.651 | 1.555 | 1.773 | |
 | write error (%) | 1.38 | 0.09 | 0.39 | 2.23 | 1.03 | project's, at most 15 |
-| bitline development, model / transistors (ns) | 0.249 / 0.219 | 0.403 / 0.408 | 0.169 / 0.138 | 0.311 / 0.311 | 0.328 / 0.317 | project's, error at most 25 % |
+| bitline development, model / transistors (ns) | 0.237 / 0.219 | 0.401 / 0.408 | 0.153 / 0.138 | 0.295 / 0.311 | 0.325 / 0.317 | project's, error at most 25 % |
 | leakage at rest, model / settled transistor standby (nA) | 3.55 / 3.53 | 2.79 / 2.87 | 19.17 / 19.19 | 2.77 / 2.85 | 5.99 / 5.98 | project's, error at most 25 % |
 
-The bitline-development equation is the model's weakest part. It overestimates by up to 22 % at ff;
-five attempts are recorded in `doc/failures.md`. The model's leakage is the settled standby, reached
+The bitline-development equation is the model's weakest part: 1.6 to 10.7 % (ff) from the
+transistors; its attempts are recorded in `doc/failures.md`. These development figures are from the
+CI run of 4bce3c3, which corrected the model bench's cell current at half wordline; every other
+figure of the model is the same in both runs. The model's leakage is the settled standby, reached
 some 10 us after the clock stops. The standby bench measures at 2 us, when the macro still draws about
 1 nA more: 4.56 against 3.53 nA at tt.
 

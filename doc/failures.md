@@ -192,5 +192,5 @@ Cause: the lone cell for the current with its wordline at half supply has both l
 the model bench divided that source's current by two, as if both sides conducted, but only the side
 whose node holds 0 does. The model's current ramp then started from half its true value, and the
 bitline development read long: +13.9% at tt and +22.2% at ff in the CI run of fa5a8a7. Fix: the
-whole current is the cell's; scratch runs of the model bench then gave +8.4% at tt, +10.7% at ff
-and -1.6% at ss (the CI run's figures are in the README).
+whole current is the cell's. CI run of 4bce3c3: +8.4% at tt, -1.6% at ss, +10.7% at ff, -5.0% at sf,
++2.5% at fs.
