@@ -11,30 +11,30 @@ xbwl wls 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2
 * (their bitlines, of other columns, are held at vdd by one pair of sources)
 vrbl rbl 0 {vdd}
 vrblb rblb 0 {vdd}
-xr1 rbl rblb wl vdd 0 cavsel_bitcell
-xr2 rbl rblb wl vdd 0 cavsel_bitcell
-xr3 rbl rblb wl vdd 0 cavsel_bitcell
-xr4 rbl rblb wl vdd 0 cavsel_bitcell
-xr5 rbl rblb wl vdd 0 cavsel_bitcell
-xr6 rbl rblb wl vdd 0 cavsel_bitcell
-xr7 rbl rblb wl vdd 0 cavsel_bitcell
-xr8 rbl rblb wl vdd 0 cavsel_bitcell
-xr9 rbl rblb wl vdd 0 cavsel_bitcell
-xr10 rbl rblb wl vdd 0 cavsel_bitcell
-xr11 rbl rblb wl vdd 0 cavsel_bitcell
-xr12 rbl rblb wl vdd 0 cavsel_bitcell
-xr13 rbl rblb wl vdd 0 cavsel_bitcell
-xr14 rbl rblb wl vdd 0 cavsel_bitcell
-xr15 rbl rblb wl vdd 0 cavsel_bitcell
+xr1 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr2 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr3 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr4 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr5 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr6 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr7 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr8 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr9 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr10 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr11 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr12 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr13 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr14 rbl rblb wl vdd 0 0 cavsel_bitcell
+xr15 rbl rblb wl vdd 0 0 cavsel_bitcell
 
-xc bl blb wl vdd 0 cavsel_bitcell
-xo1 bl blb 0 vdd 0 cavsel_bitcell
-xo2 bl blb 0 vdd 0 cavsel_bitcell
-xo3 bl blb 0 vdd 0 cavsel_bitcell
-xo4 bl blb 0 vdd 0 cavsel_bitcell
-xo5 bl blb 0 vdd 0 cavsel_bitcell
-xo6 bl blb 0 vdd 0 cavsel_bitcell
-xo7 bl blb 0 vdd 0 cavsel_bitcell
+xc bl blb wl vdd 0 0 cavsel_bitcell
+xo1 bl blb 0 vdd 0 0 cavsel_bitcell
+xo2 bl blb 0 vdd 0 0 cavsel_bitcell
+xo3 bl blb 0 vdd 0 0 cavsel_bitcell
+xo4 bl blb 0 vdd 0 0 cavsel_bitcell
+xo5 bl blb 0 vdd 0 0 cavsel_bitcell
+xo6 bl blb 0 vdd 0 0 cavsel_bitcell
+xo7 bl blb 0 vdd 0 0 cavsel_bitcell
 .ic v(xc.q)=0 v(xc.qb)={vdd}
 .ic v(xo1.q)={vdd} v(xo1.qb)=0 v(xo2.q)={vdd} v(xo2.qb)=0 v(xo3.q)={vdd} v(xo3.qb)=0
 .ic v(xo4.q)={vdd} v(xo4.qb)=0 v(xo5.q)={vdd} v(xo5.qb)=0 v(xo6.q)={vdd} v(xo6.qb)=0

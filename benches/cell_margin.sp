@@ -12,7 +12,7 @@ vblb blb 0 {vdd}
 vwl wls 0 {vdd}
 xbwl wls 0 0 vdd vdd wl sky130_fd_sc_hd__buf_2
 
-xc bl blb wl vdd 0 cavsel_bitcell
+xc bl blb wl vdd 0 0 cavsel_bitcell
 .nodeset v(xc.q)={hq*vdd} v(xc.qb)={(1-hq)*vdd}
 
 * rotated-frame forcing: c = v(cc); node xc.q from QB + c, node xc.qb from Q - c

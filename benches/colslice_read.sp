@@ -7,14 +7,14 @@ vpc vpc 0 {vdd}
 * Eight cells on every local line pair, as in the array: the seven unread cells of a column load its
 * line with their access junctions, and the other columns' cells load the shared wordlines.
 .subckt seg8 BL BLB W0 W1 W2 W3 W4 W5 W6 W7 VDD VSS
-x0 BL BLB W0 VDD VSS cavsel_bitcell
-x1 BL BLB W1 VDD VSS cavsel_bitcell
-x2 BL BLB W2 VDD VSS cavsel_bitcell
-x3 BL BLB W3 VDD VSS cavsel_bitcell
-x4 BL BLB W4 VDD VSS cavsel_bitcell
-x5 BL BLB W5 VDD VSS cavsel_bitcell
-x6 BL BLB W6 VDD VSS cavsel_bitcell
-x7 BL BLB W7 VDD VSS cavsel_bitcell
+x0 BL BLB W0 VDD VSS VSS cavsel_bitcell
+x1 BL BLB W1 VDD VSS VSS cavsel_bitcell
+x2 BL BLB W2 VDD VSS VSS cavsel_bitcell
+x3 BL BLB W3 VDD VSS VSS cavsel_bitcell
+x4 BL BLB W4 VDD VSS VSS cavsel_bitcell
+x5 BL BLB W5 VDD VSS VSS cavsel_bitcell
+x6 BL BLB W6 VDD VSS VSS cavsel_bitcell
+x7 BL BLB W7 VDD VSS VSS cavsel_bitcell
 .ends seg8
 
 * Three reads, T apart: row 0 (holds 1 in column 1), row 5 (holds 0: Q falls), row 0 again (Q rises).

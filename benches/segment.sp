@@ -24,8 +24,8 @@ vcke cken 0 {vdd}
 * reset low for the first clock cycle (the lines precharge from 0.3 ns on, long before the first read)
 vrst rsts 0 pwl(0 0 25n 0 25.2n {vdd})
 xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin
-+ ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle rsae rwe cavsel_tb2 vdd={vdd}
-xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle rsae rwe rq0 rq1 rq2 rq3
++ ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle rsae rwe rret cavsel_tb2 vdd={vdd}
+xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle rsae rwe rret rq0 rq1 rq2 rq3
 + cavsel_segref_shell
 
 * only what the post measures: supplies, the two PCH pins, both Q words, and both segments' local

@@ -40,19 +40,19 @@ cwwl wl 0 7.2f
 * over 1600 ns, slowly enough to be a static sweep (the cell regenerates in well under 1 ns)
 vc blc 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 1602n 0)
 vp blp 0 {vdd}
-xc1 blc lblb1 wl vdd 0 cavsel_bitcell
+xc1 blc lblb1 wl vdd 0 0 cavsel_bitcell
 xp1 blp lblb1 0 vdd vdd vdd 0 wm_path
 .ic v(xc1.q)={vdd} v(xc1.qb)=0
 
 * --- transient copy: cell xc2 on the path's local bitline, with seven other cells of the column
-xc2 lbl2 lblb2 wl vdd 0 cavsel_bitcell
-xo1 lbl2 lblb2 0 vdd 0 cavsel_bitcell
-xo2 lbl2 lblb2 0 vdd 0 cavsel_bitcell
-xo3 lbl2 lblb2 0 vdd 0 cavsel_bitcell
-xo4 lbl2 lblb2 0 vdd 0 cavsel_bitcell
-xo5 lbl2 lblb2 0 vdd 0 cavsel_bitcell
-xo6 lbl2 lblb2 0 vdd 0 cavsel_bitcell
-xo7 lbl2 lblb2 0 vdd 0 cavsel_bitcell
+xc2 lbl2 lblb2 wl vdd 0 0 cavsel_bitcell
+xo1 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
+xo2 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
+xo3 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
+xo4 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
+xo5 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
+xo6 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
+xo7 lbl2 lblb2 0 vdd 0 0 cavsel_bitcell
 xp2 lbl2 lblb2 0 vdd vdd vdd 0 wm_path
 .ic v(xc2.q)={vdd} v(xc2.qb)=0
 .ic v(xo1.q)=0 v(xo1.qb)={vdd} v(xo2.q)={vdd} v(xo2.qb)=0 v(xo3.q)=0 v(xo3.qb)={vdd}

@@ -1,7 +1,7 @@
 .include "cavsel_array.spice"
 .include "cavsel_rowdec.spice"
 
-.subckt cavsel_macro VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
+.subckt cavsel_macro VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3
 * --- input buffers (true T, complement C)
 xia0 A0 A0T A0C VDD VSS cavsel_inbuf
 xia1 A1 A1T A1C VDD VSS cavsel_inbuf
@@ -48,7 +48,13 @@ xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + L0B_0 L0B_1 L0B_2 L0B_3 L0B_4 L0B_5 L0B_6 L0B_7 L0B_8 L0B_9 L0B_10 L0B_11 L0B_12 L0B_13 L0B_14 L0B_15
 + L1_0 L1_1 L1_2 L1_3 L1_4 L1_5 L1_6 L1_7 L1_8 L1_9 L1_10 L1_11 L1_12 L1_13 L1_14 L1_15
 + L1B_0 L1B_1 L1B_2 L1B_3 L1B_4 L1B_5 L1B_6 L1B_7 L1B_8 L1B_9 L1B_10 L1B_11 L1B_12 L1B_13 L1B_14 L1B_15
-+ VDD VSS cavsel_array
++ VDD VSS VSSA cavsel_array
+* --- retention: the cells' sources on the array ground VSSA. RET low: the footer ties VSSA to VSS.
+* RET high (the controller raises it only while idle): the footer opens, the cells' leakage charges
+* VSSA until the clamp's two diode drops hold it, every access device's Vgs is then -VSSA and every
+* off pull-down is body-biased; the periphery stays on VDD with every wordline low.
+xret RET VSSA VDD VSS cavsel_retsw
+xclamp VSSA VSS cavsel_retclamp
 * --- four column slices, bit b on columns 4b..4b+3
 xb0 L0_0 L0_1 L0_2 L0_3 L0B_0 L0B_1 L0B_2 L0B_3 L1_0 L1_1 L1_2 L1_3 L1B_0 L1B_1 L1B_2 L1B_3 PCB0 PCB1
 + S0_0 S0_1 S0_2 S0_3 SB0_0 SB0_1 SB0_2 SB0_3 S1_0 S1_1 S1_2 S1_3 SB1_0 SB1_1 SB1_2 SB1_3
@@ -95,6 +101,8 @@ cw_wen WEN VSS 8.7f
 cw_seg0 SEG0 VSS 3f
 cw_seg1 SEG1 VSS 3f
 cw_wlen WLEN VSS 3f
+* RET pin to the switch's first stage: about 30 um
+cw_ret RET VSS 4.5f
 cw_cet CET VSS 3f
 cw_a4 A4T VSS 3f
 cw_a5 A5T VSS 3f

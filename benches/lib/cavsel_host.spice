@@ -1,10 +1,11 @@
-.subckt cavsel_host CLK RST_N Q0 Q1 Q2 Q3 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE
-+ RD0 RD1 RD2 RD3 DONE BUSY FIN VBUF VSS vdd=1.8
+.subckt cavsel_host CLK RST_N Q0 Q1 Q2 Q3 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET
++ RD0 RD1 RD2 RD3 DONE BUSY ACK READY FIN VBUF VSS vdd=1.8
 * Bench-side harness of the CAVSEL access controller (not IP).
 * cavsel_ctrl and its program sequencer (benches/rtl/cavsel_host.sv) run in Icarus through
 * ngspice's d_cosim; each macro-side output reaches its pin through a dac_bridge and a kit
 * sky130_fd_sc_hd__buf_2 at transistor level on VBUF, so each macro input has a real edge and the
-* source impedance of a standard cell. RD*, DONE, BUSY and FIN are observation only (dac_bridge).
+* source impedance of a standard cell. RD*, DONE, BUSY, ACK (ret_ack), READY and FIN are observation
+* only (dac_bridge).
 * The deck defines the d_cosim model cavsel_host_sim (it names the program), and includes the kit's
 * sky130_fd_sc_hd SPICE and the device models; see the smoke bench for both.
 * vdd: the VBUF level, for the bridge thresholds (0.3 and 0.7 vdd) and the dac_bridge high level.
@@ -16,14 +17,15 @@ aadc [CLK RST_N Q3 Q2 Q1 Q0] [dclk drst dq3 dq2 dq1 dq0] hadc
 
 * the controller and sequencer: ports in Verilog order, vectors most significant bit first
 ahost [dclk drst dq3 dq2 dq1 dq0]
-+ [da5 da4 da3 da2 da1 da0 dd3 dd2 dd1 dd0 dce dpch dwle dsae dwe drd3 drd2 drd1 drd0 ddone dbusy dfin]
++ [da5 da4 da3 da2 da1 da0 dd3 dd2 dd1 dd0 dce dpch dwle dsae dwe dret drd3 drd2 drd1 drd0 ddone dbusy
++ dack drdy dfin]
 + cavsel_host_sim
 
 * digital to analog: rail-to-rail steps with 100 ps edges (the XSPICE default is 1 ns);
 * an unknown output shows as vdd/2
-adac [da5 da4 da3 da2 da1 da0 dd3 dd2 dd1 dd0 dce dpch dwle dsae dwe]
-+ [ba5 ba4 ba3 ba2 ba1 ba0 bd3 bd2 bd1 bd0 bce bpch bwle bsae bwe] hdac
-aobs [drd3 drd2 drd1 drd0 ddone dbusy dfin] [RD3 RD2 RD1 RD0 DONE BUSY FIN] hdac
+adac [da5 da4 da3 da2 da1 da0 dd3 dd2 dd1 dd0 dce dpch dwle dsae dwe dret]
++ [ba5 ba4 ba3 ba2 ba1 ba0 bd3 bd2 bd1 bd0 bce bpch bwle bsae bwe bret] hdac
+aobs [drd3 drd2 drd1 drd0 ddone dbusy dack drdy dfin] [RD3 RD2 RD1 RD0 DONE BUSY ACK READY FIN] hdac
 .model hdac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
 * kit buffers drive the macro inputs: A VGND VNB VPB VPWR X
@@ -42,4 +44,5 @@ xbpch bpch VSS VSS VBUF VBUF PCH sky130_fd_sc_hd__buf_2
 xbwle bwle VSS VSS VBUF VBUF WLE sky130_fd_sc_hd__buf_2
 xbsae bsae VSS VSS VBUF VBUF SAE sky130_fd_sc_hd__buf_2
 xbwe bwe VSS VSS VBUF VBUF WE sky130_fd_sc_hd__buf_2
+xbret bret VSS VSS VBUF VBUF RET sky130_fd_sc_hd__buf_2
 .ends cavsel_host

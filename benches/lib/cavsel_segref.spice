@@ -1,4 +1,4 @@
-.subckt cavsel_segref VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
+.subckt cavsel_segref VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3
 * Bench-side reference of the segment-saving row. Not IP, never in the product.
 * The macro composition with its segmentation defeated: every segment switch is closed for good (S at
 * VDD, SB at VSS) and both segments' precharge is released together by PCH, so that a read discharges
@@ -45,7 +45,10 @@ xarr WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + L0B_0 L0B_1 L0B_2 L0B_3 L0B_4 L0B_5 L0B_6 L0B_7 L0B_8 L0B_9 L0B_10 L0B_11 L0B_12 L0B_13 L0B_14 L0B_15
 + L1_0 L1_1 L1_2 L1_3 L1_4 L1_5 L1_6 L1_7 L1_8 L1_9 L1_10 L1_11 L1_12 L1_13 L1_14 L1_15
 + L1B_0 L1B_1 L1B_2 L1B_3 L1B_4 L1B_5 L1B_6 L1B_7 L1B_8 L1B_9 L1B_10 L1B_11 L1B_12 L1B_13 L1B_14 L1B_15
-+ VDD VSS cavsel_array
++ VDD VSS VSSA cavsel_array
+* retention switch and clamp, as in the macro
+xret RET VSSA VDD VSS cavsel_retsw
+xclamp VSSA VSS cavsel_retclamp
 * --- four column slices, bit b on columns 4b..4b+3; all sixteen S inputs at VDD, all SB at VSS:
 * every local line of both segments stays joined to its global line
 xb0 L0_0 L0_1 L0_2 L0_3 L0B_0 L0B_1 L0B_2 L0B_3 L1_0 L1_1 L1_2 L1_3 L1B_0 L1B_1 L1B_2 L1B_3 PCB0 PCB1
@@ -74,6 +77,7 @@ cw_csb3 CSB3 VSS 8.7f
 cw_sae SAEI VSS 8.7f
 cw_wen WEN VSS 8.7f
 cw_wlen WLEN VSS 3f
+cw_ret RET VSS 4.5f
 cw_cet CET VSS 3f
 cw_a4 A4T VSS 3f
 cw_a5 A5T VSS 3f

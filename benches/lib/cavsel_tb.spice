@@ -12,9 +12,9 @@ rcke CKEN CKEI 1k
 xclk CLKI CKEI VSS VSS VBUF VBUF CLK sky130_fd_sc_hd__nand2_1
 rrst RSTS RST_N 1k
 crst RST_N VSS 10f
-xhost CLK RST_N Q0 Q1 Q2 Q3 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE
-+ RD0 RD1 RD2 RD3 DONE BUSY FIN VBUF VSS cavsel_host vdd={vdd}
-xdut VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3 cavsel_macro
+xhost CLK RST_N Q0 Q1 Q2 Q3 A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET
++ RD0 RD1 RD2 RD3 DONE BUSY ACK READY FIN VBUF VSS cavsel_host vdd={vdd}
+xdut VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3 cavsel_macro
 * Q loads: a kit inverter input each (the size of a flop's D input) and 20 fF of wire
 xlq0 Q0 VSS VSS VBUF VBUF NQ0 sky130_fd_sc_hd__inv_1
 xlq1 Q1 VSS VSS VBUF VBUF NQ1 sky130_fd_sc_hd__inv_1

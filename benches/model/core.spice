@@ -128,10 +128,10 @@ xlq Q 0 0 VBUF VBUF NQ sky130_fd_sc_hd__inv_1
 cq Q 0 20f
 
 .subckt cavsel_mrow4 WL BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 VDD
-xc0 BL0 BLB0 WL VDD 0 cavsel_bitcell
-xc1 BL1 BLB1 WL VDD 0 cavsel_bitcell
-xc2 BL2 BLB2 WL VDD 0 cavsel_bitcell
-xc3 BL3 BLB3 WL VDD 0 cavsel_bitcell
+xc0 BL0 BLB0 WL VDD 0 0 cavsel_bitcell
+xc1 BL1 BLB1 WL VDD 0 0 cavsel_bitcell
+xc2 BL2 BLB2 WL VDD 0 0 cavsel_bitcell
+xc3 BL3 BLB3 WL VDD 0 0 cavsel_bitcell
 .ends cavsel_mrow4
 * segment 0: rows 0..7 on L0_*, segment 1: rows 8..15 on L1_*
 xr0 WL0 L0_0 L0_1 L0_2 L0_3 L0B_0 L0B_1 L0B_2 L0B_3 VDDA cavsel_mrow4
@@ -156,6 +156,6 @@ xx1 WL5 VPCX VPCX VPCX VPCX VPCX VPCX VPCX VPCX VDDX cavsel_mrow4
 xx2 WL5 VPCX VPCX VPCX VPCX VPCX VPCX VPCX VPCX VDDX cavsel_mrow4
 
 * --- lone cells: read current (wordline high, and at half supply) and whole leakage (wordline low)
-xlc1 VLB1 VLBB1 VDDL VDDL 0 cavsel_bitcell
-xlc2 VLB2 VLB2 VWLH VDDL 0 cavsel_bitcell
-xlc0 VLB0 VLBB0 0 VDDL0 0 cavsel_bitcell
+xlc1 VLB1 VLBB1 VDDL VDDL 0 0 cavsel_bitcell
+xlc2 VLB2 VLB2 VWLH VDDL 0 0 cavsel_bitcell
+xlc0 VLB0 VLBB0 0 VDDL0 0 0 cavsel_bitcell
