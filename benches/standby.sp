@@ -36,6 +36,9 @@ save v(fin) v(busy) v(vdd) i(vdd) i(vpc)
 + v(xtb.xdut.wl0) v(xtb.xdut.wl1) v(xtb.xdut.wl2) v(xtb.xdut.wl3) v(xtb.xdut.wl4) v(xtb.xdut.wl5)
 + v(xtb.xdut.wl6) v(xtb.xdut.wl7) v(xtb.xdut.wl8) v(xtb.xdut.wl9) v(xtb.xdut.wl10) v(xtb.xdut.wl11)
 + v(xtb.xdut.wl12) v(xtb.xdut.wl13) v(xtb.xdut.wl14) v(xtb.xdut.wl15)
+* a rest-current run: ngspice's default gmin puts 1e-12 S across every junction (about 2 pA each at
+* 1.8 V, two thirds of the macro's standby at tt); 1e-15 S keeps that artefact under 0.1%
+option gmin=1e-15
 tran 1n 2000n 0 25n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish before the clock stopped"

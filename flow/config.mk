@@ -13,8 +13,9 @@ export VERILOG_FILES      = $(CAVSEL_ROOT)/rtl/cavsel_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(CAVSEL_FLOW)/constraint.sdc
 
-# 26 flops, some 30 gates and 38 port buffers, 1,250 um2 placed: 40% utilisation gives a core of
-# about 48 x 48 um (a die of 52.5 um square), room for 38 pins and for the repair's buffers.
+# 30 flops (RET and ret_ack share one), some 40 gates and 41 port buffers, 1,330 um2 placed: 40%
+# utilisation gives a core of about 51 x 49 um (a die of 56 um square), room for 42 pins and for
+# the repair's buffers.
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2

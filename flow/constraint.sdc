@@ -17,10 +17,10 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late  1.05 -cell_delay -net_delay
 
-set host_in   [get_ports {req wr addr[*] wdata[*] rst_n}]
+set host_in   [get_ports {req wr addr[*] wdata[*] ret_req rst_n}]
 set macro_in  [get_ports {Q[*]}]
-set host_out  [get_ports {rdata[*] done busy}]
-set macro_rise [get_ports {A[*] D[*] CE SAE WE}]
+set host_out  [get_ports {rdata[*] done busy ret_ack ready}]
+set macro_rise [get_ports {A[*] D[*] CE SAE WE RET}]
 set macro_fall [get_ports {PCH WLE}]
 
 # Drivers: the host's and the macro's output stages are taken as a 2x buffer, the clock as a 4x
@@ -35,10 +35,10 @@ set_max_transition 1.5 [current_design]
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 
-# Host inputs (req, wr, addr, wdata, rst_n) come from the host's flops on the same clock: at most
-# 40% of the period after the edge (its clock to Q and wiring), at least 0.5 ns (its fastest clock to
-# Q beyond the skew between the two trees). rst_n is timed alike: assertion is asynchronous, but
-# release reaches four flops directly, so recovery and removal keep a bound.
+# Host inputs (req, wr, addr, wdata, ret_req, rst_n) come from the host's flops on the same clock: at
+# most 40% of the period after the edge (its clock to Q and wiring), at least 0.5 ns (its fastest
+# clock to Q beyond the skew between the two trees). rst_n is timed alike: assertion is asynchronous,
+# but release reaches seven flops directly, so recovery and removal keep a bound.
 set_input_delay {*}$outside -max [expr {0.4 * $period}] $host_in
 set_input_delay {*}$outside -min 0.5 $host_in
 
@@ -49,14 +49,14 @@ set_input_delay {*}$outside -min 0.5 $host_in
 set_input_delay {*}$outside -max 8.0 $macro_in
 set_input_delay {*}$outside -min 1.0 $macro_in
 
-# Host outputs (rdata, done, busy) go to the host's flops on the next rising edge: 40% of the
-# period for its wiring and setup; no hold beyond its clock-to-Q.
+# Host outputs (rdata, done, busy, ret_ack, ready) go to the host's flops on the next rising edge:
+# 40% of the period for its wiring and setup; no hold beyond its clock-to-Q.
 set_output_delay {*}$outside -max [expr {0.4 * $period}] $host_out
 set_output_delay {*}$outside -min 0.0 $host_out
 
 # Macro inputs: the macro has no clock; it sequences on the levels of its inputs, which change a
-# half period apart at the closest (CE, A, D, SAE, WE on the rising edge, PCH and WLE on the falling
-# one). Each must reach the macro within 3 ns of its own edge, so events a half cycle apart stay at
+# half period apart at the closest (CE, A, D, SAE, WE, RET on the rising edge, PCH and WLE on the
+# falling one). Each must reach the macro within 3 ns of its own edge, so events a half cycle apart stay at
 # least 9.5 ns apart: a budget of the period less 3 ns from that edge to the next like it. No hold.
 set_output_delay {*}$outside -max [expr {$period - 3.0}] $macro_rise
 set_output_delay {*}$outside -min 0.0 $macro_rise

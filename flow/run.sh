@@ -9,8 +9,8 @@
 #   slack_slow_ns     worst of setup (with recovery) and hold (with removal), one corner loaded:
 #   slack_fast_ns     ss_n40C_1v60 and ff_n40C_1v95, on 6_final.odb with the flow's SPEF, derated 5%
 #   derate_pct        the derate as the timer applied it, read back from cell and net delays
-#   dr2_short_pulses  DR-2: pulses shorter than half a cycle on the macro inputs, and all pulses seen,
-#   dr2_pulses        in Icarus on the routed netlist with its SDF at both corners
+#   dr2_short_pulses  DR-2: pulses shorter than half a cycle on the macro inputs (RET among them), and
+#   dr2_pulses        all pulses seen, in Icarus on the routed netlist with its SDF at both corners
 #   dr2_nonflop_drivers  macro inputs whose driver, through buffers and inverters, is not a flop
 # Everything else goes to stderr or to files in $SIGNOFF_DIR (dr2_drivers.txt: the driver list).
 # Exits non-zero when a step fails, a tool, file, report or figure is missing, or a log can't be read.
@@ -141,11 +141,12 @@ for c in slow fast; do
         grep -v "TIMINGCHECK not supported" "$log" | grep "SDF\|dr2 error" | head >&2
         die "DR-2 at $c: SDF not applied in full, or the bench failed"
     fi
-    read -r acc rerr unk merr s p lag < <(get "$log" accesses read_errors unknown model_errors \
-        short_pulses pulses edge_to_input_min_ns) || die "DR-2 at $c: figures missing"
+    read -r acc rerr unk merr s p lag rets < <(get "$log" accesses read_errors unknown model_errors \
+        short_pulses pulses edge_to_input_min_ns retentions) || die "DR-2 at $c: figures missing"
     grep "dr2 short pulse\|dr2 unknown level\|dr2 read error\|ERROR" "$log" | head -20 >&2 || true
-    echo "DR-2 at $c: $acc accesses, $rerr read errors, $merr pin-check errors, $p pulses, $s short, $unk unknown, edge to macro input >= $lag ns" >&2
+    echo "DR-2 at $c: $acc accesses, $rets retentions, $rerr read errors, $merr pin-check errors, $p pulses, $s short, $unk unknown, edge to macro input >= $lag ns" >&2
     (( acc >= 64 )) || die "DR-2 at $c: only $acc accesses"
+    (( rets >= 4 )) || die "DR-2 at $c: only $rets retentions: RET's pulses are not measured"
     (( rerr == 0 )) || die "DR-2 at $c: $rerr read errors: the gate-level controller does not work"
     (( unk == 0 )) || die "DR-2 at $c: $unk pulses at an unknown level"
     (( merr == 0 )) || die "DR-2 at $c: the macro model's pin checks failed $merr times"

@@ -91,7 +91,7 @@ if {[info exists ::env(CAVSEL_DRIVERS)] && $::env(CAVSEL_DRIVERS) ne ""} {
     set block [ord::get_db_block]
     set list [open $::env(CAVSEL_DRIVERS) w]
     set nonflop 0
-    foreach port {A[0] A[1] A[2] A[3] A[4] A[5] D[0] D[1] D[2] D[3] CE PCH WLE SAE WE} {
+    foreach port {A[0] A[1] A[2] A[3] A[4] A[5] D[0] D[1] D[2] D[3] CE PCH WLE SAE WE RET} {
         set bterm [$block findBTerm $port]
         if {$bterm eq "NULL"} { error "sta.tcl: no port $port" }
         set net [$bterm getNet]

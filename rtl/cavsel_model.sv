@@ -1,5 +1,5 @@
 // Real-number model of the CAVSEL macro (64 words x 4 bits), pin-compatible with the transistor
-// macro (SPICE ports VDD VPC VSS A0..A5 D0..D3 CE PCH WLE SAE WE Q0..Q3; here as buses).
+// macro (SPICE ports VDD VPC VSS A0..A5 D0..D3 CE PCH WLE SAE WE RET Q0..Q3; here as buses).
 //
 // Per access (the plan's section "Model"; every term is one block's supply charge times V from a
 // short block run at the same corner, less that block's charge at rest over the same window):
@@ -12,6 +12,9 @@
 //             over t_wl, into the selected line's C_line; past t_wl it is I_cell; the data lines
 //             follow t_path later)
 //   I_leak  = 256 I_cell,off + I_periphery      (log I interpolated against temperature)
+//   I_ret   = the whole macro's current with RET high, settled (log I against temperature alike)
+//   E_total = sum of access energies + integral of V I dt (I_ret while RET is high, else I_leak)
+//             + E_ret,entry at each rise of RET + E_ret,exit at each fall
 //
 //   E_local  one local line pair with its eight cells and its precharge, half-selected (16 a read)
 //   E_sel    the selected column's global and data lines, less its local pair's E_local (4)
@@ -23,6 +26,8 @@
 //   E_ctl    input buffers, select and switch line drivers, precharge control, interlock and SAE
 //            buffer, with the four slices' gate loads on their lines
 //   T        the access, 100 ns (four 25 ns cycles)
+//   E_ret,entry, E_ret,exit  one entry into retention and one exit, beyond the leakage: the footer
+//            switch's driver and gate, and the array ground's charge
 //
 // Parameters come from a file named by +params=FILE (lines "name value", written by the model
 // bench from its block runs); without it the model keeps the typical figures below: the model
@@ -30,13 +35,20 @@
 // CI run recorded in doc/datasheet.md. +temp=T sets the temperature the leakage is taken at (C).
 // Energies in pJ, currents in nA (leakage) or uA (cell read current), capacitance in fF, times in ns.
 //
+// Retention (RET high): the model holds its data and draws I_ret. RET low returns the array ground
+// to VSS within t_wake, 50 ns (the plan's wake row); an access (CE high) in retention or within
+// t_wake of RET's fall is a pin error, and it reads x or leaves the written word x, as the
+// transistor macro would with its array ground still raised.
+//
 // Pin checks, as the macro expects its pins (each an $error, counted in n_errors):
 //   - wordline enable without precharge off: WLE high while PCH stays high past t_pair, or PCH
 //     rising while WLE is high;
 //   - two wordlines at once: A or CE changing while WLE is high;
 //   - write during precharge: PCH rising while WE is high;
 //   - sense during a write: SAE and WE high together;
-//   - an unknown control pin (CE, PCH, WLE, SAE, WE) once the model has seen its rest state.
+//   - an access in retention or in the wake: CE high while RET is high, or CE rising less than
+//     t_wake after RET fell;
+//   - an unknown control pin (CE, PCH, WLE, SAE, WE, RET) once the model has seen its rest state.
 // Reads before the bitlines have developed 120 mV (SAE rising less than t_dev after the wordline
 // opens) give Q = x, as the transistor macro would give a random word.
 `timescale 1ns/1ps
@@ -51,6 +63,7 @@ module cavsel_model (
   input  logic       WLE,
   input  logic       SAE,
   input  logic       WE,
+  input  logic       RET,     // retention, active high: array ground raised, data held
   output logic [3:0] Q
 );
   // ---- parameters (typical corner; replaced by +params=FILE) -------------------------------
@@ -77,13 +90,23 @@ module cavsel_model (
   real lt[3]        = '{-40.0, 27.0, 85.0};
   real lcell[3]     = '{0.01048, 0.01072, 0.01946};
   real lper[3]      = '{0.6715, 0.8113, 1.482};
+  // retention, until the model bench measures it: the plan's estimate, the cells' leakage a third
+  // (256 lcell / 3) and the periphery's unchanged (it stays on VDD), nA, at the same three points
+  real lret[3]      = '{1.566, 1.726, 3.143};
+  // entry and exit, until the model bench measures them, pJ: the footer's gate (W 200 um, L 0.35 um,
+  // about 0.7 pF) charged from VDD at exit, 0.7 pF x 1.8^2; its driver's last stage's gates at entry
+  real e_ret_entry  = 0.10;
+  real e_ret_exit   = 2.3;
+  real t_wake       = 50.0;    // ns, RET's fall to the array ground back at VSS (the plan's wake row)
 
   int  n_errors = 0;           // pin-check and parameter-file errors, for benches
   int  n_params = 0;           // parameter lines read
   int  n_access = 0;           // accesses seen (PCH falls)
   real e_last   = 0.0;         // pJ, the last completed access, leakage over t_acc included
   real e_dyn    = 0.0;         // pJ, its dynamic part
-  real e_total  = 0.0;         // pJ, all energy since time 0 (dynamic at each access, leakage as time passes)
+  real e_total  = 0.0;         // pJ, all energy since time 0 (dynamic at each access, leakage as
+                               // time passes, retention entries and exits)
+  int  n_ret    = 0;           // retention entries (RET rises)
   bit  last_write = 0;
 
   logic [3:0] mem [0:63];
@@ -94,18 +117,24 @@ module cavsel_model (
     return $exp($ln(y0) + ($ln(y1) - $ln(y0)) * (x - x0) / (x1 - x0));
   endfunction
 
-  function automatic real leak_at(input real t, input bit is_cell);
-    real y0, y1, y2;
-    y0 = is_cell ? lcell[0] : lper[0];
-    y1 = is_cell ? lcell[1] : lper[1];
-    y2 = is_cell ? lcell[2] : lper[2];
+  function automatic real log3(input real y0, input real y1, input real y2, input real t);
     if (t <= lt[1]) return loginterp(y0, y1, lt[0], lt[1], t);
     return loginterp(y1, y2, lt[1], lt[2], t);
+  endfunction
+
+  function automatic real leak_at(input real t, input bit is_cell);
+    if (is_cell) return log3(lcell[0], lcell[1], lcell[2], t);
+    return log3(lper[0], lper[1], lper[2], t);
   endfunction
 
   // I_leak in nA at temperature t
   function automatic real i_leak_na(input real t);
     return 256.0 * leak_at(t, 1) + leak_at(t, 0);
+  endfunction
+
+  // I_ret in nA at temperature t
+  function automatic real i_ret_na(input real t);
+    return log3(lret[0], lret[1], lret[2], t);
   endfunction
 
   function automatic real t_dev_ns();
@@ -164,6 +193,11 @@ module cavsel_model (
       else if (key == "i_periphery_t0_na") lper[0] = val;
       else if (key == "i_periphery_t1_na") lper[1] = val;
       else if (key == "i_periphery_t2_na") lper[2] = val;
+      else if (key == "i_ret_t0_na") lret[0] = val;
+      else if (key == "i_ret_t1_na") lret[1] = val;
+      else if (key == "i_ret_t2_na") lret[2] = val;
+      else if (key == "e_ret_entry_pj") e_ret_entry = val;
+      else if (key == "e_ret_exit_pj") e_ret_exit = val;
       else begin
         $error("cavsel_model: unknown parameter %s in %s", key, fname);
         n_errors++;
@@ -186,14 +220,17 @@ module cavsel_model (
 
   // ---- leakage, integrated as time passes ----------------------------------------------------
   realtime t_last = 0;
+  logic    ret_q = 1'b0;               // RET since t_last (x counts as not in retention)
   task automatic leak_to_now();
-    e_total += vdd * i_leak_na(temp) * 1e-9 * ($realtime - t_last) * 1e-9 * 1e12;
+    e_total += vdd * (ret_q === 1'b1 ? i_ret_na(temp) : i_leak_na(temp)) * 1e-9
+               * ($realtime - t_last) * 1e-9 * 1e12;
     t_last = $realtime;
   endtask
 
   // ---- pin state -----------------------------------------------------------------------------
   bit armed = 0;                         // rest state seen once: pin checks on
-  wire rest = (CE === 1'b0) && (PCH === 1'b1) && (WLE === 1'b0) && (SAE === 1'b0) && (WE === 1'b0);
+  wire rest = (CE === 1'b0) && (PCH === 1'b1) && (WLE === 1'b0) && (SAE === 1'b0) && (WE === 1'b0)
+              && (RET === 1'b0);
   always @(rest) if (rest) armed = 1;
 
   task automatic pin_error(input string what);
@@ -203,7 +240,7 @@ module cavsel_model (
     end
   endtask
 
-  wire ctl_unknown = $isunknown({CE, PCH, WLE, SAE, WE});
+  wire ctl_unknown = $isunknown({CE, PCH, WLE, SAE, WE, RET});
   always @(ctl_unknown) if (ctl_unknown) pin_error("unknown control input");
 
   // the wordline of row A[5:2] is open while WLE is high with precharge off and CE high
@@ -217,6 +254,28 @@ module cavsel_model (
   end
   always @(A or CE) if (WLE === 1'b1) pin_error("two wordlines at once: A or CE changed with WLE high");
   always @(SAE or WE) if (SAE === 1'b1 && WE === 1'b1) pin_error("sense during a write: SAE and WE high together");
+
+  // ---- retention: the current and the entry and exit energies; no access in it or in the wake --
+  realtime t_ret_fell = -1.0e9;          // when RET last fell
+  function automatic bit asleep();       // RET high, or its fall less than t_wake ago
+    return (RET !== 1'b0) || ($realtime - t_ret_fell < t_wake);
+  endfunction
+  always @(RET) begin
+    leak_to_now();                       // the time so far at the current of the state it ends
+    if (RET === 1'b1 && ret_q !== 1'b1) begin
+      e_total += e_ret_entry;
+      n_ret++;
+      if (CE === 1'b1) pin_error("retention entered with CE high");
+    end
+    if (RET === 1'b0 && ret_q === 1'b1) begin
+      e_total += e_ret_exit;
+      t_ret_fell = $realtime;
+    end
+    ret_q = RET;
+  end
+  always @(posedge CE) if (asleep())
+    pin_error($sformatf("access in retention or in the wake: CE rose %0.3f ns after RET fell (RET %b)",
+                        $realtime - t_ret_fell, RET));
 
   // ---- access accounting: an access is one precharge release (PCH fall) with CE high --------
   bit  acc_write = 0;
@@ -249,7 +308,7 @@ module cavsel_model (
   // ---- read: SAE samples the developed lines -------------------------------------------------
   always @(posedge SAE) begin
     logic [3:0] v;
-    if (!wl_open || $isunknown(A)) v = 4'bx;
+    if (!wl_open || $isunknown(A) || asleep()) v = 4'bx;
     else if ($realtime - t_open < t_dev_ns()) v = 4'bx;     // lines not yet 120 mV apart
     else v = mem[A];
     for (int b = 0; b < 4; b++) begin
@@ -264,7 +323,7 @@ module cavsel_model (
     if (WE === 1'b1) begin
       if ($isunknown(A)) begin
         pin_error("write with an unknown address");
-      end else mem[A] = D;
+      end else mem[A] = asleep() ? 4'bx : D;
     end
   end
   always @(D) if (wl_open && WE === 1'b1) pin_error("D changed during a write");
@@ -272,5 +331,8 @@ module cavsel_model (
   // ---- reporting -------------------------------------------------------------------------------
   function automatic real standby_na();
     return i_leak_na(temp);
+  endfunction
+  function automatic real retention_na();
+    return i_ret_na(temp);
   endfunction
 endmodule

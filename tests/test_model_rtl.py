@@ -7,7 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Known answers of the real-number model's equations (rtl/cavsel_model.sv), with round parameters:
-# the controller reads address 21 (a), writes 5 and reads 5, as the model bench runs it.
+# the controller reads address 21 (a), writes 5 and reads 5, as the model bench runs it; and the
+# retention current, entry and exit on the model's own pins (benches/rtl/tb_model_ret.sv). The
+# retention parameters are written here until benches/model.py measures them.
 PARAMS = {
     "vdd": 2.0, "temp": 27, "t_acc_ns": 100,
     "e_local_pj": 0.01, "e_sel_pj": 0.1, "e_row_pj": 0.2,
@@ -17,6 +19,8 @@ PARAMS = {
     "leak_t0_c": -40, "i_cell_off_t0_na": 0.01, "i_periphery_t0_na": 1.0,
     "leak_t1_c": 27, "i_cell_off_t1_na": 0.1, "i_periphery_t1_na": 10.0,
     "leak_t2_c": 85, "i_cell_off_t2_na": 1.0, "i_periphery_t2_na": 100.0,
+    "i_ret_t0_na": 0.5, "i_ret_t1_na": 5.0, "i_ret_t2_na": 50.0,
+    "e_ret_entry_pj": 0.3, "e_ret_exit_pj": 0.7,
 }
 
 
@@ -62,3 +66,38 @@ def test_model_leakage_interpolates_log_against_temperature(tmp_path: Path) -> N
     got = float(re.search(r"standby_na=(\S+)", out).group(1))
     want = 256 * math.sqrt(0.1 * 1.0) + math.sqrt(10.0 * 100.0)
     assert math.isclose(got, want, rel_tol=1e-6)
+
+
+def run_retention(tmp_path: Path, extra: list[str] = ()) -> dict[str, float]:
+    vvp = tmp_path / "tb_model_ret.vvp"
+    src = ["rtl/cavsel_model.sv", "benches/rtl/tb_model_ret.sv"]
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "tb_model_ret", "-o", str(vvp),
+                    *[str(ROOT / s) for s in src]], check=True)
+    (tmp_path / "p.params").write_text("".join(f"{k} {v}\n" for k, v in PARAMS.items()))
+    out = subprocess.run(["vvp", "-n", str(vvp), "+params=p.params", *extra], cwd=tmp_path, check=True,
+                         capture_output=True, text=True, timeout=120).stdout
+    m = re.search(r"^ret (.*)$", out, re.M)
+    assert m, out
+    return {k: float(v) for k, v in re.findall(r"(\w+)=(\S+)", m.group(1))}
+
+
+def test_model_retention_energy_and_pin_checks(tmp_path: Path) -> None:
+    got = run_retention(tmp_path)
+    p = PARAMS
+    assert got["params"] == len(PARAMS)
+    # two pin errors: CE high in retention, and CE rising 30 ns after RET fell (wake 50 ns); the
+    # pulse 60 ns after is none
+    assert got["errors"] == 2 and got["entries"] == 1
+    leak_na = 256 * p["i_cell_off_t1_na"] + p["i_periphery_t1_na"]          # 35.6 nA at 27 C
+    assert math.isclose(got["standby_na"], leak_na, rel_tol=1e-6)
+    assert math.isclose(got["retention_na"], p["i_ret_t1_na"], rel_tol=1e-6)
+    # 20.1 us: 10 us in retention (100 to 10100 ns) at I_ret, 10.1 us at I_leak, one entry, one exit
+    e = p["vdd"] * (leak_na * 10.1e-6 + p["i_ret_t1_na"] * 10.0e-6) * 1e-9 * 1e12
+    e += p["e_ret_entry_pj"] + p["e_ret_exit_pj"]
+    assert math.isclose(got["e_total_pj"], e, rel_tol=1e-6)
+
+
+def test_model_retention_current_interpolates_log_against_temperature(tmp_path: Path) -> None:
+    got = run_retention(tmp_path, ["+temp=-6.5"])
+    # halfway between -40 and 27 C: the geometric mean of the two points
+    assert math.isclose(got["retention_na"], math.sqrt(0.5 * 5.0), rel_tol=1e-6)

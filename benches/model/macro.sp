@@ -35,6 +35,9 @@ shell cp $ROOT/tests/cases/access.prog access.prog
 save v(fin) v(busy) v(vdd) i(vdd) i(vpc) v(xtb.pch) v(xtb.sae) v(xtb.q0) v(xtb.q1) v(xtb.q2) v(xtb.q3)
 + v(xtb.xdut.wl5) v(xtb.xdut.xb0.dl) v(xtb.xdut.xb0.dlb) v(xtb.xdut.xb1.dl) v(xtb.xdut.xb1.dlb)
 + v(xtb.xdut.xb2.dl) v(xtb.xdut.xb2.dlb) v(xtb.xdut.xb3.dl) v(xtb.xdut.xb3.dlb)
+* a rest-current run: ngspice's default gmin puts 1e-12 S across every junction (about 2 pA each at
+* 1.8 V, two thirds of the macro's standby at tt); 1e-15 S keeps that artefact under 0.1%
+option gmin=1e-15
 tran 1n 20000n 0 500n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"

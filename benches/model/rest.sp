@@ -45,6 +45,9 @@ vpwe P_WE 0 0
 save i(vddc) i(vddr) i(vdds) i(vpcs) i(vdda) i(vddl0) i(vlb0) i(vlbb0) v(WL5)
 set wr_singlescale
 set wr_vecnames
+* a rest-current run: ngspice's default gmin puts 1e-12 S across every junction (about 2 pA each at
+* 1.8 V, two thirds of the macro's standby at tt); 1e-15 S keeps that artefact under 0.1%
+option gmin=1e-15
 option temp=-40
 tran 0.1n 10n 0 1n
 wrdata rest_m40.dat all

@@ -11,19 +11,32 @@ module cavsel_host (
   output wire       WLE,
   output wire       SAE,
   output wire       WE,
+  output wire       RET,
   output wire [3:0] rdata,
   output wire       done,
   output wire       busy,
+  output wire       ret_ack,
+  output wire       ready,
   output reg        fin
 );
   // Holds cavsel_ctrl and a sequencer that runs an access program named by the plusarg
   // +prog:FILE (ngspice's parser rejects '=' inside sim_args, so the plusarg uses ':'; it also
   // lower-cases sim_args, so FILE is taken relative to the working directory and must be lower case).
   // Program lines: "W addr data" (write), "R addr expect" (read and compare), "I n" (n idle cycles,
-  // counted while the controller is not busy); addr decimal 0..63, data and expect one hex digit,
-  // n decimal; '#' starts a comment. An idle cycle is one the controller spends at rest. Each access is requested as soon as the controller can take it
-  // (busy = 0 or done = 1, the controller's handshake) and its req is held until then; fin rises one
-  // edge after the last access has completed. Read errors are printed by $display.
+  // counted while the controller is not busy), "S n" (retention: ret_req held until ret_ack has been
+  // seen high at n rising edges); addr decimal 0..63, data and expect one hex digit, n decimal
+  // (S: n >= 1); '#' starts a comment. An idle cycle is one the controller spends at rest. Each
+  // access is requested as soon as the controller can take it (busy = 0 or done = 1, the
+  // controller's handshake) and its req is held until the controller accepts it (which it does only
+  // with ready = 1); fin rises one edge after the last access has completed, except that in a
+  // program without an S op whose last access follows an idle gap, fin rises as that access begins
+  // (doc/failures.md, open). Read errors are printed by $display.
+  // S n: at the first rising edge where the last access has completed (busy = 0 or done = 1) the host
+  // raises ret_req; RET and ret_ack rise at the next edge. The host holds ret_req until it has seen
+  // ret_ack high at n rising edges, lowers it, and ends the op at the edge where it sees ret_ack low
+  // again (RET fell at the edge before); the next op follows at once, and an access after it is
+  // requested and held through the controller's wake until ready lets it start. The clock may stop
+  // anywhere in the op (busy = 0): ret_ack edges are counted, not time. A reset in the op restarts it.
   // d_cosim ports: inputs, then outputs, each vector most significant bit first.
   // adc_bridge gives x between its 0.3 and 0.7 vdd thresholds, and 0->x->1 would be two rising
   // edges: each input keeps its last known level (the thresholds act as hysteresis).
@@ -38,24 +51,26 @@ module cavsel_host (
     always @(Q[b]) if (Q[b] === 1'b0 || Q[b] === 1'b1) q_k[b] = Q[b];
   end
 
-  logic       req = 1'b0, wr = 1'b0;
+  logic       req = 1'b0, wr = 1'b0, ret_req = 1'b0;
   logic [5:0] addr = 6'd0;
   logic [3:0] wdata = 4'd0;
 
   cavsel_ctrl u_ctrl (
-    .clk(clk_k), .rst_n(rst_k), .req(req), .wr(wr), .addr(addr), .wdata(wdata), .Q(q_k),
-    .rdata(rdata), .done(done), .busy(busy),
-    .A(A), .D(D), .CE(CE), .PCH(PCH), .WLE(WLE), .SAE(SAE), .WE(WE));
+    .clk(clk_k), .rst_n(rst_k), .req(req), .wr(wr), .addr(addr), .wdata(wdata), .ret_req(ret_req),
+    .Q(q_k), .rdata(rdata), .done(done), .busy(busy), .ret_ack(ret_ack), .ready(ready),
+    .A(A), .D(D), .CE(CE), .PCH(PCH), .WLE(WLE), .SAE(SAE), .WE(WE), .RET(RET));
 
   // ---- program reader ---------------------------------------------------------------------------
   string path;
   integer fd = 0;
   logic       op_valid = 1'b0;          // an op is loaded
-  logic [7:0] op_kind = 8'h00;          // "W", "R" or "I"
-  integer     op_n = 0;                 // idle cycles left
+  logic [7:0] op_kind = 8'h00;          // "W", "R", "I" or "S"
+  integer     op_n = 0;                 // idle cycles left, or ret_ack edges left (S)
+  integer     s_ph = 0;                 // S: 0 waits for idle, 1 holds ret_req, 2 waits for ret_ack low
+  logic       s_seen = 1'b0;            // the program has an S op: fin waits for its last access
   logic [3:0] op_val = 4'd0;            // write data or read expect
   logic       eof = 1'b0;
-  integer     n_acc = 0, n_err = 0;
+  integer     n_acc = 0, n_err = 0, n_ret = 0;
 
   initial begin
     fin = 1'b0;
@@ -93,6 +108,10 @@ module cavsel_host (
           r = $sscanf(line.substr(i + 1, line.len() - 1), "%d", a);
           if (r != 1 || a < 0) $display("cavsel_host: ERROR: bad line: %0s", line);
           else if (a > 0) begin op_valid = 1'b1; op_kind = "I"; op_n = a; end
+        end else if (c == "S" || c == "s") begin
+          r = $sscanf(line.substr(i + 1, line.len() - 1), "%d", a);
+          if (r != 1 || a < 1) $display("cavsel_host: ERROR: bad line: %0s", line);
+          else begin op_valid = 1'b1; op_kind = "S"; op_n = a; s_ph = 0; s_seen = 1'b1; end
         end else if (!(c == "#" || c == "\n" || c == "\r")) begin
           $display("cavsel_host: ERROR: bad line: %0s", line);
         end
@@ -102,24 +121,29 @@ module cavsel_host (
 
   // the controller's outputs and the handshake as they stand just before the next rising edge
   // (they change only on rising edges; req changes just after one)
-  logic done_q = 1'b0, busy_q = 1'b1, acc_q = 1'b0;
+  logic done_q = 1'b0, busy_q = 1'b1, acc_q = 1'b0, ack_q = 1'b0;
   logic [3:0] rdata_q = 4'd0;
   always @(negedge clk_k) begin
     done_q  <= done;
     busy_q  <= busy;
     rdata_q <= rdata;
-    acc_q   <= req & (~busy | done);
+    ack_q   <= ret_ack;
+    acc_q   <= req & ready & (done | (~busy & ~ret_req));   // the controller's start
   end
 
   // ---- sequencer: acts at each rising edge, after the controller has sampled its inputs ---------
   logic       started = 1'b0;           // the program has been opened past reset
   logic       pend_rd = 1'b0;           // the access in flight is a read
   logic [3:0] pend_exp = 4'd0;
+  logic       inflight = 1'b0;          // an access was taken and its done not yet seen
 
   always @(posedge clk_k) begin
     #0.001;                             // after the controller's flops have taken this edge
     if (!rst_k || fd == 0) begin
       req = 1'b0;
+      ret_req = 1'b0;
+      inflight = 1'b0;
+      if (op_valid && op_kind == "S") s_ph = 0;
     end else begin
       // done seen high at this edge: the access in flight has completed, rdata is valid
       if (done_q) begin
@@ -130,23 +154,38 @@ module cavsel_host (
           end
         end
         pend_rd = 1'b0;
+        inflight = 1'b0;
       end
       if (!started) begin
         started = 1'b1;
         next_op;
-      end else if (op_valid && op_kind != "I" && acc_q) begin
+      end else if (op_valid && (op_kind == "W" || op_kind == "R") && acc_q) begin
         // the controller took this access at this edge
         n_acc = n_acc + 1;
+        inflight = 1'b1;
         pend_rd = (op_kind == "R");
         pend_exp = op_val;
         next_op;
       end else if (op_valid && op_kind == "I" && (!busy_q || done_q)) begin
         op_n = op_n - 1;
         if (op_n == 0) next_op;
+      end else if (op_valid && op_kind == "S") begin
+        if (s_ph == 0 && (!busy_q || done_q)) begin
+          ret_req = 1'b1; s_ph = 1;
+        end else if (s_ph == 1 && ack_q) begin
+          op_n = op_n - 1;
+          if (op_n == 0) begin ret_req = 1'b0; s_ph = 2; end
+        end else if (s_ph == 2 && !ack_q) begin
+          n_ret = n_ret + 1;
+          next_op;
+        end
       end
-      if (eof && !op_valid && !busy_q && !done_q && !fin) begin
+      if (eof && !op_valid && !busy_q && !done_q && !fin && !(s_seen && inflight)) begin
         fin = 1'b1;
-        $display("cavsel_host: program done at %0.3f ns: %0d accesses, %0d read errors", $realtime, n_acc, n_err);
+        if (n_ret == 0)
+          $display("cavsel_host: program done at %0.3f ns: %0d accesses, %0d read errors", $realtime, n_acc, n_err);
+        else
+          $display("cavsel_host: program done at %0.3f ns: %0d accesses, %0d read errors, %0d retention%0s", $realtime, n_acc, n_err, n_ret, n_ret == 1 ? "" : "s");
       end
     end
   end

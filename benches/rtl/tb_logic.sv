@@ -2,34 +2,55 @@
 // (rtl/cavsel_model.sv), self-checking, in Icarus. Run by benches/logic.sh.
 //
 // Stimulus, from one fixed seed (a xorshift generator of the bench's own):
-//   - power-up with clk, rst_n, req, wr, addr and wdata unknown, then a reset held three cycles;
+//   - power-up with clk, rst_n, req, ret_req, wr, addr and wdata unknown, then a reset held three
+//     cycles;
 //   - all 64 words written in a shuffled order, then 640 random reads and writes over all 64 words,
 //     then every word read back; each request follows the last one held through its done
 //     (back to back), raised in C1, C2 or C3 of the last access (back to back too), or after 1 to 4
 //     idle cycles, with stray one-cycle req pulses while busy (to be ignored) and unknown or stray
 //     fields while req is low;
+//   - among the random accesses, one in sixteen is followed by a retention: ret_req raised in C1..C3
+//     of the access (which finishes first), after 0 to 3 idle cycles, together with a req at an
+//     idle edge (retention wins; the req stays high through retention and the wake), or with the
+//     last req still high (its repeat starts back to back at the done edge, RET rises after it);
+//     ret_req held for 1 to 6 edges of ret_ack, sometimes lowered in the wake and raised again;
+//     the clock stopped (1 to 120 periods, held low or high) in retention, between ret_req's fall
+//     and RET's, and in the wake; the next access requested from before RET's fall to after the
+//     wake's fourth edge, and held until it is taken;
 //   - rst_n asserted 3 to 10 ns into each of the eight half cycles of a read and of a write, held
-//     three cycles, then a read of the word if its value is defined, a write of it and its read back.
+//     three cycles, then a read of the word if its value is defined, a write of it and its read back;
+//     and in retention (ret_req lowered with rst_n, or held through the reset) and in the wake.
 // Checks, each counted in checks:
-//   - a reference of the handshake (start at a rising edge with req = 1 and the reference not busy
-//     or in C3; held by the two-flop reset synchroniser) gives each access's phase; 1 ns after every
-//     clock edge, CE PCH WLE SAE WE A D busy done rdata are compared with the controller's edge table:
+//   - a reference of the handshake (start at a rising edge with req = 1, ready = 1 and the reference
+//     not busy or in C3, but not at an idle edge with ret_req = 1; held by the two-flop reset
+//     synchroniser) gives each access's phase, and a reference of retention gives RET (after a
+//     rising edge: ret_req at it and the reference not busy before it; 0 from rst_n's fall) and
+//     ready (1 after an edge only if RET was 0 after it and the three before, 0 from rst_n's fall to
+//     the third rising edge after release); 1 ns after every clock edge, CE PCH WLE SAE WE RET A D
+//     busy done rdata ret_ack ready are compared with the controller's edge table:
 //       C0 rise A, D = addr, wdata; CE = 1, PCH = 1   C1 rise WE = 1 (write)
 //       C1 fall PCH = 0, WLE = 1                       C2 rise SAE = 1 (read)
 //       C2 fall WLE = 0                                C3 rise SAE = 0, WE = 0, done = 1, rdata
 //       C3 fall PCH = 1                                next C0 CE = 0 unless an access follows
 //     and at rest CE = 0, PCH = 1, WLE = 0, SAE = 0, WE = 0, busy = 0, done = 0, A, D and rdata held;
+//     ret_ack = RET; busy = 0 in retention and the wake (counted apart);
 //   - at done of a read, rdata against the reference memory (a mismatch is counted as such);
 //   - every change of a macro pin: A, D, CE only at a rising edge, with WLE at 0 and fallen at least
 //     one clock before (the table gives 1.5 cycles; the controller's header one clock after a reset);
-//     SAE, WE at a rising edge or rst_n's fall; PCH, WLE at a falling edge or rst_n's fall;
-//   - rst_n's fall: WLE, WE, SAE at 0 and PCH at 1 at once and until the sequencer is cleared, then
-//     every output at rest with busy = 1 until the third rising edge after release;
-//   - at the end: every word written and read, at least 600 accesses, and the model's count of
-//     row accesses (PCH falls with CE high) equal to the reference's.
-// reset_unknowns: the output bits (rdata done busy A D CE PCH WLE SAE WE, 21) unknown 1 ns after
-// the third rising edge after each fall of rst_n, power-up included, plus every output bit that
-// turns unknown at any time after that point of the power-up reset.
+//     SAE, WE at a rising edge or rst_n's fall; PCH, WLE at a falling edge or rst_n's fall; RET at a
+//     rising edge or rst_n's fall, rising only with busy 0 before the edge and the macro at rest;
+//     CE rising only with RET 0 and at least four rising edges after RET fell;
+//   - with the clock stopped: no output changes, and busy is 0;
+//   - rst_n's fall: WLE, WE, SAE, RET, ret_ack, ready at 0 and PCH at 1 at once and until the
+//     sequencer is cleared, then every output at rest with busy = 1 and ready = 0 until the third
+//     rising edge after release;
+//   - at the end: every word written and read, at least 600 accesses, at least 30 retentions and 30
+//     clock stops, and the model's counts of row accesses (PCH falls with CE high) and of retention
+//     entries equal to the reference's. The model's own pin checks (among them: no access in
+//     retention or within 50 ns of RET's fall) count as failures.
+// reset_unknowns: the output bits (rdata done busy ret_ack ready A D CE PCH WLE SAE WE RET, 24)
+// unknown 1 ns after the third rising edge after each fall of rst_n, power-up included, plus every
+// output bit that turns unknown at any time after that point of the power-up reset.
 // A reset while the wordline is open with WE high (its fall in C1's second half or C2's first)
 // may leave the written cells half written in the transistor macro: the reference marks that word
 // unknown until it is rewritten, and the bench reads it only after rewriting it. A reset before the
@@ -45,29 +66,30 @@ module tb_logic;
   localparam real T = 25.0;               // 40 MHz
 
   logic       clk, rst_n, req, wr;        // unknown at power-up
+  logic       ret_req;                    // unknown at power-up
   logic [5:0] addr;
   logic [3:0] wdata;
   wire  [3:0] Q, rdata, D;
   wire  [5:0] A;
-  wire        done, busy, CE, PCH, WLE, SAE, WE;
+  wire        done, busy, ret_ack, ready, CE, PCH, WLE, SAE, WE, RET;
   wire        VDD = 1'b1, VPC = 1'b1, VSS = 1'b0;
 
   cavsel_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .req(req), .wr(wr), .addr(addr), .wdata(wdata),
-                      .Q(Q), .rdata(rdata), .done(done), .busy(busy), .A(A), .D(D), .CE(CE),
-                      .PCH(PCH), .WLE(WLE), .SAE(SAE), .WE(WE));
+                      .ret_req(ret_req), .Q(Q), .rdata(rdata), .done(done), .busy(busy),
+                      .ret_ack(ret_ack), .ready(ready), .A(A), .D(D), .CE(CE), .PCH(PCH), .WLE(WLE),
+                      .SAE(SAE), .WE(WE), .RET(RET));
   cavsel_model u_model (.VDD(VDD), .VPC(VPC), .VSS(VSS), .A(A), .D(D), .CE(CE), .PCH(PCH),
-                        .WLE(WLE), .SAE(SAE), .WE(WE), .Q(Q));
+                        .WLE(WLE), .SAE(SAE), .WE(WE), .RET(RET), .Q(Q));
 
-  // clock unknown until 1 ns, then low; rising edge k at 12.5 + 25 k ns, falling edges at 25 k ns
+  // clock unknown until 1 ns, then low; edges on a grid of T/2 (rising edges at 12.5 + 25 k ns while
+  // it has never stopped); run = 0 holds its level (a stopped clock), the grid goes on
+  bit run = 1'b1, stopped = 1'b0;
   initial begin
     clk = 1'bx;
     #1 clk = 1'b0;
     #11.5 clk = 1'b1;
-    forever #(T/2) clk = ~clk;
+    forever begin #(T/2); if (run) clk = ~clk; end
   end
-  function automatic real t_edge(input int k);   // time of rising edge k
-    return T/2 + T * k;
-  endfunction
 
   // ---- counts and reporting ----------------------------------------------------------------------
   int n_check = 0, n_fail = 0, n_mismatch = 0, reset_unknowns = 0, n_printed = 0;
@@ -126,7 +148,12 @@ module tb_logic;
   logic [5:0] e_A = 0;
   logic [3:0] e_D = 0, e_rd = 0;          // e_rd: rdata held since the last read (x: not checked)
   int         acc_re = -1;                // rising edge of the last start (for the driver)
+  realtime    acc_t = 0;                  // and its time
   int         n_acc = 0, n_b2b = 0, n_reads = 0, n_rows = 0, n_resets = 0, n_stray = 0;
+  // retention reference: RET after this edge (r_ret) and after the three before (r_h), ready
+  bit         r_ret = 0, r_ready = 0;
+  bit [2:0]   r_h = 3'b000;
+  int         n_ret = 0, n_stops = 0, n_wake_b2b = 0;
 
   // the edge table: expected {PCH, WLE, SAE, WE} in half cycle h of an access (h < 0: at rest)
   function automatic logic [3:0] table_pins(input int h, input bit w);
@@ -141,6 +168,7 @@ module tb_logic;
       hx = -2;
       pin("PCH (reset)", PCH, 1'b1); pin("WLE (reset)", WLE, 1'b0);
       pin("SAE (reset)", SAE, 1'b0); pin("WE (reset)", WE, 1'b0);
+      pin("RET (reset)", RET, 1'b0); pin("ret_ack (reset)", ret_ack, 1'b0); pin("ready (reset)", ready, 1'b0);
       return;
     end
     hx = c_on ? 2 * c_ph + fall : -1;
@@ -149,6 +177,8 @@ module tb_logic;
     pin("PCH", PCH, e[3]); pin("WLE", WLE, e[2]); pin("SAE", SAE, e[1]); pin("WE", WE, e[0]);
     pin("A", A, e_A); pin("D", D, e_D);
     pin("busy", busy, busy_r); pin("done", done, done_r);
+    pin("RET", RET, r_ret); pin("ret_ack", ret_ack, r_ret); pin("ready", ready, r_ready);
+    if (r_ret || r_h != 3'b000) pin("busy in retention or the wake", busy, 1'b0);
     if (hx == 6 && !c_wr) begin           // done of a read: rdata against the reference
       n_check++; n_reads++;
       if (undef4(ref_mem[c_a])) begin
@@ -165,7 +195,7 @@ module tb_logic;
   endtask
 
   always @(posedge clk) begin
-    bit hold, start;
+    bit hold, start, rq;
     re++;
     t_rise = $realtime;
     // the sequencer is cleared at this edge if rst_n was low at either of the last two edges
@@ -174,20 +204,29 @@ module tb_logic;
       if (s1 === 1'b0 || s2 === 1'b0) begin
         seq_known = 1; cut = 0;
         c_on = 0; busy_r = 1; done_r = 0; e_A = 0; e_D = 0; e_rd = 0;
+        r_ret = 0; r_h = 3'b000; r_ready = 0;
       end
     end else begin
       start = 0;
-      if (!busy_r || done_r) begin
-        if (req === 1'b1) start = 1;
+      rq = 0;
+      if (ret_req === 1'b1) rq = 1;
+      else if (ret_req !== 1'b0) ok(0, "bench: ret_req unknown at an edge that samples it");
+      if ((!busy_r || done_r) && r_ready) begin
+        if (req === 1'b1) start = !(rq && !busy_r);    // at an idle edge retention wins
         else if (req !== 1'b0) ok(0, "bench: req unknown at an edge that samples it");
       end
+      // RET after this edge: ret_req, where the reference was not busy before it; rst_n forces 0
+      r_h = {r_h[1:0], r_ret};
+      r_ret = rq && !busy_r && !cut;
+      if (r_ret && !r_h[0]) n_ret++;
+      r_ready = !cut && !r_ret && r_h == 3'b000;
       if (c_on) begin
         if (c_ph == 3) c_on = 0;
         else c_ph++;
       end
       if (start) begin
         c_on = 1; c_ph = 0; c_wr = wr; c_a = addr; c_d = wdata; e_A = addr; e_D = wdata;
-        acc_re = re; n_acc++;
+        acc_re = re; acc_t = $realtime; n_acc++;
         if (done_r) n_b2b++;
         if ((^{wr, addr, wdata}) === 1'bx) ok(0, "bench: unknown fields with req high");
       end
@@ -212,6 +251,7 @@ module tb_logic;
     int h;
     t_rstf = $realtime;
     cut = 1;
+    r_ret = 0; r_ready = 0;               // forced at once
     n_resets++;
     if (c_on && c_wr) begin
       h = 2 * c_ph + (clk === 1'b0);
@@ -224,36 +264,38 @@ module tb_logic;
     hx = -2;
     pin("PCH at reset", PCH, 1'b1); pin("WLE at reset", WLE, 1'b0);
     pin("SAE at reset", SAE, 1'b0); pin("WE at reset", WE, 1'b0);
+    pin("RET at reset", RET, 1'b0); pin("ret_ack at reset", ret_ack, 1'b0); pin("ready at reset", ready, 1'b0);
   end
 
   // ---- unknown outputs ------------------------------------------------------------------------------
-  wire [20:0] outs = {rdata, done, busy, A, D, CE, PCH, WLE, SAE, WE};
-  function automatic logic [20:0] unknown_bits(input logic [20:0] v);
-    for (int b = 0; b < 21; b++) unknown_bits[b] = (v[b] !== 1'b0 && v[b] !== 1'b1);
+  localparam int NO = 24;
+  wire [NO-1:0] outs = {rdata, done, busy, ret_ack, ready, A, D, CE, PCH, WLE, SAE, WE, RET};
+  function automatic logic [NO-1:0] unknown_bits(input logic [NO-1:0] v);
+    for (int b = 0; b < NO; b++) unknown_bits[b] = (v[b] !== 1'b0 && v[b] !== 1'b1);
   endfunction
-  function automatic int popcount(input logic [20:0] m);
+  function automatic int popcount(input logic [NO-1:0] m);
     popcount = 0;
-    for (int b = 0; b < 21; b++) if (m[b]) popcount++;
+    for (int b = 0; b < NO; b++) if (m[b]) popcount++;
   endfunction
   bit          unk_on = 0;                // after the power-up reset's third rising edge
-  logic [20:0] unk_prev = '0;
+  logic [NO-1:0] unk_prev = '0;
   always @(negedge rst_n) begin
-    logic [20:0] m;
+    logic [NO-1:0] m;
     int n;
     n = n_resets;
     repeat (3) @(posedge clk);
     #1;
     m = unknown_bits(outs);
     reset_unknowns += popcount(m);
-    if (m != 0) report($sformatf("reset %0d: outputs unknown three edges after rst_n fell: %b (rdata done busy A D CE PCH WLE SAE WE)", n, outs));
+    if (m != 0) report($sformatf("reset %0d: outputs unknown three edges after rst_n fell: %b (rdata done busy ret_ack ready A D CE PCH WLE SAE WE RET)", n, outs));
     if (!unk_on) begin unk_on = 1; unk_prev = m; end
   end
   always @(outs) if (unk_on) begin
-    logic [20:0] m;
+    logic [NO-1:0] m;
     m = unknown_bits(outs);
     if ((m & ~unk_prev) != 0) begin
       reset_unknowns += popcount(m & ~unk_prev);
-      report($sformatf("outputs turned unknown: %b (rdata done busy A D CE PCH WLE SAE WE)", outs));
+      report($sformatf("outputs turned unknown: %b (rdata done busy ret_ack ready A D CE PCH WLE SAE WE RET)", outs));
     end
     unk_prev = m;
   end
@@ -269,6 +311,22 @@ module tb_logic;
     ok($realtime == t_rise || $realtime == t_rstf, $sformatf("SAE/WE changed (to %b/%b) away from a rising edge or reset", SAE, WE));
   always @(PCH or WLE)
     ok($realtime == t_fall || $realtime == t_rstf, $sformatf("PCH/WLE changed (to %b/%b) away from a falling edge or reset", PCH, WLE));
+  // RET: at a rising edge or rst_n's fall; it rises only while idle (busy 0 before the edge, the
+  // macro at rest); CE rises only with RET 0 and four rising edges or more after RET fell
+  logic busy_neg = 1'b1;                  // busy at the last falling edge: before the next rising one
+  always @(negedge clk) busy_neg = busy;
+  int   re_ret_fell = -100;
+  always @(RET) if (seq_known)
+    ok($realtime == t_rise || $realtime == t_rstf, $sformatf("RET changed (to %b) away from a rising edge or reset", RET));
+  always @(posedge RET) if (seq_known)
+    ok(busy_neg === 1'b0 && {CE, PCH, WLE, SAE, WE} === 5'b01000,
+       $sformatf("RET rose with busy %b before the edge, CE PCH WLE SAE WE = %b", busy_neg, {CE, PCH, WLE, SAE, WE}));
+  always @(negedge RET) re_ret_fell = re;
+  always @(posedge CE) if (seq_known)
+    ok(RET === 1'b0 && re - re_ret_fell >= 4,
+       $sformatf("CE rose with RET %b, %0d rising edges after RET fell", RET, re - re_ret_fell));
+  // the clock stopped: no output changes
+  always @(outs) if (stopped) ok(0, $sformatf("an output changed with the clock stopped: %b", outs));
 
   // ---- driver: acts 2 ns after rising edges ------------------------------------------------------------
   int s_last = -100;                      // start edge of the last access taken
@@ -340,7 +398,7 @@ module tb_logic;
     if (undef4(d)) d = rnd(16);
     access(w, a, d, 0);
     fields_idle();
-    tf = t_edge(s_last) + h * T / 2 + 3.0 + rnd(71) / 10.0;   // 3.0 to 10.0 ns into half cycle h
+    tf = acc_t + h * T / 2 + 3.0 + rnd(71) / 10.0;   // 3.0 to 10.0 ns into half cycle h
     #(tf - $realtime);
     rst_n = 1'b0;
     fork
@@ -357,6 +415,112 @@ module tb_logic;
     access(0, a, rnd(16), 0);
   endtask
 
+  // ---- retention ----------------------------------------------------------------------------------------
+  // stop the clock for k periods: held high from the driver's point (2 ns after a rising edge), or
+  // held low from 2 ns after the next falling edge; returns as the clock restarts (its next tick of
+  // the grid is the opposite edge)
+  task automatic clock_stop(input bit low, input int k);
+    if (low) begin @(negedge clk); #2; end
+    ok(busy === 1'b0, "bench: the clock stopped with busy = 1");
+    run = 1'b0; stopped = 1'b1; n_stops++;
+    #(k * T);
+    stopped = 1'b0; run = 1'b1;
+  endtask
+
+  task automatic next_edge();             // 2 ns after the next rising edge
+    @(posedge clk); #2;
+  endtask
+
+  task automatic wait_ack();              // until ret_ack is high, at the driver's point
+    int n;
+    n = re;
+    while (ret_ack !== 1'b1 && re < n + 12) next_edge();
+    if (ret_ack !== 1'b1) ok(0, "bench: ret_ack not high within 12 edges of ret_req");
+  endtask
+
+  task automatic request_any();           // a read of a known word or a write, req high
+    bit w;
+    w = rnd(2);
+    req = 1'b1; wr = w; addr = w ? rnd(64) : known_word(); wdata = rnd(16);
+  endtask
+
+  // one retention after the last access (s_last), then the next access taken after the wake
+  task automatic retention();
+    int mode, n, j, st;
+    mode = rnd(4);
+    if (mode == 3 && req === 1'b1) begin
+      // the last req is still high: its repeat starts back to back at the done edge, ret_req raised
+      // in C1..C3 notwithstanding, and RET rises after the repeat
+      after_edge(s_last + 1 + rnd(3));
+      ret_req = 1'b1;
+      wait_taken();
+      n_wake_b2b++;
+      fields_idle();
+    end else begin
+      fields_idle();
+      if (mode == 0) after_edge(s_last + 1 + rnd(3));   // in C1..C3: the access finishes first
+      else after_edge(s_last + 4 + rnd(4));            // 0 to 3 idle cycles after it
+      ret_req = 1'b1;
+      if (mode == 2) request_any();       // at the same idle edge: retention wins, req stays high
+    end
+    wait_ack();
+    // held for 1 to 6 edges of ret_ack, the clock stopped at some of them
+    n = 1 + rnd(6);
+    for (int i = 0; i < n; i++) begin
+      if (rnd(3) == 0) clock_stop(rnd(2), 1 + rnd(120));
+      next_edge();
+      ok(ret_ack === 1'b1 && ready === 1'b0, "bench: retention left while ret_req is high");
+    end
+    // sometimes lowered and raised again in the wake (after e0 or e1)
+    if (rnd(4) == 0) begin
+      ret_req = 1'b0;
+      repeat (1 + rnd(2)) next_edge();
+      ret_req = 1'b1;
+      wait_ack();
+      next_edge();
+    end
+    // exit: RET falls at the next edge, e0; the request is raised at point j (2 ns after edge
+    // e0 - 1 + j: 0 before RET's fall, 4 after e3) and the clock stops at point st (none if 6)
+    ret_req = 1'b0;
+    j = rnd(6); st = rnd(7);
+    for (int i = 0; i <= 5; i++) begin
+      // (mode 2's req, held since the entry, starts at e4: no stop after it, as the contract says)
+      if (i == st && busy === 1'b0) clock_stop(rnd(2), 1 + rnd(120));
+      if (i == j) begin
+        if (req !== 1'b1) request_any();
+        break;
+      end
+      next_edge();
+    end
+    if (req !== 1'b1) request_any();      // mode 2: held since the entry
+    wait_taken();
+  endtask
+
+  // reset in retention (mode 0: ret_req lowered with rst_n; 2: ret_req held through the reset, RET
+  // rises again at the fourth edge after release and is then left) or in the wake (mode 1, after e1);
+  // then a read of a known word and a write
+  task automatic reset_ret(input int mode);
+    realtime tf;
+    to_rest();
+    ret_req = 1'b1;
+    wait_ack();
+    next_edge();
+    if (mode == 1) begin ret_req = 1'b0; next_edge(); next_edge(); end
+    #(1.0 + rnd(71) / 10.0);              // 3 to 10 ns after the edge
+    rst_n = 1'b0;
+    if (mode != 2) ret_req = 1'b0;
+    #(3 * T) rst_n = 1'b1;
+    if (mode == 2) begin
+      wait_ack();
+      ok(re - re_ret_fell >= 1, "bench: RET not re-entered after the reset");
+      next_edge();
+      ret_req = 1'b0;
+      next_edge();
+    end
+    access(0, known_word(), rnd(16), 0);
+    access(1, rnd(64), rnd(16), 0);
+  endtask
+
   // ---- the run ----------------------------------------------------------------------------------------
   int perm[64];
   initial begin
@@ -366,19 +530,24 @@ module tb_logic;
     #3 rst_n = 1'b0;
     #(3 * T) rst_n = 1'b1;
     req = 1'b0;
+    ret_req = 1'b0;
     @(posedge clk); #2;
     // every word written, in a shuffled order
     for (int k = 0; k < 64; k++) perm[k] = k;
     for (int k = 63; k > 0; k--) begin j = rnd(k + 1); t = perm[k]; perm[k] = perm[j]; perm[j] = t; end
     for (int k = 0; k < 64; k++) access(1, perm[k], rnd(16));
     // random reads and writes
+    // random reads and writes, one in sixteen followed by a retention
     for (int k = 0; k < 640; k++) begin
       if (rnd(2)) access(1, rnd(64), rnd(16));
       else begin a = known_word(); access(0, a, rnd(16)); end
+      if (rnd(16) == 0) retention();
     end
     // a reset in each half cycle of a read and of a write
     for (int w = 0; w < 2; w++)
       for (int h = 0; h < 8; h++) reset_case(w[0], h);
+    // a reset in retention and in the wake
+    for (int m = 0; m < 3; m++) reset_ret(m);
     // every word read back
     to_rest();
     for (int k = 0; k < 64; k++) access(0, k, rnd(16), k == 0 ? 1'b0 : 1'b1);
@@ -389,9 +558,11 @@ module tb_logic;
       ok(wr_seen[k] && rd_seen[k], $sformatf("word %0d not both written (%0d) and read (%0d)", k, wr_seen[k], rd_seen[k]));
     ok(n_acc >= 600, $sformatf("only %0d accesses", n_acc));
     ok(u_model.n_access == n_rows, $sformatf("model counted %0d row accesses, reference %0d", u_model.n_access, n_rows));
+    ok(u_model.n_ret == n_ret, $sformatf("model counted %0d retention entries, reference %0d", u_model.n_ret, n_ret));
+    ok(n_ret >= 30 && n_stops >= 30, $sformatf("only %0d retentions and %0d clock stops", n_ret, n_stops));
     figures();
-    $display("logic bench: end of run at %0.1f ns: %0d accesses (%0d back to back, %0d reads compared), %0d stray req pulses, %0d resets",
-             $realtime, n_acc, n_b2b, n_reads, n_stray, n_resets);
+    $display("logic bench: end of run at %0.1f ns: %0d accesses (%0d back to back, %0d reads compared), %0d stray req pulses, %0d resets, %0d retentions (%0d after a back-to-back repeat), %0d clock stops",
+             $realtime, n_acc, n_b2b, n_reads, n_stray, n_resets, n_ret, n_wake_b2b, n_stops);
     $finish(0);
   end
 

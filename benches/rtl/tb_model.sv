@@ -8,13 +8,14 @@ module tb_model;
   //   "model access K read|write e_pj=X dyn_pj=Y"
   // and at each precharge release "model mark t_ns=T e_total_pj=E" (all energy since time 0)
   // then the model's figures at the end:
-  //   "model t_dev_ns=X standby_na=Y errors=N accesses=N read_errors=N params=N"
+  //   "model t_dev_ns=X standby_na=Y errors=N accesses=N read_errors=N params=N retention_na=Z"
   // The clock rises at 12.5 + 25 k ns (the transistor bench's clock through its NAND), reset
-  // is low until 50 ns.
+  // is low until 50 ns. The model's RET pin is tied low (no retention in these programs); the
+  // host's RET, ret_ack and ready are left open.
   logic clk = 1'b0, rst_n = 1'b0;
   wire  [5:0] A;
   wire  [3:0] D, Q, rdata;
-  wire  CE, PCH, WLE, SAE, WE, done, busy, fin;
+  wire  CE, PCH, WLE, SAE, WE, RET, done, busy, ret_ack, ready, fin;
   wire  VDD = 1'b1, VPC = 1'b1, VSS = 1'b0;
 
   initial begin
@@ -24,10 +25,10 @@ module tb_model;
   initial #50 rst_n = 1'b1;
 
   cavsel_host u_host (.clk(clk), .rst_n(rst_n), .Q(Q), .A(A), .D(D), .CE(CE), .PCH(PCH),
-                      .WLE(WLE), .SAE(SAE), .WE(WE), .rdata(rdata), .done(done), .busy(busy),
-                      .fin(fin));
+                      .WLE(WLE), .SAE(SAE), .WE(WE), .RET(RET), .rdata(rdata), .done(done),
+                      .busy(busy), .ret_ack(ret_ack), .ready(ready), .fin(fin));
   cavsel_model u_mac (.VDD(VDD), .VPC(VPC), .VSS(VSS), .A(A), .D(D), .CE(CE), .PCH(PCH),
-                      .WLE(WLE), .SAE(SAE), .WE(WE), .Q(Q));
+                      .WLE(WLE), .SAE(SAE), .WE(WE), .RET(1'b0), .Q(Q));
 
   // the model's energy account at each precharge release (C1 fall), for rates
   always @(negedge PCH) if (CE === 1'b1)
@@ -54,9 +55,9 @@ module tb_model;
   end
 
   task automatic finish_run();
-    $display("model t_dev_ns=%0.6f standby_na=%0.6f errors=%0d accesses=%0d read_errors=%0d params=%0d",
+    $display("model t_dev_ns=%0.6f standby_na=%0.6f errors=%0d accesses=%0d read_errors=%0d params=%0d retention_na=%0.6f",
              u_mac.t_dev_ns(), u_mac.standby_na(), u_mac.n_errors, u_mac.n_access, u_host.n_err,
-             u_mac.n_params);
+             u_mac.n_params, u_mac.retention_na());
     $finish;
   endtask
 endmodule

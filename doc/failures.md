@@ -194,3 +194,15 @@ whose node holds 0 does. The model's current ramp then started from half its tru
 bitline development read long: +13.9% at tt and +22.2% at ff in the CI run of fa5a8a7. Fix: the
 whole current is the cell's. CI run of 4bce3c3: +8.4% at tt, -1.6% at ss, +10.7% at ff, -5.0% at sf,
 +2.5% at fs.
+
+## Logic bench: the clock stopped with busy = 1 (benches/rtl/tb_logic.sv, retention, first run)
+Cause: in a retention whose request is raised with ret_req at an idle edge (retention wins), that
+req stays high and its access starts at the fourth edge after RET's fall; the bench drew a clock
+stop for the point after that edge, inside the access. The bench's own check of the clock contract
+caught it (1 failure). Fix: the bench stops the clock in the wake only where busy is 0.
+
+## DR-2 test: RET never rose (flow/dr2_tb.sv, RTL run before the flow)
+Cause: the test's host keeps req high back to back fifteen accesses in sixteen and raises it again
+within a cycle of a gap, so no rising edge was idle with ret_req high: 0 retentions in 200 accesses,
+and no RET pulse measured. Fix: while ret_req or ret_ack is high the host raises a request one time
+in eight; 7 retentions at each corner, and flow/run.sh stops below 4.
