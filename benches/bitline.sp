@@ -8,7 +8,7 @@ CAVSEL bitline bench: wordline at half supply to 120 mV between the sense-amplif
 .options klu
 
 .model cavsel_host_sim d_cosim simulation="ivlng" delay=100p
-+ sim_args=["host.vvp" "+prog:access.prog"]
++ sim_args=["host.vvp" "+prog:bitline.prog"]
 
 vdd vdd 0 {vdd}
 vpc vpc 0 {vdd}
@@ -20,13 +20,13 @@ xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={v
 
 * How the figures are taken:
 * The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
-* their start values; the program of the access bench (read row 5 position 1, write, read back).
+* their start values; its program (tests/cases/bitline.prog: read row 5 position 1, write, read back).
 * The post (benches/post.py bitline) times the third access: row 5's wordline crossing half supply
 * rising to |DL - DLB| >= 120 mV at each slice's sense-amplifier inputs, and prints the slowest bit
 * as develop_ns. The specification sets the row at 1.62 V, slow process, -40 C.
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
-shell cp $ROOT/tests/cases/access.prog access.prog
+shell cp $ROOT/tests/cases/bitline.prog bitline.prog
 save v(fin) v(vdd) v(xtb.pch) v(xtb.xdut.wl5) v(xtb.xdut.xb0.dl) v(xtb.xdut.xb0.dlb) v(xtb.xdut.xb1.dl) v(xtb.xdut.xb1.dlb) v(xtb.xdut.xb2.dl) v(xtb.xdut.xb2.dlb) v(xtb.xdut.xb3.dl) v(xtb.xdut.xb3.dlb)
 tran 0.1n 480n 0 0.2n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]

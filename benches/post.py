@@ -15,7 +15,8 @@ T_C0_TO_PCH = 37.5e-9  # C0 rise to the PCH fall at C1 fall
 
 # Posts of the macro benches: figures from the waveforms a deck wrote into $SIGNOFF_DIR.
 #
-#     python3 benches/post.py access    read_pj, write_pj, sense_ns   (access.dat)
+#     python3 benches/post.py access    read_pj, write_pj, read_cheap_pj, sense_ns,
+#                                       high_input_min_mv, vssa_write_mv, vssa_read_mv (access.dat)
 #     python3 benches/post.py bitline   develop_ns                   (bitline.dat)
 #     python3 benches/post.py standby   current_na, wl_rest_max_mv   (standby.dat)
 #     python3 benches/post.py average   power_uw                     (average.dat)
@@ -48,33 +49,64 @@ def q_word(w, t, at, vdd):
     return word(bits)
 
 
+T_CE_SETTLE = 5e-9      # the end of an access's window: CE's fall at the macro pin, plus this
+
+
+def ce_fall_after(w, t, t0, vdd):
+    """CE's fall at the macro pin (half supply) after t0."""
+    return crossing(t, w["v(xtb.ce)"], 0.5 * vdd, "fall", after=t0)
+
+
 def access():
+    """The access program (tests/cases/access.prog): 0 W 42 a, 1 W 21 5 (the worst write), 2 R 42 a,
+    3 R 42 a back to back (the cheapest read), 4 R 21 5 (the worst read). The worst windows run from
+    C0 to CE's fall plus 5 ns (CE rises and falls inside them, every address bit changes); the
+    cheapest read's window is C0 to C0 + 100 ns, CE held high from the read before."""
     w, t, vdd = load("access")
-    win = windows(t, w["v(xtb.pch)"], vdd, 3)
-    # data: Q after the first read is a, after the second read 5 (the program's words)
-    for k, want in ((0, 0xA), (2, 0x5)):
+    win = windows(t, w["v(xtb.pch)"], vdd, 5)
+    for k, want in ((2, 0xA), (3, 0xA), (4, 0x5)):
         got = q_word(w, t, win[k][1] - 1e-9, vdd)
         if got != want:
             raise MeasureError(f"read {k}: Q = {got:x}, expected {want:x}")
-    write_pj = macro_energy(w, t, *win[1]) * 1e12
-    read_pj = macro_energy(w, t, *win[2]) * 1e12
-    t_sae = crossing(t, w["v(xtb.sae)"], 0.5 * vdd, "rise", after=win[2][0])
-    worst = max(crossing(t, w[f"v(xtb.q{b})"], 0.5 * vdd, "either", after=t_sae) - t_sae
+    # CE: low before each worst access's C0 and falling inside its window; high through the cheapest
+    ce = w["v(xtb.ce)"]
+    for k in (1, 4):
+        if np.interp(win[k][0] - 2e-9, t, ce) > 0.5 * vdd:
+            raise MeasureError(f"access {k}: CE was not low before its C0")
+    if min(np.interp(win[3][0] + d, t, ce) for d in (-2e-9, 50e-9)) < 0.5 * vdd:
+        raise MeasureError("access 3: CE fell between the back-to-back reads")
+    worst = {k: (win[k][0], ce_fall_after(w, t, win[k][0] + 50e-9, vdd) + T_CE_SETTLE) for k in (1, 4)}
+    for k, (t0, t1) in worst.items():
+        if t1 > t[-1]:
+            raise MeasureError(f"access {k}: its window ends after the run")
+        if not T_ACCESS < t1 - t0 < T_ACCESS + 10e-9:
+            raise MeasureError(f"access {k}: CE fell {(t1 - t0 - T_CE_SETTLE) * 1e9:.1f} ns after C0")
+    write_pj = macro_energy(w, t, *worst[1]) * 1e12
+    read_pj = macro_energy(w, t, *worst[4]) * 1e12
+    cheap_pj = macro_energy(w, t, *win[3]) * 1e12
+    t_sae = crossing(t, w["v(xtb.sae)"], 0.5 * vdd, "rise", after=win[4][0])
+    sense = max(crossing(t, w[f"v(xtb.q{b})"], 0.5 * vdd, "either", after=t_sae) - t_sae
                 for b in range(4))
-    if worst > T_ACCESS:
+    if sense > T_ACCESS:
         raise MeasureError("Q did not change within the access")
     # Kickback: SAE forms the input pair's channels, whose charge pulls the data line that must stay
     # high (DL for a stored 1, DLB for a 0), its global line and the selected local line, while the
     # wordline is still open; the lowest that line reaches from SAE to the end of the read, over
     # the four bits, shows how much of the decision's margin the kickback takes.
-    t_end = win[2][1]
+    sel = (t >= t_sae) & (t <= win[4][1])
     high_min = min(
-        float(np.min(w[f"v(xtb.xdut.xb{b}.{'dl' if (0x5 >> b) & 1 else 'dlb'})"][(t >= t_sae) & (t <= t_end)]))
-        for b in range(4))
+        float(np.min(w[f"v(xtb.xdut.xb{b}.{'dl' if (0x5 >> b) & 1 else 'dlb'})"][sel])) for b in range(4))
+    # the array ground VSSA: its highest level in the worst write's and the worst read's window (the
+    # footer's drop while the row's cells discharge their lines)
+    vssa = w["v(xtb.xdut.vssa)"]
+    drop = {k: float(np.max(vssa[(t >= t0) & (t <= t1)])) for k, (t0, t1) in worst.items()}
     print(f"read_pj = {read_pj:.4f}")
     print(f"write_pj = {write_pj:.4f}")
-    print(f"sense_ns = {worst * 1e9:.4f}")
+    print(f"read_cheap_pj = {cheap_pj:.4f}")
+    print(f"sense_ns = {sense * 1e9:.4f}")
     print(f"high_input_min_mv = {high_min * 1e3:.1f}")
+    print(f"vssa_write_mv = {abs(drop[1]) * 1e3:.3f}")
+    print(f"vssa_read_mv = {abs(drop[4]) * 1e3:.3f}")
 
 
 def bitline():

@@ -1,10 +1,12 @@
 load cavsel_bitcell
 # CAVSEL 6T bitcell, drawn under the kit's logic rules (no SRAM-rule relaxation).
-# Rows of diffusion as in a logic cell: NMOS row BL|A1|Q|N1|VSS|N2|QB|A2|BLB above the VSS rail,
+# Rows of diffusion as in a logic cell: NMOS row BL|A1|Q|N1|VSSA|N2|QB|A2|BLB above the VSS rail,
 # PMOS row Q|P1|VDD|P2|QB under the VDD rail; gates vertical. Q and QB cross-couple on two li tracks
 # between the rows. WL is met1 edge to edge under the NMOS row, with a poly contact for each access
-# gate; BL and BLB are met2 edge to edge. Tiling: columns repeat at cell_w unmirrored; rows mirror
-# about the horizontal edges (VSS rail and p-tap shared below, VDD rail, n-tap and n-well above).
+# gate. Met2 runs edge to edge: BL and BLB at the sides, and wide at the centre the array ground
+# VSSA (the pull-downs' sources, raised in retention); the p-tap alone is on the VSS rail. Tiling:
+# columns repeat at cell_w unmirrored; rows mirror about the horizontal edges (VSS rail and p-tap
+# shared below, VDD rail, n-tap and n-well above).
 # Coordinates in um on the 5 nm grid; x is left-right symmetric except the cross-coupling pads.
 box -2um -2um 6um 6um
 erase *
@@ -50,7 +52,7 @@ rr poly 0.42 0.455 0.57 1.805
 # leave room for the VDD contact between them; L 0.35 from 0.13 below the p-diffusion
 rr poly 0.895 0.705 1.045 2.56
 rr poly 0.795 2.56 1.145 3.24
-# diffusion contacts BL/BLB, Q/QB and VSS; li runs 0.08 past each contact along one axis (li.5)
+# diffusion contacts BL/BLB, Q/QB and VSSA; li runs 0.08 past each contact along one axis (li.5)
 rr ndc 0.195 1.40 0.365 1.57
 rr ndc 0.625 1.40 0.795 1.57
 r  ndc [expr {$c - 0.085}] 1.17 [expr {$c + 0.085}] 1.34
@@ -63,15 +65,15 @@ re nwell 0 2.2 $W [expr {$H + 0.18}]
 
 # --- taps: p-tap strip on the bottom edge, n-tap strip on the top edge (0.27 from the PMOS gates,
 # diff/tap.3), 0.18 inside the n-well at the sides; the n-well runs 0.18 past the top edge into the
-# mirrored row; one contact each under the source's li, 0.095 inside the edge so that the mirrored row's
+# mirrored row; one contact each at the centre, 0.095 inside the edge so that the mirrored row's
 # contacts, li and mcon keep 0.19 from them (mcon.2)
 re psd 0 0 $W 0.27
 r  psc [expr {$c - 0.085}] 0.095 [expr {$c + 0.085}] 0.265
 re nsd 0.18 [expr {$H - 0.27}] [expr {$W - 0.18}] $H
 r  nsc [expr {$c - 0.085}] [expr {$H - 0.265}] [expr {$c + 0.085}] [expr {$H - 0.095}]
 
-# --- VSS and VDD: li from the source contacts to the taps, rails on met1
-r  li [expr {$c - 0.085}] 0.095 [expr {$c + 0.085}] 1.42
+# --- VSS and VDD: the p-tap's li (li.6 area) to the VSS rail; li from the PMOS source contact to
+# the n-tap and the VDD rail; rails on met1
 r  li [expr {$c - 0.165}] 0.095 [expr {$c + 0.165}] 0.265
 r  mcon [expr {$c - 0.085}] 0.095 [expr {$c + 0.085}] 0.265
 re m1 0 0 $W 0.295
@@ -111,6 +113,14 @@ rr via1 0.15 1.355 0.41 1.615
 rr m2 0.15 1.325 0.41 1.645
 rr m2 0.21 0 0.35 $H
 
+# --- VSSA: the pull-downs' source contact up the same stack to a met2 line edge to edge, as wide as
+# m2.2 allows: 0.14 from the BL/BLB via pads (it is 0.2 from the lines), 1.47 wide
+r  li [expr {$c - 0.085}] 1.09 [expr {$c + 0.085}] 1.42
+r  mcon [expr {$c - 0.085}] 1.17 [expr {$c + 0.085}] 1.34
+r  m1 [expr {$c - 0.13}] 1.095 [expr {$c + 0.13}] 1.415
+r  via1 [expr {$c - 0.13}] 1.125 [expr {$c + 0.13}] 1.385
+r  m2 0.55 0 [expr {$Wc - 0.55}] $H
+
 # --- ports, labelled on metal in the top cell
 proc port_label {name layer x1 y1 x2 y2 n} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -122,6 +132,7 @@ port_label BLB metal2 [expr {$dx + $Wc - 0.35}] 0 [expr {$dx + $Wc - 0.21}] $H 2
 port_label WL  metal1 0 0.475 $W 0.735 3
 port_label VDD metal1 0 [expr {$H - 0.295}] $W $H 4
 port_label VSS metal1 0 0 $W 0.295 5
+port_label VSSA metal2 [expr {$dx + 0.55}] 0 [expr {$dx + $Wc - 0.55}] $H 6
 
 save cavsel_bitcell
 gds write ../gds/cavsel_bitcell.gds
