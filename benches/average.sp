@@ -20,13 +20,25 @@ xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={v
 
 * How the figures are taken:
 * The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
-* their start values. Program: eight accesses back to back, write and read alternating, on two
-* words in the two segments. The post (benches/post.py average) integrates VDD plus VPC energy from
-* the first access's C0 rise to the end of the eighth (800 ns) and prints power_uw.
+* their start values. Program (tests/cases/average.prog): eight accesses back to back, write and read
+* alternating, on four words in both segments. The post (benches/post.py average) integrates VDD plus
+* VPC energy from the first access's C0 rise to the end of the eighth (800 ns) and prints power_uw.
+* The same run is the wiring check (the review's DR-23): words 56, 38 and 21 tell every pair of
+* address bits and every pair of data bits apart, so a swap of two address lines, data lines or
+* slices in the macro's composition moves a written bit to another cell or another Q. The post
+* checks each read's Q, and each written word's four cells where its address and bit place them
+* (row address div 4, column 4 bit + address mod 4), after the write and at the end: wiring_errors
+* (bits wrong, read or stored), wiring_checks (bits checked).
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/average.prog average.prog
+* only what the post needs: supplies, PCH, done, rdata, Q, and the written words' cells
 save v(fin) v(done) v(vdd) i(vdd) i(vpc) v(xtb.pch) v(rd0) v(rd1) v(rd2) v(rd3)
+save v(xtb.q0) v(xtb.q1) v(xtb.q2) v(xtb.q3)
+save v(xtb.xdut.xarr.xs1.xr6.xc0.q) v(xtb.xdut.xarr.xs1.xr6.xc4.q) v(xtb.xdut.xarr.xs1.xr6.xc8.q) v(xtb.xdut.xarr.xs1.xr6.xc12.q)
+save v(xtb.xdut.xarr.xs1.xr1.xc2.q) v(xtb.xdut.xarr.xs1.xr1.xc6.q) v(xtb.xdut.xarr.xs1.xr1.xc10.q) v(xtb.xdut.xarr.xs1.xr1.xc14.q)
+save v(xtb.xdut.xarr.xs0.xr5.xc1.q) v(xtb.xdut.xarr.xs0.xr5.xc5.q) v(xtb.xdut.xarr.xs0.xr5.xc9.q) v(xtb.xdut.xarr.xs0.xr5.xc13.q)
+save v(xtb.xdut.xarr.xs1.xr2.xc2.q) v(xtb.xdut.xarr.xs1.xr2.xc6.q) v(xtb.xdut.xarr.xs1.xr2.xc10.q) v(xtb.xdut.xarr.xs1.xr2.xc14.q)
 tran 0.1n 1000n 0 1n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"

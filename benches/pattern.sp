@@ -29,8 +29,9 @@ xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={v
 * read them, write the inverse, read them (benches/pattern_def.py defines the order, the data and
 * every cell's start value, the opposite of the first pattern). The post (benches/pattern_post.py)
 * checks every read's rdata and every cell outside the eight words after every access, and prints
-* errors (bits), accesses (accesses completed and checked) and flips (cells that ever left their
-* start value). Needs build/rtl/cavsel_host.vvp (make rtl).
+* errors (bits), accesses (accesses completed and checked), flips (cells that ever left their
+* start value) and word_errors (samples of the eight words' cells, after every access, that do not
+* hold what was last written to them). Needs build/rtl/cavsel_host.vvp (make rtl).
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/pattern.prog pattern.prog

@@ -19,7 +19,9 @@ from meas import MeasureError, compare_words, crossings, ever_flipped, read_wrda
 # registered at C3 rise, a cycle before). Every cell outside the eight words is sampled at the same
 # instants, and a cell that left its start value at any of them counts as a flip, even if a later
 # write put it back (a stray write undone by the inverse pass still counts).
-# Prints: errors = N (bits), accesses = N, flips = N (cells).
+# Every cell of the eight words is sampled at the same instants and must hold what was last written
+# to it (its start value before its first write): word_errors counts the cell samples that do not.
+# Prints: errors = N (bits), accesses = N, flips = N (cells), word_errors = N (cell samples).
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     w = read_wrdata(run / "pattern.dat")
@@ -53,10 +55,28 @@ def main() -> int:
     flipped = ever_flipped(start, snaps)
     for cell in sorted(flipped)[:20]:
         print(f"# flip: cell row {cell[0]} column {cell[1]}")
-    # the eight words themselves: each must hold what was last written, after every access
+    # the eight words themselves: each cell must hold what was last written to it (its start value
+    # before its first write), after every access; a read that corrupts its own word shows here
+    inside = [(r, c) for r, c in pd.cells() if pd.in_words(r, c)]
+    in_bits = sample_bits(t, [w[f"v({pd.cell_node(r, c)})"] for r, c in inside], ends, vdd)
+    held = {cell: pd.start_bit(*cell) for cell in inside}
+    word_errors = 0
+    for k in range(n):
+        kind, addr, value = acc[k]
+        if kind == "W":
+            row, pos = divmod(addr, 4)
+            for b in range(4):
+                held[(row, 4 * b + pos)] = (value >> b) & 1
+        for i, cell in enumerate(inside):
+            if in_bits[k][i] != held[cell]:
+                word_errors += 1
+                if word_errors <= 20:
+                    print(f"# word cell: after access {k}, row {cell[0]} column {cell[1]} holds "
+                          f"{in_bits[k][i]}, expected {held[cell]}")
     print(f"errors = {errors}")
     print(f"accesses = {n}")
     print(f"flips = {len(flipped)}")
+    print(f"word_errors = {word_errors}")
     return 0
 
 

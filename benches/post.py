@@ -19,7 +19,7 @@ T_C0_TO_PCH = 37.5e-9  # C0 rise to the PCH fall at C1 fall
 #                                       high_input_min_mv, vssa_write_mv, vssa_read_mv (access.dat)
 #     python3 benches/post.py bitline   develop_ns                   (bitline.dat)
 #     python3 benches/post.py standby   current_na, wl_rest_max_mv   (standby.dat)
-#     python3 benches/post.py average   power_uw                     (average.dat)
+#     python3 benches/post.py average   power_uw, wiring_errors, wiring_checks (average.dat)
 #
 # Access windows: the controller starts access k at a C0 rising edge and drops PCH at the C1
 # falling edge, 37.5 ns later, so access k spans [t_pch_fall(k) - 37.5 ns, + 100 ns].
@@ -132,11 +132,54 @@ def standby():
     print(f"wl_rest_max_mv = {abs(wl_max) * 1e3:.4g}")
 
 
+# The average bench's program (tests/cases/average.prog): kind, address, data or expected word.
+AVERAGE_PROG = [("W", 56, 0xC), ("R", 56, 0xC), ("W", 38, 0xA), ("R", 38, 0xA),
+                ("W", 21, 0x5), ("R", 21, 0x5), ("W", 42, 0x5), ("R", 42, 0x5)]
+
+
+def cell_q(address: int, bit: int) -> str:
+    """The q node of the cell that holds this bit of this word: row address div 4, column
+    4 bit + address mod 4 (segment row div 8)."""
+    row, pos = divmod(address, 4)
+    seg, r = divmod(row, 8)
+    return f"v(xtb.xdut.xarr.xs{seg}.xr{r}.xc{4 * bit + pos}.q)"
+
+
 def average():
     w, t, vdd = load("average")
     win = windows(t, w["v(xtb.pch)"], vdd, 8)
     t0, t1 = win[0][0], win[-1][1]
     print(f"power_uw = {macro_energy(w, t, t0, t1) / (t1 - t0) * 1e6:.4f}")
+    # the wiring check: each read's rdata at its done fall (registered at C3 rise), each written
+    # word's cells at its write's done fall and at the end of the run
+    ends = crossings(t, w["v(done)"], 0.5 * vdd, "fall")
+    if len(ends) < len(AVERAGE_PROG):
+        raise MeasureError(f"{len(ends)} done pulses, {len(AVERAGE_PROG)} accesses expected")
+    errors = checks = 0
+    written = {}
+    for k, (kind, addr, value) in enumerate(AVERAGE_PROG):
+        if kind == "R":
+            got = word(sample_bits(t, [w[f"v(rd{b})"] for b in range(4)], [ends[k]], vdd)[0])
+            errors += bin(got ^ value).count("1")
+            checks += 4
+            if got != value:
+                print(f"# wiring: read {k} of {addr}: rdata {got:x}, expected {value:x}")
+        else:
+            written[addr] = value
+            at = [ends[k]]
+            bits = sample_bits(t, [w[cell_q(addr, b)] for b in range(4)], at, vdd)[0]
+            errors += bin(word(bits) ^ value).count("1")
+            checks += 4
+            if word(bits) != value:
+                print(f"# wiring: write {k} of {addr}: its cells hold {word(bits):x}, expected {value:x}")
+    for addr, value in written.items():
+        bits = sample_bits(t, [w[cell_q(addr, b)] for b in range(4)], [t[-1]], vdd)[0]
+        errors += bin(word(bits) ^ value).count("1")
+        checks += 4
+        if word(bits) != value:
+            print(f"# wiring: at the end word {addr}'s cells hold {word(bits):x}, expected {value:x}")
+    print(f"wiring_errors = {errors}")
+    print(f"wiring_checks = {checks}")
 
 
 if __name__ == "__main__":
