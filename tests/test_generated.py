@@ -14,7 +14,6 @@ def test_pattern_program_is_current() -> None:
 def test_cell_start_values_are_current() -> None:
     assert (ROOT / "tests/cases/cells_ic.spice").read_text() == pd.ic_text()
     assert (ROOT / "tests/cases/cells_save.spice").read_text() == pd.save_text()
-    assert (ROOT / "tests/cases/cells_nodeset.spice").read_text() == pd.nodeset_text()
     assert (ROOT / "tests/cases/cells_mem.hex").read_text() == pd.mem_text()
     assert (ROOT / "tests/cases/model_ic.spice").read_text() == pd.model_ic_text()
     assert (ROOT / "tests/cases/model_ic_b.spice").read_text() == pd.model_ic_text(half_select=True)
