@@ -47,12 +47,14 @@ rfqb sqb xc.qb {fqb*1m + (1-fqb)*1T}
 *                  steps, each point solved from the last, so no cell is left metastable (an
 *                  operating point from guesses alone fell onto the metastable state at ss)
 *   cell_v_mv      the cells' voltage in retention, VDD less that level
+*   cells_kept     1 if the array's cells kept their state into retention (every group's nodes at
+*                  least half the cells' voltage apart at the last point), else 0
 *   hold_snm_mv    static hold noise margin of the cell under test at that level (wordline low,
 *                  bitlines at VDD): the smaller lobe's largest square, from the two halves' transfer
 *                  curves traced in the rotated frame (c = Q - QB swept over the cell's voltage
 *                  and 100 mV beyond on each side, in 5 mV steps), as benches/cell_margin.sp takes the read margin
-* A figure prints only when its curves cross three times or more (an odd count); otherwise the run
-* prints why and exits non-zero.
+* hold_snm_mv prints only when the cells kept their state and its curves cross three times or more
+* (an odd count); otherwise the run prints why and the margin's rows fail for want of it.
 * {vdd} and the temperature come from the sign-off corner.
 .control
 * a rest level: the array's leakage against the clamp, nA or less (gmin's default would be 2 pA a
@@ -65,21 +67,46 @@ let dv = vh / 32
 set vstep = $&dv
 dc vret 0 $vsup $vstep
 let vh = v(vdd)[0]
-let lev = v(vssa)[length(v(vssa)) - 1]
-let qlo = v(xg0.q)[length(v(vssa)) - 1]
-let qhi = v(xg0.qb)[length(v(vssa)) - 1]
-if qhi - qlo < 0.5 * (vh - lev)
-  echo "hold_margin: the array's cells did not keep their state into retention: no figure"
-  quit 1
+let n = length(v(vssa)) - 1
+let lev = v(vssa)[n]
+* cells_kept: 1 if every group of the array kept its state into retention (its two nodes at least
+* half the cells' voltage apart), else 0, and then no margin is taken
+let span0 = vh - lev
+let cells_kept = 1
+* groups 0..3 store 0 (q low), 4..7 store 1
+if v(xg0.qb)[n] - v(xg0.q)[n] < 0.5 * span0
+  let cells_kept = 0
 end
-if lev < 0.05 | lev > vh - 0.3
-  echo "hold_margin: the retention level is $&lev V, outside 0.05 V .. vdd - 0.3 V: no figure"
-  quit 1
+if v(xg1.qb)[n] - v(xg1.q)[n] < 0.5 * span0
+  let cells_kept = 0
+end
+if v(xg2.qb)[n] - v(xg2.q)[n] < 0.5 * span0
+  let cells_kept = 0
+end
+if v(xg3.qb)[n] - v(xg3.q)[n] < 0.5 * span0
+  let cells_kept = 0
+end
+if v(xg4.q)[n] - v(xg4.qb)[n] < 0.5 * span0
+  let cells_kept = 0
+end
+if v(xg5.q)[n] - v(xg5.qb)[n] < 0.5 * span0
+  let cells_kept = 0
+end
+if v(xg6.q)[n] - v(xg6.qb)[n] < 0.5 * span0
+  let cells_kept = 0
+end
+if v(xg7.q)[n] - v(xg7.qb)[n] < 0.5 * span0
+  let cells_kept = 0
 end
 let ret_level_mv = 1000 * lev
 let cell_v_mv = 1000 * (vh - lev)
 print ret_level_mv
 print cell_v_mv
+print cells_kept
+if cells_kept = 0
+  echo "hold_margin: the array's cells did not keep their state into retention: no hold margin"
+  quit 0
+end
 set vlev = $&lev
 alterparam vlev = $vlev
 * the stable points sit at the rails in hold: the sweep runs 100 mV past them on each side

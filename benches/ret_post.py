@@ -29,21 +29,30 @@ SETTLE_MV = 10.0     # entry and wake: the array ground within 10 mV of its leve
 DRIFT_MAX_MV = 2.0   # a hold whose array ground moves more over its window is not settled
 
 
+def within(t, y, t0, t1):
+    """The values of y over [t0, t1]: its samples there and its interpolated ends (a quiet hold is
+    simulated in long steps, so a window may hold few samples or none)."""
+    sel = (t > t0) & (t < t1)
+    return np.concatenate(([np.interp(t0, t, y)], y[sel], [np.interp(t1, t, y)]))
+
+
 def supply(w, t, t0, t1):
     return mean_current(t, w["i(vdd)"], t0, t1), mean_current(t, w["i(vpc)"], t0, t1)
 
 
 def first_within(t, v, ref, after, tol):
-    """First time after `after` from which v stays within tol of ref to the end of the array given."""
+    """First time after `after` at which v comes within tol of ref (v approaches ref monotonically
+    there: the wake before the first access, the entry before the hold's end)."""
     sel = t >= after
-    tt, vv = t[sel], v[sel]
-    out = np.abs(vv - ref) > tol
-    if not out.any():
-        return float(tt[0])
-    last = int(np.nonzero(out)[0][-1])
-    if last + 1 >= len(tt):
+    inside = np.nonzero(np.abs(v[sel] - ref) <= tol)[0]
+    if len(inside) == 0:
         raise MeasureError("the array ground never came within its tolerance")
-    return float(tt[last + 1])
+    k = int(np.nonzero(sel)[0][0] + inside[0])
+    if k == 0 or abs(v[k - 1] - ref) <= tol:
+        return float(t[k])
+    # interpolate between the last sample outside and the first inside
+    a, b = abs(v[k - 1] - ref) - tol, abs(v[k] - ref) - tol
+    return float(t[k - 1] + (t[k] - t[k - 1]) * a / (a - b))
 
 
 def main(mode: str) -> None:
@@ -58,10 +67,9 @@ def main(mode: str) -> None:
     s0, s1 = m["standby"]
     if t[-1] < max(h1, s1):
         raise MeasureError(f"the run ended at {t[-1]:.3e} s, before its windows")
-    hold = (t >= h0) & (t <= h1)
-    if ret[hold].min() < 0.9 * vdd:
+    if within(t, ret, h0, h1).min() < 0.9 * vdd:
         raise MeasureError("RET was not high through the hold window")
-    if w["v(busy)"][hold].max() > half or w["v(busy)"][(t >= s0) & (t <= s1)].max() > half:
+    if max(within(t, w["v(busy)"], h0, h1).max(), within(t, w["v(busy)"], s0, s1).max()) > half:
         raise MeasureError("the controller was busy in the hold or standby window")
     # retention current, settled: VDD and VPC over the hold window, and the array ground's drift
     i_vdd, i_vpc = supply(w, t, h0, h1)
@@ -71,17 +79,21 @@ def main(mode: str) -> None:
         raise MeasureError(f"the array ground moved {drift_mv:.2f} mV over the hold window: not settled")
     ret_na = (i_vdd + i_vpc) * 1e9
     # standby, the same run, RET low
-    if ret[(t >= s0) & (t <= s1)].max() > half:
+    if within(t, ret, s0, s1).max() > half:
         raise MeasureError("RET was high in the standby window")
     standby_na = sum(supply(w, t, s0, s1)) * 1e9
-    v_rest = float(np.mean(vssa[(t >= s0) & (t <= s1)]))
+    v_rest = float(np.mean(within(t, vssa, s0, s1)))
     # the cells' voltage in retention: VDD less the highest array ground while RET is high
     t_rise = crossing(t, ret, half, "rise") if ret[0] < half else float(t[0])
     t_fall = crossing(t, ret, half, "fall", after=h1)
-    in_ret = (t >= t_rise) & (t <= t_fall)
-    cell_v_min_mv = (vdd - float(vssa[in_ret].max())) * 1e3
-    # wake: RET's fall to the array ground within 10 mV of its level at rest
-    wake_ns = (first_within(t, vssa, v_rest, t_fall, SETTLE_MV * 1e-3) - t_fall) * 1e9
+    cell_v_min_mv = (vdd - float(within(t, vssa, t_rise, t_fall).max())) * 1e3
+    # wake: RET's fall to the array ground within 10 mV of its level at rest, before the first access
+    # after the hold pulls it again (its PCH fall)
+    t_wake = first_within(t, vssa, v_rest, t_fall, SETTLE_MV * 1e-3)
+    pch_after = [f for f in crossings(t, w["v(xtb.pch)"], half, "fall") if f > t_fall]
+    if not pch_after or t_wake > pch_after[0]:
+        raise MeasureError("the array ground did not return to its level at rest before the first access")
+    wake_ns = (t_wake - t_fall) * 1e9
     # entry (entry mode): RET's rise to the array ground within 10 mV of its level at the hold's end
     entry_us = None
     if mode == "entry":

@@ -5,6 +5,19 @@ CAVSEL segment bench: bitline energy of a read against the same cells with segme
 .include $ROOT/benches/lib/cavsel_tb2.spice
 .include $ROOT/tests/cases/cells_ic.spice
 
+* The global and data lines float on their switches and the mux between reads; from the operating
+* point they would sit near half supply, and the first read would first charge them (54.5% against
+* 48.8% at tt). They start at the precharge level they hold after any read's restore, so the one
+* read is a settled one.
+.ic v(xtb.xdut.xb0.g0)={vdd} v(xtb.xdut.xb0.g1)={vdd} v(xtb.xdut.xb0.g2)={vdd} v(xtb.xdut.xb0.g3)={vdd} v(xtb.xdut.xb0.gb0)={vdd} v(xtb.xdut.xb0.gb1)={vdd} v(xtb.xdut.xb0.gb2)={vdd} v(xtb.xdut.xb0.gb3)={vdd} v(xtb.xdut.xb0.dl)={vdd} v(xtb.xdut.xb0.dlb)={vdd}
+.ic v(xtb.xdut.xb1.g0)={vdd} v(xtb.xdut.xb1.g1)={vdd} v(xtb.xdut.xb1.g2)={vdd} v(xtb.xdut.xb1.g3)={vdd} v(xtb.xdut.xb1.gb0)={vdd} v(xtb.xdut.xb1.gb1)={vdd} v(xtb.xdut.xb1.gb2)={vdd} v(xtb.xdut.xb1.gb3)={vdd} v(xtb.xdut.xb1.dl)={vdd} v(xtb.xdut.xb1.dlb)={vdd}
+.ic v(xtb.xdut.xb2.g0)={vdd} v(xtb.xdut.xb2.g1)={vdd} v(xtb.xdut.xb2.g2)={vdd} v(xtb.xdut.xb2.g3)={vdd} v(xtb.xdut.xb2.gb0)={vdd} v(xtb.xdut.xb2.gb1)={vdd} v(xtb.xdut.xb2.gb2)={vdd} v(xtb.xdut.xb2.gb3)={vdd} v(xtb.xdut.xb2.dl)={vdd} v(xtb.xdut.xb2.dlb)={vdd}
+.ic v(xtb.xdut.xb3.g0)={vdd} v(xtb.xdut.xb3.g1)={vdd} v(xtb.xdut.xb3.g2)={vdd} v(xtb.xdut.xb3.g3)={vdd} v(xtb.xdut.xb3.gb0)={vdd} v(xtb.xdut.xb3.gb1)={vdd} v(xtb.xdut.xb3.gb2)={vdd} v(xtb.xdut.xb3.gb3)={vdd} v(xtb.xdut.xb3.dl)={vdd} v(xtb.xdut.xb3.dlb)={vdd}
+.ic v(xref.xtb.xdut.xb0.g0)={vdd} v(xref.xtb.xdut.xb0.g1)={vdd} v(xref.xtb.xdut.xb0.g2)={vdd} v(xref.xtb.xdut.xb0.g3)={vdd} v(xref.xtb.xdut.xb0.gb0)={vdd} v(xref.xtb.xdut.xb0.gb1)={vdd} v(xref.xtb.xdut.xb0.gb2)={vdd} v(xref.xtb.xdut.xb0.gb3)={vdd} v(xref.xtb.xdut.xb0.dl)={vdd} v(xref.xtb.xdut.xb0.dlb)={vdd}
+.ic v(xref.xtb.xdut.xb1.g0)={vdd} v(xref.xtb.xdut.xb1.g1)={vdd} v(xref.xtb.xdut.xb1.g2)={vdd} v(xref.xtb.xdut.xb1.g3)={vdd} v(xref.xtb.xdut.xb1.gb0)={vdd} v(xref.xtb.xdut.xb1.gb1)={vdd} v(xref.xtb.xdut.xb1.gb2)={vdd} v(xref.xtb.xdut.xb1.gb3)={vdd} v(xref.xtb.xdut.xb1.dl)={vdd} v(xref.xtb.xdut.xb1.dlb)={vdd}
+.ic v(xref.xtb.xdut.xb2.g0)={vdd} v(xref.xtb.xdut.xb2.g1)={vdd} v(xref.xtb.xdut.xb2.g2)={vdd} v(xref.xtb.xdut.xb2.g3)={vdd} v(xref.xtb.xdut.xb2.gb0)={vdd} v(xref.xtb.xdut.xb2.gb1)={vdd} v(xref.xtb.xdut.xb2.gb2)={vdd} v(xref.xtb.xdut.xb2.gb3)={vdd} v(xref.xtb.xdut.xb2.dl)={vdd} v(xref.xtb.xdut.xb2.dlb)={vdd}
+.ic v(xref.xtb.xdut.xb3.g0)={vdd} v(xref.xtb.xdut.xb3.g1)={vdd} v(xref.xtb.xdut.xb3.g2)={vdd} v(xref.xtb.xdut.xb3.g3)={vdd} v(xref.xtb.xdut.xb3.gb0)={vdd} v(xref.xtb.xdut.xb3.gb1)={vdd} v(xref.xtb.xdut.xb3.gb2)={vdd} v(xref.xtb.xdut.xb3.gb3)={vdd} v(xref.xtb.xdut.xb3.dl)={vdd} v(xref.xtb.xdut.xb3.dlb)={vdd}
+
 * KLU: the sparse default is about 1.5x slower on the macro
 .options klu
 
@@ -47,8 +60,9 @@ xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle 
 * every segment switch closed and both segments released by the same PCH (cavsel_segref, bench-side).
 * Both macros run in this one deck, each on its own VDD and VPC sources, driven by one controller in
 * d_cosim whose outputs fan out through kit buffers to both (cavsel_tb2). Every cell of both starts at
-* the project's start values; both read address 21 (row 5, mux position 1, columns 1 5 9 13), which
-* holds a, twice. The post (benches/segment_post.py) takes the second read's window, from C0 rise
+* the project's start values, and their global and data lines at the precharge level; both read
+* address 21 (row 5, mux position 1, columns 1 5 9 13), which holds a, once. The post
+* (benches/segment_post.py) takes the read's window, from C0 rise
 * (37.5 ns before the product's PCH fall) for 100 ns, checks both Q words, and prints prod_vpc_pj,
 * ref_vpc_pj, ratio_pct and the reference's swings ref_seg0_min_mv and ref_seg1_min_mv (the highest
 * low of the discharging local line over the four selected columns, each segment); it prints no ratio
@@ -56,10 +70,9 @@ xref vddr vpcr vbuf 0 ra0 ra1 ra2 ra3 ra4 ra5 rdi0 rdi1 rdi2 rdi3 rce rpch rwle 
 .control
 shell ln -sf $ROOT/build/rtl/cavsel_host.vvp host.vvp
 shell cp $ROOT/tests/cases/segment.prog segment.prog
-* the run ends 3 ns after the second read's window (PCH falls at 150.4 and 250.4 ns, the window ends
-* at 312.9 ns), before the program's FIN: the post fails if the window is not wholly simulated and
-* checks both Q words itself
-tran 0.1n 316n 0 1n
+* the run ends 3 ns after the read's window (PCH falls at 150.4 ns, the window ends at 212.9 ns);
+* the post fails if the window is not wholly simulated and checks both Q words itself
+tran 0.1n 216n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata segment.dat all

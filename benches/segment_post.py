@@ -24,8 +24,8 @@ def program():
         f = line.split("#")[0].split()
         if f and f[0].upper() == "R":
             reads.append((int(f[1]), int(f[2], 16)))
-    if len(reads) < 2:
-        raise MeasureError(f"{PROG.name}: two reads expected, {len(reads)} found")
+    if not reads:
+        raise MeasureError(f"{PROG.name}: no read found")
     return reads
 
 
@@ -47,7 +47,7 @@ def lowest(t, y, t0, t1):
 #
 #     python3 benches/segment_post.py      reads segment.dat in $SIGNOFF_DIR
 #
-# Window: the second read of the program (tests/cases/segment.prog), from C0 rise, 37.5 ns before the
+# Window: the last read of the program (tests/cases/segment.prog), from C0 rise, 37.5 ns before the
 # product's PCH fall, for 100 ns; both macros take their inputs from the same controller through equal
 # kit buffers, so the window is the same for both. Bitline energy is that of the precharge rail:
 #
@@ -66,19 +66,20 @@ def main():
     t = w["time"]
     vdd = float(np.median(w["v(vdd)"]))
     reads = program()
-    addr, want = reads[1]
+    addr, want = reads[-1]
+    k = len(reads) - 1
     seg, row = divmod(addr >> 2, 8)
     pos = addr & 3
 
-    # the second read's window, from the product's PCH; the reference's must agree
+    # the last read's window, from the product's PCH; the reference's must agree
     f_prod = pch_windows(t, w["v(xtb.pch)"], vdd, len(reads))
     f_ref = pch_windows(t, w["v(rpch)"], vdd, len(reads))
-    if abs(f_prod[1] - f_ref[1]) > ALIGN:
-        raise MeasureError(f"PCH falls differ by {abs(f_prod[1] - f_ref[1]) * 1e9:.3f} ns")
-    t0 = f_prod[1] - T_C0_TO_PCH
+    if abs(f_prod[k] - f_ref[k]) > ALIGN:
+        raise MeasureError(f"PCH falls differ by {abs(f_prod[k] - f_ref[k]) * 1e9:.3f} ns")
+    t0 = f_prod[k] - T_C0_TO_PCH
     t1 = t0 + T_ACCESS
     if t[-1] < t1:
-        raise MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the second read's window ends "
+        raise MeasureError(f"the run ends at {t[-1] * 1e9:.1f} ns, before the read's window ends "
                            f"at {t1 * 1e9:.1f} ns")
 
     # both macros must have read the word

@@ -73,8 +73,8 @@ cq3 Q3 VSS 20f
 .ends cavsel_tb2
 
 * The reference and the same Q loads as the product's.
-.subckt cavsel_segref_tb VDD VPC VBUF VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
-xdut VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3 cavsel_segref
+.subckt cavsel_segref_tb VDD VPC VBUF VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3
+xdut VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3 cavsel_segref
 xlq0 Q0 VSS VSS VBUF VBUF NQ0 sky130_fd_sc_hd__inv_1
 xlq1 Q1 VSS VSS VBUF VBUF NQ1 sky130_fd_sc_hd__inv_1
 xlq2 Q2 VSS VSS VBUF VBUF NQ2 sky130_fd_sc_hd__inv_1
@@ -87,7 +87,7 @@ cq3 Q3 VSS 20f
 
 * The reference under the path xtb.xdut, with the project's cell start values (ngspice prefixes the
 * .ic names of a subcircuit with its instance name).
-.subckt cavsel_segref_shell VDD VPC VBUF VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3
-xtb VDD VPC VBUF VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE Q0 Q1 Q2 Q3 cavsel_segref_tb
+.subckt cavsel_segref_shell VDD VPC VBUF VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3
+xtb VDD VPC VBUF VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3 cavsel_segref_tb
 .include "../../tests/cases/cells_ic.spice"
 .ends cavsel_segref_shell

@@ -58,7 +58,14 @@ licon.8a), not on one side; the pull-down diffusion must run 0.25 um past its ga
 (poly.7); via1 is drawn 0.26 um in Magic; a poly contact needs 0.235 um from the p-tap (licon.9 with
 psdm.5a) and a PMOS 0.27 um from the n-tap (diff/tap.3); mirrored rows put tap contacts of two cells
 on one edge, against licon, mcon and li spacing. Fix: li and poly extensions, the core 0.09 um wider,
-tap contacts 0.095 um inside the edge; a 2 x 2 tiling with a third mirrored row is clean in both decks.
+tap contacts 0.095 um inside the edge. A 2 x 2 tiling with a third mirrored row was clean in Magic's
+rules; the statement that it was clean in the kit's KLayout deck too was wrong (corrected after the
+review's DR-16): the deck finds nsdm.1 at every column boundary of a tile, 2 in a 2 x 2 tile whose
+rows share the VSS edge and 4 in one whose rows share the VDD edge (the n-tap is inset 0.18 um from
+the cell's sides, so neighbours' n-implants stand 0.11 um apart; a tile check with the kit's deck
+on one thread, 2026-12-25, the same counts before and after the cell gained its array-ground line).
+Magic's own DRC said 0 because Magic regrows implants when it writes GDS. Open: implants and taps to
+the cell's edges, with the drawn array that is checked as tiled.
 
 ## Column slice and sense block did not fit one pitch
 Cause: the bitcell came out 2.57 um wide, so four columns made a 10.28 um slice, while the sense block
