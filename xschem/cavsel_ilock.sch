@@ -37,13 +37,13 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=FAR1}
 C {lab_pin.sym} 980 30 2 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {NOR2 pull-down} 920 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MP3 W=1.26 L=0.25 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MP3 W=3.78 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 20 170 2 0 {name=l17 sig_type=std_logic lab=XW}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=WLEB}
 C {lab_pin.sym} 20 110 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {WLEN = NOR(WLEB, NF): series pull-up, L 0.25 off at rest} -40 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP4 W=1.26 L=0.25 nf=1 model=pfet_01v8}
+T {WLEN = NOR(WLEB, NF): series pull-up, L 0.25 off at rest; 3.78 um: the enable's edge sets the wordline rise at ss (1.08 ns at 1.26 um, bench rowdec)} -40 182 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP4 W=3.78 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 170 2 0 {name=l21 sig_type=std_logic lab=WLEN}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 340 110 2 0 {name=l23 sig_type=std_logic lab=XW}
