@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""The datasheet's model curves: energy per access against access rate, and leakage against
-temperature, from the real-number model alone (rtl/cavsel_model.sv in Icarus), with the parameters
-the model bench wrote at each corner.
+"""The datasheet's model curves: energy per access against access rate, and the standby leakage
+and the retention current against temperature, from the real-number model alone
+(rtl/cavsel_model.sv in Icarus), with the parameters the model bench wrote at each corner.
 
     python3 doc/datasheet.py [RUN_FOLDER ...]      (make datasheet)
 
 Parameters: RUN_FOLDER/model/CORNER/model.params, from `make model-params` (build/model_params,
 the model bench at every corner) or a sign-off run (build/signoff/cavsel/spec); the first folder
 that holds a corner is used. Writes doc/img/model_energy_rate.png,
-doc/img/model_leakage_temp.png and doc/model_curves.csv, and prints the points.
+doc/img/model_leakage_temp.png (standby and retention side by side) and doc/model_curves.csv,
+and prints the points.
 
 Energy against rate: the controller reads two words of inverse data in turn (addresses 21 and 22,
 every Q bit changes each read), with idle cycles between reads; the energy per access is the
-model's whole account (dynamic terms at each access, V I_leak over all the time) between the
+model's whole account (each access's terms with its pins' changes and CE's rise and fall where
+the reads are not back to back, V I_leak over all the time) between the
 second and the last precharge release, over the accesses between them, and the rate is one over
-their mean spacing. Leakage: the model's I_leak at each temperature, -40 to 85 C by 5 C.
+their mean spacing. Leakage: the model's I_leak (RET low) and I_ret (RET high, the array ground
+raised) at each temperature, -40 to 85 C by 5 C, drawn side by side on one scale.
 """
 from __future__ import annotations
 
@@ -85,16 +88,17 @@ def energy_at_rate(vvp: Path, work: Path, params: Path, rate: float) -> tuple[fl
     return 1e9 / ((t1 - t0) / n), (e1 - e0) / n
 
 
-def leakage_at(vvp: Path, work: Path, params: Path, temp: float) -> float:
+def leakage_at(vvp: Path, work: Path, params: Path, temp: float) -> tuple[float, float]:
+    """The model's standby leakage and retention current at temp (nA)."""
     out = run(vvp, work, "# no access\n", params, [f"+temp={temp}", "+tend=1"])
-    m = re.search(r"standby_na=(\S+)", out)
+    m = re.search(r"standby_na=(\S+).*retention_na=(\S+)", out)
     if m is None:
-        raise SystemExit(f"no standby figure:\n{out[-1000:]}")
-    return float(m.group(1))
+        raise SystemExit(f"no standby or retention figure:\n{out[-1000:]}")
+    return float(m.group(1)), float(m.group(2))
 
 
 def main() -> None:
-    folders = [Path(a) for a in sys.argv[1:]] or [ROOT / "build/model_params",
+    folders = [Path(a).resolve() for a in sys.argv[1:]] or [ROOT / "build/model_params",
                                                   ROOT / "build/signoff/cavsel/spec"]
     found = {c: params_for(c, folders) for c in CORNERS}
     missing = [c for c, p in found.items() if p is None]
@@ -105,14 +109,17 @@ def main() -> None:
     with tempfile.TemporaryDirectory() as d:
         work = Path(d)
         vvp = build(work)
-        curves_e, curves_l = {}, {}
+        curves_e, curves_l, curves_r = {}, {}, {}
         for c in CORNERS:
             pts = [energy_at_rate(vvp, work, found[c], f) for f in RATES_HZ]
             curves_e[c] = pts
             temps = list(range(-40, 90, 5))
-            curves_l[c] = [(t, leakage_at(vvp, work, found[c], t)) for t in temps]
+            both = [(t, *leakage_at(vvp, work, found[c], t)) for t in temps]
+            curves_l[c] = [(t, i) for t, i, _ in both]
+            curves_r[c] = [(t, r) for t, _, r in both]
             rows += [(c, "energy", f"{r:.6g}", f"{e:.6g}") for r, e in pts]
             rows += [(c, "leakage", f"{t}", f"{i:.6g}") for t, i in curves_l[c]]
+            rows += [(c, "retention", f"{t}", f"{i:.6g}") for t, i in curves_r[c]]
             print(f"{c}: " + ", ".join(f"{r / 1e6:.4g} MHz {e:.4g} pJ" for r, e in pts))
     with open(ROOT / "doc/model_curves.csv", "w", newline="") as f:
         w = csv.writer(f)
@@ -123,9 +130,11 @@ def main() -> None:
     plot({c: curves_e[c] for c in CORNERS}, "access rate (Hz)", "energy per read (pJ)",
          "Energy per read against rate (model)", "model_energy_rate.png", logx=True,
          limit=(6.0, "6 pJ: read_energy limit, one 100 ns access"))
-    plot({c: curves_l[c] for c in CORNERS}, "temperature (C)", "leakage at rest (nA)",
-         "Leakage against temperature (model; log-linear between -40, 27, 85 C)",
-         "model_leakage_temp.png")
+    plot_pair({c: curves_l[c] for c in CORNERS}, {c: curves_r[c] for c in CORNERS},
+              "temperature (C)", "current (nA)",
+              ("Standby leakage, RET low (model)", "Retention current, RET high (model)"),
+              "Against temperature (model; log-linear between -40, 27, 85 C)",
+              "model_leakage_temp.png")
 
 
 def plot(curves, xlabel, ylabel, title, name, logx=False, limit=None) -> None:
@@ -144,6 +153,23 @@ def plot(curves, xlabel, ylabel, title, name, logx=False, limit=None) -> None:
     ax.set_title(title, fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc/img" / name)
+
+
+def plot_pair(left, right, xlabel, ylabel, titles, suptitle, name) -> None:
+    """One small PNG in doc/img: two panels side by side on one log y scale, a curve per corner."""
+    fig, axes = plt.subplots(1, 2, figsize=(7.6, 3.6), dpi=110, sharey=True)
+    for ax, curves, title in zip(axes, (left, right), titles):
+        for c, pts in curves.items():
+            ax.plot([x for x, _ in pts], [y for _, y in pts], label=c)
+        ax.set_yscale("log")
+        ax.set_xlabel(xlabel)
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, which="both", lw=0.3)
+    axes[0].set_ylabel(ylabel)
+    axes[1].legend(fontsize=7)
+    fig.suptitle(suptitle, fontsize=9)
     fig.tight_layout()
     fig.savefig(ROOT / "doc/img" / name)
 

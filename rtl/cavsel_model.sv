@@ -4,17 +4,27 @@
 // Per access (the plan's section "Model"; every term is one block's supply charge times V from a
 // short block run at the same corner, less that block's charge at rest over the same window):
 //
-//   E_read  = 16 E_local + 4 E_sel + E_row + sum_bits E_sense + E_ctl,read  + V I_leak T
-//   E_write = 16 E_local + 4 E_sel + E_row + 4 E_drive      + E_ctl,write + V I_leak T
+//   E_read  = 16 E_local + 4 E_sel + E_row + sum_bits E_sense + E_ctl,read  + E_pins + V I_leak T
+//   E_write = 16 E_local + 4 E_sel + E_row + 4 E_drive      + E_ctl,write + E_pins + V I_leak T
+//   E_pins  = sum_k n_A,k E_a,k + n_D E_d                  (address and data pins that changed)
+//             + r E_ce,rise + f E_ce,fall                   (CE rose before, fell after the access)
+//             + b (m_mux E_sw,mux + m_pb E_sw,pb + m_seg E_sw,seg)   (back to back: select lines
+//                                                           that change places)
+//     n_A,k  changes of address bit k since the last access began; n_D of the D bits
+//     r, f   1 if CE rose before this access (after idle), 1 if it fell after it; 0 back to back
+//     b      1 for an access back to back with the last (CE high between them), else 0
+//     m_mux  1 if the mux position A[1:0] changed; m_pb if A[5:4] (row predecoder B) changed;
+//            m_seg if the segment A[5] changed
 //   t_dev   = t_path + t_1,  a t_1 + (1 - a) t_1^2 / (2 t_wl) = C_line 120 mV / I_cell
 //             (wordline at half supply to 120 mV at the SA: the cell current rises linearly from
 //             a I_cell, its value with the wordline at half supply, to I_cell as the wordline rises
 //             over t_wl, into the selected line's C_line; past t_wl it is I_cell; the data lines
 //             follow t_path later)
 //   I_leak  = 256 I_cell,off + I_periphery      (log I interpolated against temperature)
-//   I_ret   = the whole macro's current with RET high, settled (log I against temperature alike)
-//   E_total = sum of access energies + integral of V I dt (I_ret while RET is high, else I_leak)
-//             + E_ret,entry at each rise of RET + E_ret,exit at each fall
+//   I_ret   = I_periphery - I_sw + I_sw,ret + I_array,ret   (log I against temperature alike)
+//   E_total = the access energies, each term counted as its event happens (E_pins' at the pins'
+//             changes, the rest at PCH's rise) + integral of V I dt (I_ret while RET is high,
+//             else I_leak) + E_ret,entry at each rise of RET + E_ret,exit at each fall
 //
 //   E_local  one local line pair with its eight cells and its precharge, half-selected (16 a read)
 //   E_sel    the selected column's global and data lines, less its local pair's E_local (4)
@@ -24,15 +34,34 @@
 //   E_drive  one bit's write driver and the full-swing restore of its written column, less that
 //            slice's read share (4 E_local + E_sel)
 //   E_ctl    input buffers, select and switch line drivers, precharge control, interlock and SAE
-//            buffer, with the four slices' gate loads on their lines
+//            buffer, with the four slices' gate loads on their lines, in an access back to back
+//            with one to the same word (nothing but PCH, WLE, SAE and WE moves)
+//   E_a,k    one change of address bit k with CE low (taken 42 to 21, as the worst accesses
+//            change it): its input buffer, the column-select or predecoder gates it drives and the
+//            predecoder's own input inverter (control and row decoder)
+//   E_d      one change of a D bit: the write driver's input (its slice), the mean of both ways
+//   E_ce,rise, E_ce,fall  CE rising or falling at an address: its buffer, the selected column
+//            select, segment enable and switch line pairs, row predecoder B's selected line
+//   E_sw,mux, E_sw,pb, E_sw,seg  with CE high, the column select and switch lines (mux position),
+//            the predecode B lines (A[5:4]) and the segment enables and switch lines (A[5]) that
+//            change places, beyond E_a,k of the bit that moved them
 //   T        the access, 100 ns (four 25 ns cycles)
-//   E_ret,entry, E_ret,exit  one entry into retention and one exit, beyond the leakage: the footer
-//            switch's driver and gate, and the array ground's charge
+//   E_ret,entry  one entry into retention, beyond the leakage: the footer switch's driver
+//   E_ret,exit   one exit: the driver and the footer's gate, and the charge the array ground
+//            returns to VSS (the cells' leakage drew it from VDD while the ground rose after entry)
+//   I_periphery  decoder, drivers, slices and control at rest, and the retention switch's
+//            driver with RET low (I_sw)
+//   I_sw,ret the switch's driver with RET high; I_array,ret the 256 cells and their bitlines on the
+//            raised array ground, at the level where their leakage meets the clamp's current
+//
+// Each access's energy (e_last, as the benches print it) runs from its C0 to CE's fall after it, as
+// the transistor benches' windows do: its pins' changes and CE's rise before PCH falls, CE's fall
+// after PCH rises.
 //
 // Parameters come from a file named by +params=FILE (lines "name value", written by the model
 // bench from its block runs); without it the model keeps the typical figures below: the model
-// bench's results at tt (schematic row decoder and control, extracted slice and cells), from the
-// CI run recorded in doc/datasheet.md. +temp=T sets the temperature the leakage is taken at (C).
+// bench's results at tt (schematic row decoder, control and retention switch, extracted slice and
+// cells, gmin 1e-15 at rest). +temp=T sets the temperature the leakage is taken at (C).
 // Energies in pJ, currents in nA (leakage) or uA (cell read current), capacitance in fF, times in ns.
 //
 // Retention (RET high): the model holds its data and draws I_ret. RET low returns the array ground
@@ -70,40 +99,47 @@ module cavsel_model (
   real vdd          = 1.8;     // V
   real temp         = 27.0;    // C
   real t_acc        = 100.0;   // ns, one access
-  real e_local      = 0.0354;  // pJ
-  real e_sel        = 0.1033;
-  real e_row        = 0.2236;
-  real e_sense_rise = 0.2781;
-  real e_sense_fall = 0.1929;
-  real e_sense_hold = 0.1474;
-  real e_drive      = 0.0625;
-  real e_ctl_read   = 0.6057;
-  real e_ctl_write  = 0.5867;
-  real c_line       = 44.25;   // fF, selected local + global + data line
+  real e_local      = 0.04111; // pJ
+  real e_sel        = 0.1051;
+  real e_row        = 0.2287;
+  real e_sense_rise = 0.2802;
+  real e_sense_fall = 0.1945;
+  real e_sense_hold = 0.1487;
+  real e_drive      = 0.05997;
+  real e_ctl_read   = 0.6051;
+  real e_ctl_write  = 0.5865;
+  real e_a[6]       = '{0.02429, 0.02845, 0.02715, 0.03317, 0.03876, 0.03912};  // pJ, A[k] once
+  real e_d          = 0.00982; // pJ, one change of a D bit
+  real e_ce_rise    = 0.4157;
+  real e_ce_fall    = 0.2957;
+  real e_sw_mux     = 0.4985;  // pJ, back to back: the mux position changed
+  real e_sw_pb      = 0.08383; // pJ, back to back: A[5:4] changed
+  real e_sw_seg     = 0.2947;  // pJ, back to back: the segment changed
+  real c_line       = 46.23;   // fF, selected local + global + data line
   real i_cell       = 144.4;   // uA, cell read current into a line at VPC
   real i_cell_half  = 15.90;   // uA, the same with the wordline at half supply
-  real t_wl         = 0.3094;  // ns, wordline rise from half supply to full
-  real t_path       = 0.1112;  // ns, data lines' delay beyond the charge time
+  real t_wl         = 0.3169;  // ns, wordline rise from half supply to full
+  real t_path       = 0.1109;  // ns, data lines' delay beyond the charge time
   real t_sense      = 1.0;     // ns, SAE at half supply to Q
   real t_pair       = 1.0;     // ns, WLE may lead PCH's fall by this much (same clock edge)
   // leakage at rest at three temperatures: cell (one cell) and periphery (all else), nA
   real lt[3]        = '{-40.0, 27.0, 85.0};
-  real lcell[3]     = '{0.01048, 0.01072, 0.01946};
-  real lper[3]      = '{0.6715, 0.8113, 1.482};
-  // retention, until the model bench measures it: the plan's estimate, the cells' leakage a third
-  // (256 lcell / 3) and the periphery's unchanged (it stays on VDD), nA, at the same three points
-  real lret[3]      = '{1.566, 1.726, 3.143};
-  // entry and exit, until the model bench measures them, pJ: the footer's gate (W 200 um, L 0.35 um,
-  // about 0.7 pF) charged from VDD at exit, 0.7 pF x 1.8^2; its driver's last stage's gates at entry
-  real e_ret_entry  = 0.10;
-  real e_ret_exit   = 2.3;
+  real lcell[3]     = '{0.001489, 0.001726, 0.01047};
+  real lper[3]      = '{0.01751, 0.02746, 0.6707};
+  // retention current at the same three points, nA
+  real lret[3]      = '{0.02129, 0.05052, 1.633};
+  // one entry into retention and one exit, pJ
+  real e_ret_entry  = 0.05141;
+  real e_ret_exit   = 2.949;
   real t_wake       = 50.0;    // ns, RET's fall to the array ground back at VSS (the plan's wake row)
 
   int  n_errors = 0;           // pin-check and parameter-file errors, for benches
   int  n_params = 0;           // parameter lines read
   int  n_access = 0;           // accesses seen (PCH falls)
-  real e_last   = 0.0;         // pJ, the last completed access, leakage over t_acc included
+  real e_last   = 0.0;         // pJ, the last completed access, leakage over t_acc included: from
+                               // its C0 to CE's fall after it (if CE falls before the next access)
   real e_dyn    = 0.0;         // pJ, its dynamic part
+  real e_c0     = 0.0;         // pJ, e_last without CE's fall: C0 to C0 + t_acc
   real e_total  = 0.0;         // pJ, all energy since time 0 (dynamic at each access, leakage as
                                // time passes, retention entries and exits)
   int  n_ret    = 0;           // retention entries (RET rises)
@@ -178,6 +214,18 @@ module cavsel_model (
       else if (key == "e_drive_pj") e_drive = val;
       else if (key == "e_ctl_read_pj") e_ctl_read = val;
       else if (key == "e_ctl_write_pj") e_ctl_write = val;
+      else if (key == "e_a0_pj") e_a[0] = val;
+      else if (key == "e_a1_pj") e_a[1] = val;
+      else if (key == "e_a2_pj") e_a[2] = val;
+      else if (key == "e_a3_pj") e_a[3] = val;
+      else if (key == "e_a4_pj") e_a[4] = val;
+      else if (key == "e_a5_pj") e_a[5] = val;
+      else if (key == "e_d_pj") e_d = val;
+      else if (key == "e_ce_rise_pj") e_ce_rise = val;
+      else if (key == "e_ce_fall_pj") e_ce_fall = val;
+      else if (key == "e_sw_mux_pj") e_sw_mux = val;
+      else if (key == "e_sw_pb_pj") e_sw_pb = val;
+      else if (key == "e_sw_seg_pj") e_sw_seg = val;
       else if (key == "c_line_ff") c_line = val;
       else if (key == "i_cell_ua") i_cell = val;
       else if (key == "i_cell_half_ua") i_cell_half = val;
@@ -277,31 +325,96 @@ module cavsel_model (
     pin_error($sformatf("access in retention or in the wake: CE rose %0.3f ns after RET fell (RET %b)",
                         $realtime - t_ret_fell, RET));
 
+  // ---- pin events: address and data changes, CE's rise and fall ------------------------------
+  // Each is counted into e_total when it happens. The changes of A and D and CE's rise since the
+  // last access began belong to the next access (the controller moves them at its C0); CE's fall
+  // belongs to the access that ended before it.
+  int  n_a[6] = '{0, 0, 0, 0, 0, 0};     // changes of each address bit since the last access began
+  int  n_d = 0;                          // changes of D bits since then
+  bit  ce_rose = 0;                      // CE rose since then
+  bit  ce_fell = 1;                      // CE fell since then (an access after idle, not back to back)
+  bit  fall_open = 0;                    // an access has ended and no other has begun: CE's fall is its
+  logic [5:0] a_was = 6'bx;
+  logic [3:0] d_was = 4'bx;
+  function automatic bit known(input logic v);
+    return v === 1'b0 || v === 1'b1;
+  endfunction
+  always @(A) begin
+    for (int k = 0; k < 6; k++)
+      if (known(a_was[k]) && known(A[k]) && a_was[k] !== A[k]) n_a[k]++;
+    a_was = A;
+  end
+  always @(D) begin
+    for (int b = 0; b < 4; b++)
+      if (known(d_was[b]) && known(D[b]) && d_was[b] !== D[b]) n_d++;
+    d_was = D;
+  end
+  always @(posedge CE) begin
+    leak_to_now();
+    e_total += e_ce_rise;
+    ce_rose = 1;
+  end
+  always @(negedge CE) begin
+    leak_to_now();
+    e_total += e_ce_fall;
+    ce_fell = 1;
+    if (fall_open) begin
+      e_dyn  += e_ce_fall;
+      e_last += e_ce_fall;
+      fall_open = 0;
+    end
+  end
+
   // ---- access accounting: an access is one precharge release (PCH fall) with CE high --------
   bit  acc_write = 0;
   int  acc_rises = 0, acc_falls = 0;
+  real e_pins = 0.0;                     // pJ, E_pins of the access in flight, CE's fall not yet in
   always @(negedge PCH) if (CE === 1'b1) begin
+    real e_moved;
+    bit  b2b;
     n_access++;
     acc_write   = (WE === 1'b1);         // WE rises a half cycle before PCH falls
     acc_rises   = 0;
     acc_falls   = 0;
+    // the pins that moved since the last access began: counted into e_total now, except CE's rise,
+    // counted when it rose
+    b2b = (n_access > 1) && !ce_fell;
+    e_moved = n_d * e_d;
+    for (int k = 0; k < 6; k++) e_moved += n_a[k] * e_a[k];
+    if (b2b) begin
+      if (n_a[0] + n_a[1] > 0) e_moved += e_sw_mux;
+      if (n_a[4] + n_a[5] > 0) e_moved += e_sw_pb;
+      if (n_a[5] > 0)          e_moved += e_sw_seg;
+    end
+    leak_to_now();
+    e_total += e_moved;
+    e_pins = e_moved + (ce_rose ? e_ce_rise : 0.0);
+    for (int k = 0; k < 6; k++) n_a[k] = 0;
+    n_d = 0;
+    ce_rose = 0;
+    ce_fell = 0;
+    fall_open = 0;
   end
   always @(posedge WE) if (PCH === 1'b0) acc_write = 1;
 
   always @(posedge PCH) begin
+    real e_core;
     if (WLE === 1'b1) pin_error("precharge returned with WLE high");
     if (WE === 1'b1) pin_error("write during precharge: PCH rose with WE high");
     if (n_access > 0) begin
       leak_to_now();
       if (acc_write)
-        e_dyn = 16.0 * e_local + 4.0 * e_sel + e_row + 4.0 * e_drive + e_ctl_write;
+        e_core = 16.0 * e_local + 4.0 * e_sel + e_row + 4.0 * e_drive + e_ctl_write;
       else
-        e_dyn = 16.0 * e_local + 4.0 * e_sel + e_row
-              + acc_rises * e_sense_rise + acc_falls * e_sense_fall
-              + (4 - acc_rises - acc_falls) * e_sense_hold + e_ctl_read;
-      e_total += e_dyn;
+        e_core = 16.0 * e_local + 4.0 * e_sel + e_row
+               + acc_rises * e_sense_rise + acc_falls * e_sense_fall
+               + (4 - acc_rises - acc_falls) * e_sense_hold + e_ctl_read;
+      e_total += e_core;
+      e_dyn = e_core + e_pins;
       e_last = e_dyn + vdd * i_leak_na(temp) * 1e-9 * t_acc * 1e-9 * 1e12;
+      e_c0 = e_last;
       last_write = acc_write;
+      fall_open = 1;
     end
   end
 

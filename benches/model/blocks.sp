@@ -1,4 +1,4 @@
-CAVSEL model bench: block runs of one read, write, read, read sequence at the corner
+CAVSEL model bench: block runs of one read, write, read, read sequence, then the address and CE events
 .include $ROOT/spice/cavsel_rowdec.spice
 .include $ROOT/benches/model/core.spice
 .include $ROOT/tests/cases/model_ic.spice
@@ -33,16 +33,27 @@ vddab VDDAB 0 {vdd}
 * --- the access sequence, as the controller drives the macro pins (clock rising at 20 + 25 k ns;
 * four back-to-back accesses from C0 = 20, 120, 220, 320 ns: read, write, read, read of address 21,
 * row 5, mux position 1; this slice is bit 1, which holds 1, is written 0 and read twice)
-* address 21 = 010101, held from the start
-vpa0 P_A0 0 {vdd}
-vpa1 P_A1 0 0
-vpa2 P_A2 0 {vdd}
-vpa3 P_A3 0 0
-vpa4 P_A4 0 {vdd}
-vpa5 P_A5 0 0
-* bit 1 of the written word 5 and of the reads' zero data
-vpd P_D 0 0
-vpce P_CE 0 pwl(0 0 20n 0 20.1n {vdd} 420n {vdd} 420.1n 0)
+* address 21 = 010101 from the start, D (bit 1 of the written word 5 and of the reads' zero data) 0.
+* Then, at rest (PCH high, WLE, SAE, WE low), the events the worst access adds to the cheapest, each
+* alone in a window of its own (benches/model.py):
+*   420 ns      CE falls (window 420..428)
+*   428         every address bit, 21 to 42, and D, 0 to 1, at once (D's charge is the slice's VDDS,
+*               the address's the control's and the row decoder's: window 428..431)
+*   431..446    with CE low, A0..A5 back one at a time every 3 ns, 42 to 21 (the way the worst
+*               accesses change them), and D back to 0 with A0 (windows of 3 ns)
+*   449         CE rises (window 449..457)
+*   457, 463, 469   with CE high, A0 (the mux position: a column select and a switch line change
+*               places), A4 (a row predecode line changes places) and A5 (the segment: its enable,
+*               a switch line and a row predecode line change places), as in a back-to-back access to
+*               another address (windows of 6 ns: the select lines take some 3 ns at ss)
+vpa0 P_A0 0 pwl(0 {vdd} 428n {vdd} 428.1n 0 431n 0 431.1n {vdd} 457n {vdd} 457.1n 0)
+vpa1 P_A1 0 pwl(0 0 428n 0 428.1n {vdd} 434n {vdd} 434.1n 0)
+vpa2 P_A2 0 pwl(0 {vdd} 428n {vdd} 428.1n 0 437n 0 437.1n {vdd})
+vpa3 P_A3 0 pwl(0 0 428n 0 428.1n {vdd} 440n {vdd} 440.1n 0)
+vpa4 P_A4 0 pwl(0 {vdd} 428n {vdd} 428.1n 0 443n 0 443.1n {vdd} 463n {vdd} 463.1n 0)
+vpa5 P_A5 0 pwl(0 0 428n 0 428.1n {vdd} 446n {vdd} 446.1n 0 469n 0 469.1n {vdd})
+vpd P_D 0 pwl(0 0 428n 0 428.1n {vdd} 431n {vdd} 431.1n 0)
+vpce P_CE 0 pwl(0 0 20n 0 20.1n {vdd} 420n {vdd} 420.1n 0 449n 0 449.1n {vdd})
 * PCH falls at C1 fall (C0 + 37.5 ns) and rises at C3 fall (C0 + 87.5 ns)
 vppc P_PCH 0 pwl(0 {vdd} 57.5n {vdd} 57.6n 0 107.5n 0 107.6n {vdd}
 + 157.5n {vdd} 157.6n 0 207.5n 0 207.6n {vdd} 257.5n {vdd} 257.6n 0 307.5n 0 307.6n {vdd}
@@ -97,13 +108,16 @@ xbr14 0 LB1_0 LB1_1 LB1_2 LB1_3 LBB1_0 LBB1_1 LBB1_2 LBB1_3 VDDAB cavsel_mrow4
 xbr15 0 LB1_0 LB1_1 LB1_2 LB1_3 LBB1_0 LBB1_1 LBB1_2 LBB1_3 VDDAB cavsel_mrow4
 
 * How the figures are taken (benches/model.py): each block's supply charge over each access
-* window (C0 to C0 + 100 ns) less its charge at rest over a window as long (the mean current over
-* 2..18 ns, before the first access); B's joined lines under the 100 uA pulse and under its own
-* cell; the wordline's rise; the lone cells' read currents.
+* window (C0 to C0 + 100 ns) and each event's window less its charge at rest over a window as long
+* (the mean current over 2..18 ns, before the first access); B's joined lines under the 100 uA pulse
+* and under its own cell; the wordline's rise; the lone cells' read currents.
 .control
-save v(P_PCH) v(PCH) v(Q) v(WL5) v(xsl.dl) v(xsl.dlb) v(LB0_1) v(LBB0_1) v(WLB5) v(xsb.dl) v(xsb.dlb)
+save v(P_PCH) v(PCH) v(Q) v(WL5) v(xsl.dl) v(xsl.dlb) v(LB0_1) v(LBB0_1) v(WLB5) v(xsb.dl) v(xsb.dlb) v(CS0) v(CS1)
 + i(vddc) i(vddr) i(vdds) i(vpcs) i(vdda) i(vddb) i(vpcb) i(vddab) i(vlb1) i(vlb2)
-tran 0.1n 425n 0 1n
+* the rest window gives the blocks' rest currents (subtracted from every window, and printed):
+* gmin 1e-15, as in every rest run (ngspice's default 1e-12 S puts about 2 pA across each junction)
+option gmin=1e-15
+tran 0.1n 475n 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata blocks.dat all

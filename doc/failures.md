@@ -213,3 +213,94 @@ Cause: the test's host keeps req high back to back fifteen accesses in sixteen a
 within a cycle of a gap, so no rising edge was idle with ret_req high: 0 retentions in 200 accesses,
 and no RET pulse measured. Fix: while ret_req or ret_ack is high the host raises a request one time
 in eight; 7 retentions at each corner, and flow/run.sh stops below 4.
+
+## sa_offset on the real lines: the same read gave two differentials (schematic, tt, 100 samples)
+Cause: the replica that sets the cell-like stack's wordline level (a servo, a B-source on the
+replica's current) stayed in the circuit through the transient, where its algebraic loop chattered:
+reads a microvolt of level apart took 130 or 154 steps and developed differentials 0.2 to 0.3 mV
+apart, so 4 of 200 searches never closed to 0.05 mV and ran to 40 reads. Fix: the servo sets the
+level in an operating point before each read; the level is then a source of its own and the servo
+is idle through the transient (one branch, 107 steps); the search also stops when its bracket in d
+is 1e-5 wide.
+
+## sa_offset on the real lines: the +-60 mV bracket missed the flip in 2 of 100 samples (tt)
+Cause: the replica and the read stacks each take their own mismatch draw; in sample 71 the
+replica's level came out 130 mV low, so the ends of the bracket developed -13.8 and +2.5 mV where
+the nominal map gives +-61 mV, and the flip (-13.5 mV) lay outside. Fix: an end that gives the other
+decision becomes the other end and the step doubles outwards, up to a 72 uA read (wordline near VDD).
+
+## colslice_offset: wordline 5 at -1 V (extracted, tt)
+Cause: in a B-source expression ngspice wrote the parameter expression `{1 - hist}` in as text, so
+`{vdd} * v(win1) * {1 - hist}` read as `... * 1 - 1`. Fix: parentheses, `({1 - hist})`.
+
+## Wordline rise 1.08 ns at ss on the product's enable, over the plan's 1 ns (rowdec, schematic)
+Cause: the bench took the decoder's enable from a kit buf_2 (0.924 ns at ss with today's drawn
+cell); through the interlock (DR-22) WLEN rises through two series PMOS of 1.26/0.25 um, 10 to 90 %
+in 0.67 ns at ss, and the predecoder answers the slow edge late: 1.083 ns at ss (1.067 with a 0.05 ns
+step), 0.998 at sf. From the WLE pin the wordline takes 2.58 ns at ss, most of it the precharge
+path that the interlock waits for (PCHB 0.27 ns after WLE, PCB 0.56 ns later on its loaded line,
+NF 0.22 ns, WLEN 0.46 ns). Open: the row stands and is missed. Tried outside the project only: the
+interlock's WLEN pull-up at 2.52 and 3.78 um took address 1 from 1.07 to 1.00 and 0.95 ns at ss.
+
+## sa_offset: a read cost 0.44 s with alterparam and reset (schematic, tt, first cut)
+Cause: `reset` re-loads the circuit, 0.18 s of subcircuit and parameter expansion for the kit's
+models each time, against 0.22 s of analysis; and with a 20 ps step a `meas ... at=3n` at the
+transient's stop time failed. Fix: the read's level and sign are altered sources (no reset but one
+for the stored bit); the decision is read from the last point; a 40 ps step cap (the offset moved
+by 0.01 mV at tt, 0.03 mV at ss against 10 ps). 100 samples at tt: 3.4 CPU-minutes (2.4 to 2.7 for
+the ideal-source bench on the same machine).
+
+## Model bench: the whole macro stopped at an unknown subcircuit, then before the program's end (tt)
+Cause: the retention switch and clamp became instances of the macro while the model bench's cell
+list did not name them ("unknown subckt: xtb.xdut.xret ... cavsel_retsw"); with them in the list
+(signoff/cavsel.toml, 934e8f6), macro.sp still stopped its clock at 490 ns, inside the access
+bench's new five-access program, and FIN never rose. Fix: 30 clock pulses and the enable falling at
+740 ns, after the last access's CE fall (712.5 ns).
+
+## Model retention deck: gmin back at 1e-12 after each reset (model bench, ret.sp, tt)
+Cause: the deck sets gmin 1e-15 in its control block, but each `reset` after an alterparam restores
+the deck's options, so every run after the first took ngspice's default: the array with RET low
+drew 2.74 nA against 0.44 nA for 256 of rest.sp's lone cell, and the retention current read
+2.27 nA, more than the standby's 0.47. Fix: gmin and the temperature set again after each reset:
+the array 0.44 nA with RET low and 0.023 nA in retention at tt.
+
+## Model bench's pin events: the settling check tripped on the supplies' ringing (tt)
+Cause: after an edge the trapezoidal method leaves each ideal supply's current alternating by
+about 10 uA from step to step; the trapezoid sum over the samples cancels it, but an end between
+samples takes an interpolated value: the check read 2 fC in the last 0.5 ns of an 18 fC event.
+Fix: every event window starts and ends on a breakpoint of the deck's sources, and the check's
+tail starts on a sample.
+
+## Model bench's pin events: the select lines had not settled in 3 ns at ss (model bench, ss)
+Cause: an address bit changed with CE high moves the column select and switch lines (four slices'
+gates and 8.7 fF each); at ss -40 C they take about 3 ns: 24 of 249 fC in the last 0.5 ns. Fix:
+6 ns windows for the three CE-high events.
+
+## Model standby 35 and 37 % under the transistors at ss and sf (model bench)
+Cause: with gmin 1e-15 the nodes the last access left off the rails relax at the leakage rate when
+cold: at ss the macro drew 0.206 nA at 16..20 us, still falling, 0.147 nA at 80..100 us and
+0.139 nA at 180..200 us, against the model's settled 0.135 nA. Fix: macro.sp holds the stopped
+clock to 200 us (a 2 us step cap: the same access figures at ss, and no measurable extra time) and
+takes the settled standby over 180..200 us: 3.0 % at ss, 2.8 % at sf, 2.5 % at fs, 0.1 % at tt and
+ff. The block run's rest window now takes gmin 1e-15 too: its data lines had rested at 1.29 and
+1.53 V under the default gmin's pull, 1.80 V now, as in the macro (worst read at tt 1.2 to 0.5 %).
+
+## Model bench cost: 2.7 to 3.8 CPU-minutes at tt (model bench)
+Cause: the whole macro now runs the access bench's five accesses (722 ns of program against
+490 ns): 95 to about 150 s; the block run's 13 pin events, 53 to about 64 s; the retention deck
+0.5 s. Attempts on the macro run: `set xtrtol=7`, 91 s, but the worst read's Q read 0 at the end of
+its window (not kept); `.options bypass=1`, 121 s and energies within 0.15 %, but the standby 11 %
+low (not kept); a breakpoint every 1 ns through the program, the same 144 s and figures. The pin
+events were cut from 20 to 13 (one way for each address bit, D with A0). Open.
+
+## Budget rows at ff: the worst read is over the plan's lines (model bench, ff)
+Cause: with the worst read (DR-20) each term holds what the plan's table costs for a read whose
+address changes: at ff term_row 0.641 pJ (budget 0.583: E_row 0.301, the six address bits 0.242,
+row predecoder B's share of CE's rise and fall 0.099), term_sense_ctl 2.587 (1.98; CE's rise and
+fall 0.891 less that share) and read_dyn 4.785 (3.96). The model is within 0.7 % of the
+transistors' worst read (4.756 pJ), so the terms are the circuit's: the address bits and CE's
+edges cost 1.13 pJ where the plan's address, column-select and switch lines give 0.89. Attempt: CE's
+edges split between the row and control lines by supply (the row decoder's share to E_row); the
+rows miss either way. Open: the periphery's energy (the plan's next step). budget_local misses too,
+0.790 against 0.726, from the redrawn cell (eecdf72, met2 array ground beside the bitlines): 16
+E_local went from 0.672 to 0.790 pJ at ff and from 0.566 to 0.658 at tt on the same block runs.
