@@ -50,7 +50,7 @@ xo7 bl blb 0 vdd 0 0 cavsel_bitcell
 * lines; the wordline rises at 1 ns through a kit buffer. The read current is the current the cell
 * sinks from BL, averaged over 4..5 ns, once the wordline has settled.
 * Figure:
-*   read_ua  read current into the cell at the precharge level (the plan's timing budget: >= 20 uA
+*   read_ua  read current into the cell at the precharge level (the timing budget: >= 20 uA
 *            into about 50 fF of bitline)
 * The run fails (no figure) if the read cell flips: Q must stay below QB.
 * {vdd} and the temperature come from the sign-off corner.

@@ -17,7 +17,7 @@ exits non-zero when a simulation or a measurement fails. Decks (benches/model/):
              write 21, read 42 twice, read 21), then its clock stopped: the transistor standby
              current, settled (180..200 us) and as the standby bench takes it (1.6..2.0 us)
 
-The equation (rtl/cavsel_model.sv, the plan's section "Model"); every energy is V times a block's
+The equation (rtl/cavsel_model.sv); every energy is V times a block's
 supply charge over one access window (C0 to C0 + 100 ns) or one event's window, less its charge
 at rest over as long a window (the review's DR-13: leakage enters once, as V I_leak T):
   E_read   = 16 E_local + 4 E_sel + E_row + sum_bits E_sense + E_ctl,read  + E_pins + V I_leak T
@@ -63,10 +63,10 @@ the worst read (access 4) from C0 to 5 ns after CE's fall at the macro pin, the 
 Prints (pJ, ns, nA, %): the model's read_pj (worst), write_pj (worst), read_cheap_pj, develop_ns,
 standby_na, ret_na; the transistor figures tr_*; the errors read_error_pct (the locked
 model_agreement row), write_error_pct, read_cheap_error_pct, develop_error_pct, standby_error_pct;
-each term (term_*) as it enters the worst read, lined up with the plan's budget table:
+each term (term_*) as it enters the worst read, lined up with the energy budget's table:
   term_row_pj       = E_row + sum_k E_a,k + E_ce,row (predecoder B's share of CE's rise and fall)
   term_sense_ctl_pj = E_ctl,read + E_ce,rise + E_ce,fall - E_ce,row + E_sense,rise + E_sense,fall
-                      + 2 E_sense,hold (the plan's case: half the bits toggle)
+                      + 2 E_sense,hold (the energy budget's case: half the bits toggle)
   read_dyn_pj       = the worst read less V I_leak T (term_leak_pj)
 and the retention figures (ret_na, ret_*_na, ret_level_mv, e_ret_entry_pj, e_ret_exit_pj).
 """
@@ -485,7 +485,7 @@ def main() -> None:
         "standby_error_pct": pct(mdl["standby_na"], tr_standby),
         "pin_errors": mdl["pin_errors"], "read_errors": mdl["read_errors"],
     }
-    # the equation's terms, each as it enters one read or write (pJ), as the plan's budget table
+    # the equation's terms, each as it enters one read or write (pJ), as the energy budget's table
     # lines them up for a read whose address changes (the worst access): the row's line holds the
     # wordline, "predecode lines, decoder inputs, address buffers" (every E_a,k, and predecoder B's
     # line that CE raises and drops); the control's holds "column select lines (on and off)", the
@@ -504,7 +504,7 @@ def main() -> None:
         "term_sense_hold_pj": 4 * blk["e_sense_hold"],
         "term_drive_pj": 4 * blk["e_drive"],
         "term_ctl_read_pj": blk["e_ctl_read"], "term_ctl_write_pj": blk["e_ctl_write"],
-        # the plan's budget case: half the bits toggle (one rises, one falls, two hold); its sense
+        # the energy budget's case: half the bits toggle (one rises, one falls, two hold); its sense
         # line holds the SAE line, which this model counts in the control term
         "term_sense_ctl_pj": (blk["e_ctl_read"] + e_ce - blk["e_ce_row"] + blk["e_sense_rise"]
                               + blk["e_sense_fall"] + 2 * blk["e_sense_hold"]),

@@ -20,11 +20,13 @@ va3h a3s a3m pulse({hi*vdd} 0 {1*T} 100p 100p {2*T-100p} {4*T})
 va4h a4s a4m pulse({hi*vdd} 0 {1*T} 100p 100p {4*T-100p} {8*T})
 va5h a5s a5m pulse({hi*vdd} 0 {1*T} 100p 100p {8*T-100p} {16*T})
 vce ces 0 pwl(0 {hi*vdd} {16*T} {hi*vdd} {16*T+100p} {vdd})
-* WLE rises 2 ns into each slot from slot 32 on and falls 4.5 ns later, 1.5 ns before the address
-* moves; PCH (1 = precharge on) falls on the same edge as WLE rises, as the controller drives them,
-* and rises 0.5 ns after WLE falls; WE stays low (reads)
-vwle wles 0 pulse(0 {hi*vdd} {T + 2n} 100p 100p 4.4n {T})
-vpch pchs 0 pulse({vdd} {(1-hi)*vdd} {T + 2n} 100p 100p 4.9n {T})
+* WLE rises 1.5 ns into each slot from slot 32 on and falls 4 ns later, 2.5 ns before the address
+* moves (in the product 75 ns pass from WLE's fall to the next address; 1.5 ns here left the last
+* wordline still above half supply as the address moved at ss); PCH (1 = precharge on) falls on the
+* same edge as WLE rises, as the controller drives them, and rises 0.5 ns after WLE falls; WE stays
+* low (reads)
+vwle wles 0 pulse(0 {hi*vdd} {T + 1.5n} 100p 100p 3.9n {T})
+vpch pchs 0 pulse({vdd} {(1-hi)*vdd} {T + 1.5n} 100p 100p 4.4n {T})
 * kit buffers drive the macro pins, as the controller's harness does: A VGND VNB VPB VPWR X
 xba2 a2s 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
 xba3 a3s 0 0 vdd vdd a3 sky130_fd_sc_hd__buf_2
@@ -217,8 +219,8 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 *   en_low_high    over slots 0..31, the count of (slot, wordline) pairs whose wordline rises above
 *                  half supply anywhere in the slot: must be 0
 *   en_high_errors over slots 32..47, wordlines other than the addressed one that rise above half
-*                  supply anywhere in the slot, plus addressed wordlines below half supply 6 ns
-*                  into the slot (4 ns after WLE rose): must be 0
+*                  supply anywhere in the slot, plus addressed wordlines below half supply 5 ns
+*                  into the slot (3.5 ns after WLE rose): must be 0
 *   addresses      the addresses checked with enable high (16)
 *   wl_rise_ns     the slowest over the 16 addresses of WLEN at half supply (at the decoder's pin,
 *                  the interlock's output) to the addressed wordline at half supply
@@ -294,15 +296,15 @@ foreach w wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
       end
     end
   end
-  * addressed: high 6 ns into the slot (WLE rises 2 ns into the slot, WLEN a little later)
-  let isamp = i1 + 6n / dt
+  * addressed: high 5 ns into the slot (WLE rises 1.5 ns into the slot, WLEN a little later)
+  let isamp = i1 + 5n / dt
   if v($w)[isamp] < vh
     let nerr = nerr + 1
   end
-  * WLE, WLEN and the wordline each rise once in 1.5..6.4 ns of the slot: the first point above half
+  * WLE, WLEN and the wordline each rise once in 1.0..5.4 ns of the slot: the first point above half
   * supply places each crossing, interpolated from the point before it
-  let j1 = i1 + 1.5n / dt
-  let j2 = i1 + 6.4n / dt
+  let j1 = i1 + 1.0n / dt
+  let j2 = i1 + 5.4n / dt
   let ae = j1
   while ae <= j2
     if v(wlen)[ae] > vh

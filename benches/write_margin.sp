@@ -18,14 +18,16 @@ xm G0 VDD VDD VDD GB0 VDD VDD VDD VDD VSS VSS VSS VSS VDD VDD VDD DL DLB VDD VSS
 xwd D WE DL DLB VDD VSS cavsel_wdrv
 * sense amplifier input gates on the data lines, SAE low
 xsa DL DLB VSS OUTP OUTN VDD VSS cavsel_sa
-* wires as in the column slice: global lines 20 um, data lines 15 um, sense outputs 5 um;
-* the local line's 28 um as in the array's segment
-cwl LBL VSS 4.2f
-cwlb LBLB VSS 4.2f
-cwg G0 VSS 3f
-cwgb GB0 VSS 3f
-cwd DL VSS 2.25f
-cwdb DLB VSS 2.25f
+* wires as the drawn slice's extraction gives them (`signoff extract signoff/cavsel_colslice.toml
+* cavsel_colslice` on 934e8f6, each net's whole capacitance taken to ground): the local lines' run
+* in the slice 2.1 fF (the drawn cells on them carry their own), global lines 9.5 fF, data lines
+* 10.4 fF; sense outputs 5 um of wire
+cwl LBL VSS 2.1f
+cwlb LBLB VSS 2.1f
+cwg G0 VSS 9.5f
+cwgb GB0 VSS 9.6f
+cwd DL VSS 10.4f
+cwdb DLB VSS 10.1f
 cwop OUTP VSS 0.75f
 cwon OUTN VSS 0.75f
 .ends wm_path
@@ -75,7 +77,7 @@ xp2 lbl2 lblb2 0 vdd vdd vdd 0 wm_path
 *            hold BL against a cell that still holds 1; if it is below flip_mv, no BL level at which
 *            the cell holds 1 is a balance of the two currents, and the write completes.
 *   margin_mv = flip_mv - path_mv, the static write margin (must be positive).
-*   path_kohm = path_mv / icell_ua, the write path's resistance at that point (the plan's budget,
+*   path_kohm = path_mv / icell_ua, the write path's resistance at that point (the budget,
 *            Budgets: at most 1.5 kOhm at sf cold).
 *   tran_flipped  a transient write of the same path into a second copy of the cell on its local
 *            bitline (with the seven other cells of the column, the column's precharge held off, the

@@ -3,7 +3,7 @@ load cavsel_bitcell
 # Rows of diffusion as in a logic cell: NMOS row BL|A1|Q|N1|VSSA|N2|QB|A2|BLB above the VSS rail,
 # PMOS row Q|P1|VDD|P2|QB under the VDD rail; gates vertical. Q and QB cross-couple on two li tracks
 # between the rows. WL is met1 edge to edge under the NMOS row, with a poly contact for each access
-# gate. Met2 runs edge to edge: BL and BLB at the sides, and wide at the centre the array ground
+# gate. Met2 runs edge to edge: BL and BLB at the sides, and at the centre the array ground
 # VSSA (the pull-downs' sources, raised in retention); the p-tap alone is on the VSS rail. Tiling:
 # columns repeat at cell_w unmirrored; rows mirror about the horizontal edges (VSS rail and p-tap
 # shared below, VDD rail, n-tap and n-well above).
@@ -113,13 +113,15 @@ rr via1 0.15 1.355 0.41 1.615
 rr m2 0.15 1.325 0.41 1.645
 rr m2 0.21 0 0.35 $H
 
-# --- VSSA: the pull-downs' source contact up the same stack to a met2 line edge to edge, as wide as
-# m2.2 allows: 0.14 from the BL/BLB via pads (it is 0.2 from the lines), 1.47 wide
+# --- VSSA: the pull-downs' source contact up the same stack to a met2 line edge to edge, 0.5 wide at
+# the centre: 0.69 from BL and BLB, so the bitlines gain little coupling (at 1.47 wide, 0.2 from them,
+# they gained 0.21 fF a cell, +16% of the local line); 0.9 Ohm a cell, under 2 mV down a column
+# at a cell's read current
 r  li [expr {$c - 0.085}] 1.09 [expr {$c + 0.085}] 1.42
 r  mcon [expr {$c - 0.085}] 1.17 [expr {$c + 0.085}] 1.34
 r  m1 [expr {$c - 0.13}] 1.095 [expr {$c + 0.13}] 1.415
 r  via1 [expr {$c - 0.13}] 1.125 [expr {$c + 0.13}] 1.385
-r  m2 0.55 0 [expr {$Wc - 0.55}] $H
+r  m2 [expr {$c - 0.25}] 0 [expr {$c + 0.25}] $H
 
 # --- ports, labelled on metal in the top cell
 proc port_label {name layer x1 y1 x2 y2 n} {
@@ -132,7 +134,7 @@ port_label BLB metal2 [expr {$dx + $Wc - 0.35}] 0 [expr {$dx + $Wc - 0.21}] $H 2
 port_label WL  metal1 0 0.475 $W 0.735 3
 port_label VDD metal1 0 [expr {$H - 0.295}] $W $H 4
 port_label VSS metal1 0 0 $W 0.295 5
-port_label VSSA metal2 [expr {$dx + 0.55}] 0 [expr {$dx + $Wc - 0.55}] $H 6
+port_label VSSA metal2 [expr {$dx + $c - 0.25}] 0 [expr {$dx + $c + 0.25}] $H 6
 
 save cavsel_bitcell
 gds write ../gds/cavsel_bitcell.gds

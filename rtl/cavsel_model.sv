@@ -1,7 +1,7 @@
 // Real-number model of the CAVSEL macro (64 words x 4 bits), pin-compatible with the transistor
 // macro (SPICE ports VDD VPC VSS A0..A5 D0..D3 CE PCH WLE SAE WE RET Q0..Q3; here as buses).
 //
-// Per access (the plan's section "Model"; every term is one block's supply charge times V from a
+// Per access (every term is one block's supply charge times V from a
 // short block run at the same corner, less that block's charge at rest over the same window):
 //
 //   E_read  = 16 E_local + 4 E_sel + E_row + sum_bits E_sense + E_ctl,read  + E_pins + V I_leak T
@@ -65,7 +65,7 @@
 // Energies in pJ, currents in nA (leakage) or uA (cell read current), capacitance in fF, times in ns.
 //
 // Retention (RET high): the model holds its data and draws I_ret. RET low returns the array ground
-// to VSS within t_wake, 50 ns (the plan's wake row); an access (CE high) in retention or within
+// to VSS within t_wake, 50 ns (the wake row); an access (CE high) in retention or within
 // t_wake of RET's fall is a pin error, and it reads x or leaves the written word x, as the
 // transistor macro would with its array ground still raised.
 //
@@ -131,7 +131,7 @@ module cavsel_model (
   // one entry into retention and one exit, pJ
   real e_ret_entry  = 0.05141;
   real e_ret_exit   = 2.949;
-  real t_wake       = 50.0;    // ns, RET's fall to the array ground back at VSS (the plan's wake row)
+  real t_wake       = 50.0;    // ns, RET's fall to the array ground back at VSS (the wake row)
 
   int  n_errors = 0;           // pin-check and parameter-file errors, for benches
   int  n_params = 0;           // parameter lines read

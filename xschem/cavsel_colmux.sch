@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=GBL0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=CS0}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {same TG as the segment switch; in series with it and the write driver: 3.21 kOhm at sf -40 C 1.62 V, 4.23 at ff 1.62 V 85 C (write_margin.path_kohm), over the plan's 1.5; the write holds on the cell's weak pull-up (margin 654 mV at sf)} -40 42 0 0 0.18 0.18 {}
+T {same TG as the segment switch; in series with it and the write driver: 3.21 kOhm at sf -40 C 1.62 V, 4.23 at ff 1.62 V 85 C (write_margin.path_kohm), over the 1.5 kOhm budget; the write holds on the cell's weak pull-up (margin 654 mV at sf)} -40 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MP0 W=0.84 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=GBL0}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=CSB0}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=LBL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=S}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=GBL}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {passes the write 0; with the mux TG and write driver: 3.21 kOhm at sf -40 C 1.62 V, 4.23 at ff 1.62 V 85 C (write_margin.path_kohm), over the plan's 1.5; the write holds on the cell's weak pull-up (margin 654 mV at sf)} -40 42 0 0 0.18 0.18 {}
+T {passes the write 0; with the mux TG and write driver: 3.21 kOhm at sf -40 C 1.62 V, 4.23 at ff 1.62 V 85 C (write_margin.path_kohm), over the 1.5 kOhm budget; the write holds on the cell's weak pull-up (margin 654 mV at sf)} -40 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=0.84 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 340 -30 2 0 {name=l5 sig_type=std_logic lab=LBLB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=S}

@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 110 2 0 {name=l17 sig_type=std_logic lab=DL}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=WE}
 C {lab_pin.sym} 20 170 2 0 {name=l19 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {DL pull-down stack; with the mux and segment TGs the write path is 3.21 kOhm at sf -40 C 1.62 V, 4.23 at ff 1.62 V 85 C (write_margin.path_kohm), over the plan's 1.5; the write holds on the cell's weak pull-up (margin 654 mV at sf)} -40 182 0 0 0.18 0.18 {}
+T {DL pull-down stack; with the mux and segment TGs the write path is 3.21 kOhm at sf -40 C 1.62 V, 4.23 at ff 1.62 V 85 C (write_margin.path_kohm), over the 1.5 kOhm budget; the write holds on the cell's weak pull-up (margin 654 mV at sf)} -40 182 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MN4 W=1.5 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 340 110 2 0 {name=l21 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=DB}

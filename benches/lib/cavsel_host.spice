@@ -21,11 +21,18 @@ ahost [dclk drst dq3 dq2 dq1 dq0]
 + dack drdy dfin]
 + cavsel_host_sim
 
-* digital to analog: rail-to-rail steps with 100 ps edges (the XSPICE default is 1 ns);
-* an unknown output shows as vdd/2
-adac [da5 da4 da3 da2 da1 da0 dd3 dd2 dd1 dd0 dce dpch dwle dsae dwe dret]
-+ [ba5 ba4 ba3 ba2 ba1 ba0 bd3 bd2 bd1 bd0 bce bpch bwle bsae bwe bret] hdac
+* digital to analog: rail-to-rail steps with 100 ps edges (the XSPICE default is 1 ns). The macro-side
+* outputs show an unknown value as their level at rest (PCH high, every other low): the operating
+* point is taken before the controller has run, when every output is unknown, and at vdd/2 on
+* every pin it put the whole macro half on and took gmin stepping (4.1 against 2.9 minutes for the
+* segment bench's at tt); the controller's own reset test in Icarus fails on any unknown output
+* (logic_reset). The observation outputs show an unknown value as vdd/2.
+adac [da5 da4 da3 da2 da1 da0 dd3 dd2 dd1 dd0 dce dwle dsae dwe dret]
++ [ba5 ba4 ba3 ba2 ba1 ba0 bd3 bd2 bd1 bd0 bce bwle bsae bwe bret] hdac0
+adacp [dpch] [bpch] hdac1
 aobs [drd3 drd2 drd1 drd0 ddone dbusy dack drdy dfin] [RD3 RD2 RD1 RD0 DONE BUSY ACK READY FIN] hdac
+.model hdac0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
+.model hdac1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)
 .model hdac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 
 * kit buffers drive the macro inputs: A VGND VNB VPB VPWR X
