@@ -1,14 +1,17 @@
 CAVSEL review table
 ===================
 
-One row for each finding of the plan's design review (DR-1 to DR-15), for the three cases of a
-second review of the plan (which read the plan and the specification; nothing was simulated for it),
-and for the findings of this project's model bench.
-Each row gives the failing case, its severity, the fix or the reason for none, the test or run that
-covers it, its result and the run that made it. "The CI run" is ``.ci/run`` of this landing on a
-fresh clone with an empty HOME (the README's run notes name its commit); every figure it gives is
-from the macro with the drawn cell and slice extracted (C only) and every other leaf from its
-schematic, unless the row says otherwise. Rows not built yet say so and stand in ``signoff/pending``.
+One row for each finding of the design reviews: the first, held before any circuit (DR-1 to DR-8);
+the review of the first landing and of the drawn core and model (DR-9 to DR-15); the review of the
+drawn core and the model after the specification stood (DR-16 to DR-24); the review of the retention
+mode, the energy diet and the drawn macro (DR-25 to DR-29); three cases of a second review of the
+first design (which read it against the specification; nothing was simulated for it); and the
+findings of this project's own benches. Each row gives the failing case, its severity, the fix or the
+reason for none, the test or run that covers it, its result and the run that made it. "The CI run"
+is ``.ci/run`` of commit ec80ebe on a fresh clone with an empty HOME (2026-12-25); every figure it
+gives is from the macro with the drawn cell and slice extracted (C only) and every other leaf from
+its schematic, unless the row says otherwise. Rows not met stand in ``signoff/pending``; rows whose
+part comes with later work say so.
 
 .. list-table::
    :header-rows: 1
@@ -20,23 +23,27 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
      - Test or run
      - Result
      - Run
-   * - DR-1 Every wordline on at rest: the planned single inverter after the NOR made WL active low
+   * - DR-1 Every wordline on at rest: a single inverter after the NOR made WL active low
      - serious
      - NOR2 then two tapered inverters in the wordline driver, an even number of inversions
      - bench rowdec: enable low over 32 slots, enable high for all 16 addresses, each wordline on a
-       row of 16 drawn cells; rows rowdec_rest, rowdec_select, rowdec_addresses (five corners),
-       wordline_rise (ss); the standby bench's highest wordline at rest, row wordline_rest (tt, ff)
-     - met at all five corners: 0 wordlines high with the enable low, 0 errors with it high, 16 addresses; slowest rise 0.910 ns at ss against the plan's 1 ns (0.82 ns on the last landing's schematic: each drawn cell adds 0.99 fF of wordline wiring against the 0.45 fF estimate); highest wordline at rest 1.8e-6 mV at tt, 4.3e-6 mV at ff
+       row of 16 drawn cells, the enable from the WLE pin through the input buffer and the interlock
+       (DR-22); rows rowdec_rest, rowdec_select, rowdec_addresses (five corners), wordline_rise
+       (ss); the standby bench's highest wordline at rest, row wordline_rest (tt, ff)
+     - met at all five corners: 0 wordlines high with the enable low, 0 errors with it high, 16
+       addresses; slowest rise 0.951 ns at ss against the 1 ns budget; highest wordline at rest
+       6.2e-9 mV at tt, 2.4e-6 mV at ff
      - the CI run
    * - DR-2 Decode glitches on SAE, PCH and WE from a binary phase count
      - serious
      - every macro input the direct output of a flop, Gray-coded phase, rdata registered at C3 rise
      - bench flow: the stock OpenROAD flow on the controller, the routed netlist with its SDF at the
-       slow and fast corners in Icarus driving the model, a pulse monitor on every macro input, and
-       each macro input's driver traced from the netlist; rows dr2_short_pulses, dr2_pulses,
-       dr2_drivers. The logic bench checks the pin order edge by edge (logic_bench)
-     - 0 of 4358 pulses shorter than half a cycle; all 15 macro inputs driven by a flop through a
-       buf_2; logic bench 93650 checks, 0 failures
+       slow and fast corners in Icarus driving the model, a pulse monitor on every macro input (RET
+       included, seven retentions a corner), and each macro input's driver traced from the netlist;
+       rows dr2_short_pulses, dr2_pulses, dr2_drivers. The logic bench checks the pin order edge by
+       edge (logic_bench)
+     - 0 of 4442 pulses shorter than half a cycle; all 16 macro inputs driven by a flop through
+       buffers only; logic bench 142,853 checks, 0 failures
      - the CI run
    * - DR-3 Clock stopped between precharge release and wordline; write driver against precharge
      - serious
@@ -44,78 +51,87 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        selected precharge line; precharge returns only after the internal write enable falls
      - bench clockstop: the clock stopped 10 us at two points inside C1 of a read and of a write at
        fs 85 C; rows clockstop_row, clockstop_read, clockstop_fight
-     - met at fs 85 C: 0 cells of the row changed, 0 read errors; mean current over a stop 0.53 uA (a fight would draw about 400 uA a bit); peaks of 465 uA at C1 and 614 uA at C3 are the lines' charge and restore
+     - met at fs 85 C: 0 cells of the row changed, 0 read errors; mean current over a stop 0.53 uA
+       (a fight would draw about 400 uA a bit); peaks of 368 uA at C1 and 656 uA at C3 are the
+       lines' charge and restore
      - the CI run
    * - DR-4 Segment-saving row passes on a false reference
      - serious
      - bitline energy at the precharge rail VPC; the reference is the same cells with every switch
        closed and both segments released, one deck with the product
-     - bench segment (second read of two); no ratio unless both of the reference's segments swing to
-       within 10% of ground; stretch row segment_saving
-     - stretch row met: 48.5 to 49.4% (plan 50%); the product's unselected segment stays at vdd
+     - bench segment: one settled read (the global and data lines start at the precharge level a
+       restore leaves them at); no ratio unless both of the reference's segments swing to within
+       10% of ground; stretch row segment_saving
+     - stretch row met: 49.2 to 50.0%; the product's unselected segment stays at vdd; the
+       reference's lines reach -15.8 to -34.0 mV
      - the CI run
    * - DR-5 Read energy under-costed at ff
      - serious
      - a segment switch closes only for the selected segment and column; re-costed budget
-     - bench access at all five corners, rows read_energy and write_energy; the model bench's terms
-       against the plan's budget lines at ff (rows budget_*)
-     - read 2.17 to 3.54 pJ (ff) against the plan's 4.5 pJ and the limit of 6; write 1.59 to 2.65 pJ. The model's per-term breakdown at ff (budget rows, doc/datasheet.md): every term within its line plus 10 %
+     - bench access at all five corners on the worst access (DR-20), rows read_energy and
+       write_energy; the model bench's terms against the energy budget's lines at ff (rows budget_*)
+     - worst read 2.92 to 4.75 pJ (ff) against the limit of 6; worst write 2.43 to 3.98 pJ; the
+       local, select, drive and leakage lines met; the row, control and dynamic lines missed on the
+       worst access (0.637, 2.62 and 4.73 pJ against 0.583, 1.98 and 3.96): pending, with the energy
+       diet as the fix (DR-18, DR-20)
      - the CI run
    * - DR-6 Write at sf -40 C is a static ratio, not a time
      - serious
      - cell pull-up 0.42/0.35 um; write path through switch and mux transmission gates
      - bench write_margin at sf on the drawn cell: trip level on BL from a quasi-static ramp that
        starts from the held state, against the level the write path holds BL at, nominal and 30
-       mismatch samples, and a transient write on a loaded local line; rows write_margin,
-       write_margin_mismatch, write_transient; also at the five crossings (crossings document)
-     - met on the drawn cell: it trips at 686.7 mV on BL, the path holds BL at 33.0 mV against the cell's 10.3 uA: margin 653.7 mV; 30 samples sigma/mean 0.085; the transient write completes. The path is 3.2 kOhm there, above the plan's 1.5 kOhm, as on the schematic; at the crossings the margin is 576 mV or more
-     - the CI run; make crossings
+       mismatch samples, and a transient write on a loaded local line (its wire loads from the drawn
+       slice's extraction); rows write_margin, write_margin_mismatch (sigma/mean at most 0.13,
+       DR-29), write_transient
+     - met on the drawn cell: it trips at 685.3 mV on BL, the path holds BL at 33.0 mV against the
+       cell's 10.3 uA: margin 652.3 mV; 30 samples sigma/mean 0.085; the transient write completes.
+       The path is 3.21 kOhm, above the 1.5 kOhm budget (DR-21)
+     - the CI run
    * - DR-7 Leakage at ff 85 C 1.98 V has no basis
      - serious
      - long-L pull-ups in the cell; long-L or stacked devices where the periphery sits off at rest
      - bench leak_um at tt and ff (rows leak_pfet_periphery, leak_pfet_cell, leak_nfet_cell); bench
-       standby at tt and ff. The breakdown by block comes with the model's block runs
-     - met: at ff 85 C 3.1 pA/um (p, L 0.25), 1.0 (p, L 0.35), 44.7 (n, L 0.15) against 10, 10 and 100; standby 4.49 nA at tt (plan 100 nA, limit 300) and 19.9 nA at ff (plan 2.5 uA)
+       standby at tt and ff (gmin 1e-15, DR-19); the model bench's block leakage (budget_cells_*,
+       budget_periphery_*)
+     - met: at ff 85 C 3.1 pA/um (p, L 0.25), 1.0 (p, L 0.35), 44.7 (n, L 0.15) against 10, 10 and
+       100; standby 1.49 nA at tt (limit 300) and 16.5 nA at ff; settled cells 0.44 and 13.6 nA,
+       periphery 0.027 and 2.20 nA (tt, ff)
      - the CI run
    * - DR-8 CI run time
      - serious
      - one access timed first; ``minutes`` on every macro bench; one deck for the segment bench;
        KLU; only measured nodes saved
-     - ``make walltime``, run once by hand since this landing (it left CI), and each bench's
-       CPU-minutes in the README's run notes
-     - one access bench at tt: 106.8 s wall for 480 ns simulated, 22.3 s per 100 ns access (162 s on the last landing's schematic with a 0.2 ns step cap)
-     - make walltime; the CI run
+     - each bench's CPU-minutes in the README's run notes; ``make walltime`` (outside CI)
+     - the sign-off's CPU-minutes and wall time in the README; ``make walltime`` was not run again
+       on the five-access program of this landing
+     - the CI run
    * - DR-9 CI does not fit a two-core CI machine
      - serious
-     - the sign-off's CPU-minutes are a budget of 200; 1 ns step caps on access, average, reset_phase
-       and segment (each moved no figure by more than 0.4%); the write-margin trip level from one
-       ramp (0.2% from the 1 mV DC sweep); faults aimed at benches of seconds; make walltime out of
-       CI; runs at once the smaller of the cores and the memory in 4 GB runs; then cells started
-       from ``.ic`` on q alone (ngspice's operating point costs in proportion to held nodes), the
-       standby clock source stopped, 50 ns and 2 ns caps on the clock-stop and row decoder's
-       enable-low runs, shorter segment and pattern runs (figures equal, or within 0.06%)
+     - the sign-off's CPU-minutes are a budget of 200; step caps, ``.ic`` on q alone, shorter runs;
+       in this landing the segment bench reads once from settled lines, and the bench host's bridges
+       show the macro at rest to the operating point (less gmin stepping)
      - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
-     - 137.2 CPU-minutes for the sign-off (200.8 in the previous landing's CI run), .ci/run 1674 s on 8 cores; 166.3 and 2053 s in a second run of the same decks on a busier machine; 71 to 85 minutes expected on two
-     - the CI run on 199e58c
+     - 195.6 CPU-minutes for the three configurations' sign-off, .ci/run 2535 s on 8 cores, 5 runs
+       at once; about 100 minutes expected on two cores
+     - the CI run
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious
      - the circuit slips sit in leaves that the benches simulate from their schematics: the sense
-       amplifier's (aimed at its own bench) and the wordline driver's (the macro keeps the row
-       decoder schematic); a drawn cell's slip is a layout slip
-     - fault_circuit (inputs of the input pair crossed) against row sa_alone_reads;
-       fault_circuit_model (the wordline driver's output PMOS at L 0.15 instead of 0.25) against
-       the model's periphery leakage budget at ff; fault_logic (SAE from the falling-edge flops)
-       against logic_bench; all in the configuration of the macro
-     - caught, all three (faults: 3 of 3 passed). Under fault_circuit_model the periphery leaks
-       1528 nA at ff against the 1.2 uA budget (reads still right); under fault_logic the logic bench reports
-       2083 failures
+       amplifier's, the wordline driver's, the retention clamp's; a drawn cell's slip is a layout
+       slip; the wiring slip is in the macro's composition
+     - fault_circuit (inputs of the input pair crossed) against sa_alone_reads; fault_circuit_model
+       (the wordline driver's output PMOS at L 0.15) against budget_periphery_ff; fault_logic (SAE
+       from the falling-edge flops) against logic_bench; fault_retention and fault_wiring (rows
+       DR-23, bench finding 7)
+     - caught, all five (faults: 5 of 5 passed). Under fault_circuit_model the periphery leaks 1527
+       nA at ff against the 1.2 uA budget (reads still right)
      - the CI run
    * - DR-11 The segment-saving reference must stay the same macro
      - serious
      - the reference composition uses the same slice and cell, which the sign-off supplies extracted
-       to both
+       to both, and the same retention switch and clamp
      - bench segment on the drawn slice and cell; the reference's swing check
-     - the reference's discharging lines reach -15 to -33 mV in both segments at all five corners (within 10% of ground); ratio 48.5 to 49.4%
+     - within 10% of ground in both segments at all five corners; ratio 49.2 to 50.0%
      - the CI run
    * - DR-12 A layout fault that probes inner nets is voided, not caught
      - serious
@@ -123,74 +139,180 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        the layout slip is aimed at LVS
      - fault_layout (the wordline contact of one access gate left out of the cell) against check
        lvs, in the configuration of the cell
-     - caught: LVS of the patched cell fails (faults: 1 of 1 passed in the cell's configuration)
+     - caught: LVS of the patched cell fails ("port WL lacks 1 nfet_01v8 gate")
      - the CI run
    * - DR-13 The model is characterised on another netlist and counts leakage twice
      - serious
      - block runs on the extracted slice and cells, each block on a supply of its own; each term is
        its block's charge less its charge at rest over a window as long; leakage enters once
-     - bench model at every corner: the model's read energy against one transistor read of the
-       whole macro (model_agreement), the same for write, bitline development and standby
-       (model_write, model_develop, model_standby), each term against its budget line at ff
-       (budget_*)
-     - read error 1.3 to 2.7 %, write 0.1 to 2.2 %, standby 0.1 to 2.8 %, bitline development
-       1.6 to 10.7 % (ff; 22 % before the fix of the half-wordline cell current, doc/failures.md);
-       every budget row met (doc/datasheet.md). Two findings on the way, in the
-       rows below
+     - bench model at every corner: the model's worst read against the transistors' on the same
+       program (model_agreement), the same for the worst write, the cheapest read, bitline
+       development and settled standby (model_write, model_read_cheap, model_develop,
+       model_standby), each term against its budget line at ff (budget_*)
+     - read error 0.25 to 2.0 %, write 0.23 to 3.6 %, cheapest read 0.28 to 1.4 %, standby 0.11 to
+       6.3 %, bitline development 0.44 to 7.9 % (ff)
      - the CI run
    * - DR-14 Leakage against temperature from a model fitted at one temperature
      - moderate
-     - the model bench's rest runs at -40, 27 and 85 C at every corner; the model interpolates log
-       I_leak against temperature
+     - the model bench's rest runs at -40, 27 and 85 C at every corner (gmin 1e-15); the model
+       interpolates log I_leak against temperature, standby and retention
      - ``make dr14``: the transistor standby bench at tt at the three temperatures against the
        model (doc/sweeps/leakage.md)
-     - -21 % at -40 and 27 C, -1 % at 85 C: the bench reads 2 us after the clock stops, when the
-       macro still settles by about 0.9 nA; against the settled macro (16 to 20 us, model bench)
-       the model is within 0.6 % at tt and 2.8 % at every corner
-     - make dr14, 2026-12-24
-   * - Model bench 1 (this project): one slice's control lines are a quarter loaded
-     - moderate
-     - three more extracted slices, without cells, hang on the block run's control lines
-     - bench model, write error against the transistors
-     - the write read 12.5 % (tt) and 17.1 % (ss) low before, 0.1 to 2.2 % after
-     - scratch runs of the model bench, 2026-12-24; the CI run
-   * - Model bench 2 (this project): the write driver fights the cell through a slow enable edge
-     - moderate
-     - the interlock's WEN pull-up pair widened from 1.26 to 3.78 um (L 0.25)
-     - row budget_drive at ff
-     - E_drive 0.648 pJ at ff against 0.44 before, 0.365 after; the transistor write at ff fell
-       from 2.97 to 2.65 pJ
-     - scratch runs of the model bench at ff, 2026-12-24; the CI run
-   * - Model bench 3 (this project): the bench host declares a program done as its last access begins
+     - -69 % at -40 and 27 C, -4.5 % at 85 C: the bench reads 2 us after the clock stops, when the
+       macro still settles by about 1 nA at tt; against the settled macro (180 to 200 us, model
+       bench) the model is within 0.7 % at tt and 6.3 % at every corner
+     - make dr14, 2026-12-25, on the CI run's parameters
+   * - DR-15 Sense-amplifier kickback onto the selected line (low)
      - low
-     - not fixed: a fix made the reset bench's program never finish and was taken back; programs
-       end with an access back to back with the one before, and the reset bench checks its last
-       read from its waveform (doc/failures.md)
-     - found by the datasheet's rate runs in Icarus (6 accesses counted, 5 made)
-     - open; no transistor bench's figure depends on it
-     - 2026-12-24
-   * - Model bench 4 (this project): the model misses the lines' drift over an idle gap
-     - moderate
-     - not fixed: a model term for the global and data lines' drift against idle time is not built
-     - ``make sweeps``: the whole macro on transistors at 1 MHz against the model
-       (doc/sweeps/rate.md)
-     - transistors 3.54 pJ a read at 1 MHz (2.82 back to back), model 2.76: 22 % low; the
-       datasheet's energy curve says so
-     - make sweeps, 2026-12-24
+     - none needed
+     - the access bench prints the high input's lowest level after SAE in the worst read at ss and
+       ff (row kickback_high_min, at least half the lowest supply)
+     - 1162.8 mV at ss, 1362.7 mV at ff
+     - the CI run
+   * - DR-16 The drawn cells do not tile clean: nsdm.1 at every column boundary of a tile in the kit's
+       deck (the n-tap inset 0.18 um); each cell passes alone, and the failure log said a tile was
+       clean
+     - serious
+     - the failure log corrected (a tile was clean in Magic's rules only); implants and taps to the
+       cell's edges, and the array drawn and checked as a tiled block, come with the drawn array
+     - a 2 x 2 tile of the cell in the kit's KLayout deck (a scratch script, one thread), both ways of
+       sharing a row edge
+     - open: nsdm.1 2 and 4 times in the two tiles, the same before and after the cell gained its
+       array-ground line; the cell alone and the slice are clean in both decks
+     - scratch tile check, 2026-12-25; the CI run (cell and slice)
+   * - DR-17 Coupling between neighbouring columns is in no simulation
+     - serious
+     - comes with the drawn array (extracted as a whole, an aggressor read at ss)
+     - none yet
+     - open
+     -
+   * - DR-18 The global and data lines dominate the read path
+     - serious (energy)
+     - comes with the periphery's energy diet (switch, mux and data lines); the read path's lines
+       are unchanged here
+     - the model bench's terms at ff: 4 E_sel 0.518 pJ against 16 E_local 0.714 pJ; the three budget
+       rows that the worst access misses (DR-5) stand in ``signoff/pending``
+     - open
+     - the CI run
+   * - DR-19 Two thirds of the standby figure is gmin
+     - serious
+     - gmin 1e-15 in every leakage or rest-current run: the standby bench, the model bench's rest,
+       block, macro and retention runs, the retention benches, the hold margin, ret_paths
+     - bench standby (rows standby, standby_fast); bench model (model_standby, budget_cells_*,
+       budget_periphery_*); ``make dr14`` redone
+     - standby 1.49 nA at tt (4.49 with the default gmin), 16.5 nA at ff (19.9); the model against
+       the settled macro 0.11 to 6.3 %; the leakage budget rows met
+     - the CI run; make dr14, 2026-12-25
+   * - DR-20 Read and write energy are the cheapest access
+     - serious
+     - the access program makes the worst accesses: every address bit changes, CE rises and falls
+       inside the window, every Q bit (read) or every cell and D bit (write) changes, the window from
+       C0 to 5 ns after CE's fall; the cheapest read printed beside; the model gains the address,
+       data and CE terms (from block runs of each bit changing alone) and is compared on the worst
+     - bench access (read_energy, write_energy, read_cheap_pj printed), bench model
+       (model_agreement, model_write, model_read_cheap)
+     - worst read 2.92 to 4.75 pJ, cheapest 1.89 to 3.11 pJ, worst write 2.43 to 3.98 pJ; the model
+       0.25 to 2.0 % from the worst read; the datasheet's account of the cost below 10 MHz corrected
+       (address and CE toggling, not line drift)
+     - the CI run
+   * - DR-21 Size reasons that the project's own bench disproves
+     - medium
+     - the mux, segment switch and write driver state the write-margin bench's figure (3.21 kOhm at
+       sf -40 C, 4.23 at ff 1.62 V 85 C, over the 1.5 kOhm budget; the write holds on the weak
+       pull-up); no size changed. The segment switch's "no leakage across" note corrected
+     - reading the three leaves against write_margin's path_kohm
+     - done: 3.21 kOhm at sf in the CI run
+     - the CI run
+   * - DR-22 Ideal sources stand where a block sees a floating line
+     - medium
+     - the sense amplifier's offset and delay benches on its real lines (mux, global and local lines
+       with the drawn slice's extracted capacitance, the differential from cells' read stacks); the
+       slice's offset bench reads its own drawn cells; the row decoder's enable from the WLE pin
+       through the input buffer and the interlock, whose series pull-up was widened from 1.26 to
+       3.78 um for the wordline rise; the write-margin bench's wire loads from the extraction
+     - rows sa_offset, sa_alone_sense_delay, sa_alone_reads, slice_systematic_offset, wordline_rise
+     - offset sigma 6.82 mV at tt (8.42 on the ideal sources); sense delay 0.45 to 0.85 ns; slice
+       offset 1.39 to 3.18 mV (row 6); wordline rise 0.951 ns at ss (1.083 ns on the real edge with
+       the 1.26 um pull-up, 0.910 on a kit buffer's edge)
+     - the CI run
+   * - DR-23 The pattern cannot see swapped bits or addresses
+     - medium
+     - the wiring check in the average bench: words 56, 38 and 21 with data c, a and 5, which tell
+       every pair of address bits and of data bits apart, each read back and each written word's
+       cells checked where its address places them; the pattern's post checks its eight words'
+       cells after every access, as its comment said
+     - rows wiring, wiring_checks (tt), pattern_words (five corners); fault_wiring (A0 and A1 swapped
+       at their input buffers in the macro's composition) against wiring
+     - 0 of 48 bits wrong; 0 word-cell errors at every corner; the fault is caught with 24 bits
+       wrong, every one in a cell check (its reads come back right: a swap is its own inverse)
+     - the CI run
+   * - DR-24 Sense amplifier wiring not mirrored
+     - low
+     - comes with the slice redrawn for energy
+     - the sense amplifier's offset on its real lines shows the data lines' asymmetry: the nominal
+       offset is -1.7 to -2.6 mV (DL 0.32 fF heavier than DLB); the slice's systematic offset 1.39
+       to 3.18 mV
+     - open
+     - the CI run
+   * - DR-25 Lowering the array supply cannot reach the retention target at ff
+     - serious
+     - the array ground raised (footer W 200 L 0.35 and a two-diode clamp), chosen by one cell's
+       leakage by path under the three schemes
+     - bench ret_paths (row ret_cell_share at ff, at most 25 %); bench ret_entry (ret_current_ff)
+       and retention (ret_current_tt) print the current per rail
+     - a cell at ff: 13 % of its normal leakage with the ground at 0.4 V, 55 % with the supply at
+       1.0 V, 40 % with the bitlines parked at it; the macro in retention 23.0 % of standby at ff
+       (3.11 nA VDD, 0.52 nA VPC), 4.1 % at tt
+     - the CI run
+   * - DR-26 A retention that keeps the controller clocked
+     - serious
+     - busy means an access in flight; ret_ack and ready; the clock may stop in retention and wake;
+       the wake counts four edges after RET falls (the fourth starts the first access)
+     - the logic bench (clock stopped in retention and in the wake, accesses requested during the
+       wake, ret_ack, ready and the pin order checked) and the controller's own Icarus bench
+     - 142,853 checks, 0 failures; 56 retentions and 74 clock stops in the logic bench
+     - the CI run
+   * - DR-27 The array's rails and well run into its neighbours
+     - serious
+     - with the raised ground the cells' horizontal rails and n-well stay VDD and VSS, the decoder
+       strip's own; the array ground runs down each column on met2 (0.5 um at the centre) and leaves
+       the array at its top and bottom edges; the p-tap stays on VSS. The straps to the footer and
+       the macro's LVS with VSSA a net of its own come with the drawn macro
+     - the cell's configuration: DRC and LVS with VSSA a port of its own (six ports)
+     - met for the cell; the abutment with the decoder strip comes with the drawn macro
+     - the CI run
+   * - DR-28 A settled retention hold that cannot be simulated
+     - medium
+     - at ff and fs the entry is simulated (8 ms hold, steps up to 20 us); at tt, ss and sf the hold
+       starts from the settled level, found in the same bench by DC continuation of a replica of
+       the switch, clamp and cells (RET swept from 0 to VDD, each point from the last)
+     - benches ret_entry (ff, fs: entry_us, settled ret_na, drift of the array ground under 2 mV over
+       the window or no figure) and retention (tt, ss, sf)
+     - entry 0.87 ms at ff, 2.47 ms at fs; the array ground moved 0.001 mV or less over each hold
+       window; 0 cells changed, 0 read errors at every corner
+     - the CI run
+   * - DR-29 Hold margin criterion too loose for 256 bits
+     - medium
+     - sigma/mean at most 0.13 from 30 samples for the write, read and hold margins
+     - rows write_margin_mismatch (sf), read_margin_mismatch (fs), retention_hold_mismatch (fs, the
+       corner with the lowest nominal hold margin and cell voltage)
+     - 0.085, 0.050 and 0.075
+     - the CI run
    * - Second review 1: a reset in mid-access opens another row
      - serious
-     - the reset forces WLE, WE, SAE low and PCH high at once; A, D, CE clear two rising edges later
+     - the reset forces WLE, WE, SAE and RET low and PCH high at once; A, D, CE clear two rising
+       edges later
      - bench reset_phase: a reset in four phases of a read and of a write, every cell checked after
        each; rows reset_cells, reset_count (tt, fs); the controller's Icarus bench resets in each
-       half cycle
+       half cycle, in retention and in the wake
      - met at tt and fs: 8 resets where meant, 0 cells changed, 0 read errors
      - the CI run
    * - Second review 2: cell margins checked without mismatch
      - serious
-     - 30 fixed-seed mismatch samples on the write and the read margin, on the drawn cell
-     - benches write_margin (sf) and cell_margin (read noise margin, fs), rows
-       write_margin_mismatch and read_margin_mismatch (sigma over mean at most 0.2)
-     - met on the drawn cell: write margin sigma/mean 0.085 at sf, read noise margin sigma/mean 0.050 at fs (both at most 0.2)
+     - 30 fixed-seed mismatch samples on the write, read and hold margins, on the drawn cell
+     - rows write_margin_mismatch, read_margin_mismatch, retention_hold_mismatch (sigma over mean at
+       most 0.13)
+     - as DR-29
      - the CI run
    * - Second review 3: a stray write undone before flips are counted
      - serious
@@ -199,3 +321,61 @@ schematic, unless the row says otherwise. Rows not built yet say so and stand in
        undoes
      - met at all five corners: 0 flips, 0 errors, 32 accesses
      - the CI run
+   * - Model bench 1 (this project): one slice's control lines are a quarter loaded
+     - moderate
+     - three more extracted slices, without cells, hang on the block run's control lines
+     - bench model, write error against the transistors
+     - the write read 12.5 % (tt) and 17.1 % (ss) low before; 0.23 to 3.6 % now
+     - scratch runs of the model bench, 2026-12-24; the CI run
+   * - Model bench 2 (this project): the write driver fights the cell through a slow enable edge
+     - moderate
+     - the interlock's WEN pull-up pair widened from 1.26 to 3.78 um (L 0.25)
+     - row budget_drive at ff
+     - E_drive 0.648 pJ at ff before, 0.356 now (budget 0.44)
+     - scratch runs of the model bench at ff, 2026-12-24; the CI run
+   * - Model bench 3 (this project): the bench host declares a program done as its last access begins
+     - low
+     - in a program with a retention op the host waits for the last access; other programs as
+       before (the reset bench's abandoned accesses); no transistor bench's figure depends on it
+     - the host's own Icarus test (tests/test_model_rtl.py)
+     - open for programs without a retention op (doc/failures.md)
+     - 2026-12-25
+   * - Model bench 4 (this project): the model missed the cost of a read after idle cycles
+     - moderate
+     - the model's address, data and CE terms (DR-20) account for it; the line drift is small
+     - ``make sweeps``: the whole macro on transistors at 1 MHz against the model (doc/sweeps/rate.md)
+     - transistors 3.607 pJ a read at 1 MHz, model 3.621 (+0.4 %); it was 22 % low before the terms
+     - make sweeps, 2026-12-25
+   * - Bench finding 5 (this project): an operating point of the macro in retention falls onto the
+       cells' metastable state
+     - serious (for the bench)
+     - the settled level by DC continuation (RET swept from 0 to VDD, each point solved from the
+       last) of a replica with 1 GOhm symmetry breakers; the macro's own run starts from it
+     - the retention and hold-margin benches check that every cell kept its state (cells_kept,
+       cells_changed)
+     - 0 cells changed at every corner; from guesses alone the level read 1.06 V at tt with every
+       cell changed
+     - scratch runs, 2026-12-25; the CI run
+   * - Bench finding 6 (this project): the co-simulated controller takes one analysis a run
+     - moderate (for the bench)
+     - the cold retention bench is a command bench of two runs (the replica's DC sweep, then the
+       macro's transient)
+     - bench retention
+     - a second analysis in one run re-initialised d_cosim with no ports; two runs work
+     - scratch runs, 2026-12-25
+   * - Bench finding 7 (this project): a clamp whose upper diode's gate is on VSS
+     - serious (a slip a designer could make)
+     - none needed: the product's clamp has the gate on the array ground
+     - fault_retention: the slip in cavsel_retclamp.sch, against row retention_cell_voltage
+     - caught: at fs the array ground rises to 1.32 V and the cells lose their state (cell voltage
+       301 mV against 600)
+     - the CI run
+   * - Bench finding 8 (this project): the row decoder bench moved its address 1.5 ns after the
+       enable fell
+     - low (for the bench)
+     - the enable pulse 1.5 to 5.5 ns of each 8 ns slot, 2.5 ns before the address moves (75 ns in
+       the product); the check unchanged: any other wordline above half supply anywhere in the slot
+     - bench rowdec (rowdec_select)
+     - with the wider interlock pull-up the last wordline was still above half supply as the
+       address moved (15 errors at ss); 0 with the pulse moved
+     - scratch runs, 2026-12-25; the CI run

@@ -100,6 +100,11 @@ def leakage() -> None:
             f"{model_params().relative_to(ROOT)}.\n\n"
             "| temperature (C) | transistors (nA) | model (nA) | model error |\n|---|---|---|---|\n"
             + "\n".join(rows) + "\n\n"
+            + "The model gives the settled state. The standby bench reads 2 us after the clock stops, when the "
+            "macro still settles (floating data and global lines after the last access); the model bench's own "
+            "transistor run keeps its clock stopped for 200 us and holds the model to the settled macro at "
+            "the corner's temperature (row model_standby). The difference is largest when cold, where the "
+            "settled leakage is smallest.\n\n"
             + ("" if ok else "**The sweep did not complete**: the log follows.\n\n```\n" + log[-3000:] + "\n```\n"))
     write("leakage", text)
     if not ok:
@@ -146,9 +151,9 @@ def rate() -> None:
     title, body = deck.split("\n", 1)
     body = (body.replace("+prog:access.prog", "+prog:rate.prog")
             .replace("shell cp " + str(ROOT) + "/tests/cases/access.prog access.prog", "")
-            .replace("pulse({vdd} 0 12.4n 200p 200p 12.3n 25n 20)", "pulse({vdd} 0 12.4n 200p 200p 12.3n 25n)")
-            .replace("vcke cken 0 pwl(0 {vdd} 490n {vdd} 490.2n 0)", "vcke cken 0 {vdd}")
-            .replace("tran 1n 20000n 0 500n", "tran 1n 3600n 0 25n")
+            .replace("pulse({vdd} 0 12.4n 200p 200p 12.3n 25n 30)", "pulse({vdd} 0 12.4n 200p 200p 12.3n 25n)")
+            .replace("vcke cken 0 pwl(0 {vdd} 740n {vdd} 740.2n 0)", "vcke cken 0 {vdd}")
+            .replace("tran 1n 200000n 0 2000n", "tran 1n 3600n 0 25n")
             .replace("wrdata macro.dat", "wrdata rate.dat"))
     for want in ("+prog:rate.prog", "tran 1n 3600n", "vcke cken 0 {vdd}", "wrdata rate.dat"):
         if want not in body:

@@ -21,6 +21,6 @@ working and nothing needed mending, so no crossing became a row of its own.
 | colslice_read: wordline to 120 mV on DL/DLB, ns | 0.171 | 0.110 | 0.156 | 0.139 | 0.139 |
 
 The hardest crossing for the write is ff at 1.62 V and 85 C: the drawn cell pushes 17 uA into BL and
-the write path holds it at 72 mV (4.2 kOhm, above the plan's 1.5 kOhm budget, as at sf cold), with
+the write path holds it at 72 mV (4.2 kOhm, above the 1.5 kOhm budget, as at sf cold), with
 the margin still 576 mV and the lowest mismatch sample 439 mV. The hardest for the cell's read noise
 margin are the hot crossings (ff 1.62 V and sf 1.98 V at 85 C, lowest samples 258 and 262 mV).

@@ -2,11 +2,17 @@
 
 Preliminary. Every figure names the run that made it and says what it was simulated on:
 **extracted** (the macro with its drawn 6T cells and column slices extracted from their layouts,
-capacitance only; the row decoder and control from their schematics), **schematic** (a leaf from its
-schematic alone), or **model** (the real-number model `rtl/cavsel_model.sv` alone). "The CI run" is
-`.ci/run` of commit bf11ae4 on a fresh clone with an empty HOME (2026-12-24, SIGNOFF PASS on all three
-configurations); a later run of 4bce3c3 gave the same figures but the model's bitline development,
-whose figures below are that run's.
+capacitance only; the row decoder, control and retention switch and clamp from their schematics),
+**schematic** (a leaf from its schematic alone), or **model** (the real-number model
+`rtl/cavsel_model.sv` alone). "The CI run" is `.ci/run` of commit ec80ebe on a fresh clone with an
+empty HOME (2026-12-25): SIGNOFF PASS on the cell and slice configurations, SIGNOFF OPEN on the
+macro's, whose three open rows (the energy budget's lines for the row, control and dynamic terms at
+ff) stand in `signoff/pending`.
+
+Energies are those of the **worst access** of its kind: an access whose address differs from the one
+before in row, segment and mux position (every address bit), CE rising and falling inside its window,
+every Q bit (read) or every cell and D bit (write) changing, the window from C0 to 5 ns after CE's
+fall. The cheapest read, the same word back to back, is given beside it.
 
 ## 1. Design
 
@@ -21,8 +27,13 @@ from -40 to 85 C, on the kit's nfet_01v8 and pfet_01v8 only. Its headline figure
   input close, so 16 local lines, 4 global lines and 4 data lines swing in a read, not 32 full
   columns.
 
+It holds its data at about a quarter of its standby current hot in a **retention mode** (pin RET,
+section 7): the cells' pull-down sources sit on an array ground VSSA, which a footer switch ties to
+VSS in normal operation and releases in retention, when the cells' own leakage raises it until a
+two-diode clamp holds it.
+
 ```
-            A[5:0] D[3:0] CE PCH WLE SAE WE                    Q[3:0]
+            A[5:0] D[3:0] CE PCH WLE SAE WE RET              Q[3:0]
                  |                                               ^
    +-------------+---- control: input buffers, column and segment x column decode (CE-gated),
    |             |     precharge control per segment, precharge-off interlock, SAE buffer
@@ -35,8 +46,9 @@ from -40 to 85 C, on the kit's nfet_01v8 and pfet_01v8 only. Its headline figure
                |  StrongARM SA -> output latch -> Q; write driver |
                |  segment switches x4 + precharge x4 (segment 0) |
                +------------------------------------------------+
-               | segment 0: rows 0..7, 16 columns of 6T cells    |
+               | segment 0: rows 0..7, 16 columns of 6T cells    |  cells' sources on VSSA
                +------------------------------------------------+
+   retention: RET -> footer (W 200, L 0.35) VSSA-VSS; clamp: two diode-connected NMOS VSSA-VSS
 ```
 
 The blocks are:
@@ -47,11 +59,18 @@ The blocks are:
   driver.
 - **Control:** input buffers, select decoding, the precharge line drivers, and the precharge-off
   interlock, which gates the wordline and write enables by the far end of the selected precharge line.
-- **Access controller** (`rtl/cavsel_ctrl.sv`, sky130_fd_sc_hd): sequences the accesses from a 40 MHz
-  clock. It is delivered with its flow and runs outside the macro.
+- **Retention switch** (`xschem/cavsel_retsw.sch`): three inverters from RET and a footer NMOS W 200 um,
+  L 0.35 um from VSSA to VSS. **Clamp** (`cavsel_retclamp.sch`): two diode-connected NMOS W 0.42, L 1 um
+  in series from VSSA to VSS. The clamp is neither a feedback amplifier nor self-biased: a passive
+  element with one operating point, off in normal operation.
+- **Access controller** (`rtl/cavsel_ctrl.sv`, sky130_fd_sc_hd): sequences the accesses and the
+  retention handshake from a 40 MHz clock. It is delivered with its flow and runs outside the macro.
 
-Drawn cells (Magic, `layout/`): the 6T cell, 3.00 x 3.65 um, and the column slice, 12.00 x 59.7 um.
-Both are DRC clean in the kit's KLayout deck and Magic's full rules, and LVS matched (the CI run).
+Drawn cells (Magic, `layout/`): the 6T cell, 3.00 x 3.65 um, its pull-downs' sources on a 0.5 um met2
+line VSSA at the centre of the column and its p-tap on the VSS rail; and the column slice,
+12.00 x 59.7 um. Both are DRC clean in the kit's KLayout deck and Magic's full rules, and LVS matched
+(the CI run). A tile of cells is not yet clean in the kit's deck (nsdm.1 at the column boundaries);
+the drawn array that repairs it is later work.
 
 ![bitcell](img/cavsel_bitcell.png) ![column slice](img/cavsel_colslice.png)
 
@@ -69,10 +88,11 @@ Both are DRC clean in the kit's KLayout deck and Magic's full rules, and LVS mat
 | WLE | in | wordline enable; acts only once the selected precharge line reads off |
 | SAE | in | sense enable (reads) |
 | WE | in | write enable; acts only once precharge is off; precharge returns only after it falls |
+| RET | in | retention, active high: opens the array-ground footer; raise it only at rest (CE = 0), access only 50 ns after it falls |
 | Q[3:0] | out | read data, held by the output latch after SAE falls |
 
 Every input should come from the direct output of a flop (the review's DR-2). The controller does
-this, and its routed netlist shows no macro-input pulse shorter than half a cycle (section 5).
+this, and its routed netlist shows no macro-input pulse shorter than half a cycle (section 6).
 
 ## 3. Operating conditions
 
@@ -85,8 +105,8 @@ this, and its routed netlist shows no macro-input pulse shorter than half a cycl
 
 ## 4. Access sequence
 
-The controller runs one access in four 25 ns cycles, C0 to C3. A, D, CE, SAE and WE change on rising
-edges; PCH and WLE change on falling edges.
+The controller runs one access in four 25 ns cycles, C0 to C3. A, D, CE, SAE, WE and RET change on
+rising edges; PCH and WLE change on falling edges.
 
 | edge | read | write |
 |---|---|---|
@@ -99,122 +119,219 @@ edges; PCH and WLE change on falling edges.
 | C3 fall | PCH = 1: restore | same |
 | next C0 | CE = 0 unless another access follows | same |
 
-At rest: CE = 0, PCH = 1, WLE = SAE = WE = 0. The clock may stop only while the controller is not
-busy. The macro also survives a clock stopped inside C1: no cell of the row changes after a 10 us
-stop at fs 85 C (the CI run).
+At rest: CE = 0, PCH = 1, WLE = SAE = WE = RET = 0. The clock may stop whenever the controller is not
+busy (no access in flight), in retention and in the wake too. The macro also survives a clock stopped
+inside C1: no cell of the row changes after a 10 us stop at fs 85 C (the CI run).
 
 Timing, extracted (the CI run, worst corner):
-- The wordline enable at half supply to the addressed wordline at half supply: 0.910 ns (ss).
-- The wordline at half supply to 120 mV between the sense-amplifier inputs: 0.400 ns (ss; limit 1.5).
-- SAE to Q: 1.777 ns (ss; limit 5).
+- The wordline enable (the interlock's output, driven from the WLE pin through the input buffer and
+  the interlock) at half supply to the addressed wordline at half supply: 0.951 ns (ss; budget 1 ns).
+  The WLE pin to the wordline: 2.27 ns (ss).
+- The wordline at half supply to 120 mV between the sense-amplifier inputs: 0.390 ns (ss; limit 1.5).
+- SAE to Q in the worst read: 1.751 ns (ss; limit 5).
 
 ## 5. Results at each corner
 
-From the CI run, **extracted**. The figures were measured on the access bench: a read of address 21,
-a write of its inverse, and a read back, with every Q bit changing. Energy counts VDD and VPC of the
-macro only.
+From the CI run, **extracted**. The access bench (`benches/access.sp`): write 42 with a, write 21 with
+5 (the worst write), read 42 twice back to back (the second is the cheapest read), read 21 (the worst
+read). Energy counts VDD and VPC of the macro only.
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| read energy (pJ) | 2.820 | 2.257 | 3.543 | 2.170 | 2.395 | 6 |
-| write energy (pJ) | 2.069 | 1.646 | 2.652 | 1.590 | 1.792 | 8 |
+| worst read energy (pJ) | 3.781 | 3.012 | 4.752 | 2.917 | 3.192 | 6 |
+| worst write energy (pJ) | 3.104 | 2.502 | 3.978 | 2.434 | 2.612 | 8 |
+| cheapest read energy (pJ) | 2.461 | 1.968 | 3.110 | 1.887 | 2.112 | |
+| SAE to Q, worst read (ns) | 1.118 | 1.751 | 0.825 | 1.593 | 1.435 | 5 |
+| sense amplifier's high input, lowest after SAE (mV) | | 1162.8 | 1362.7 | | | project's, at least 810 |
+| array ground in the worst write / read (mV) | 6.9 / 9.1 | 4.2 / 6.0 | 10.8 / 14.1 | 4.3 / 5.4 | 6.9 / 8.6 | project's: write at ss, at most 10 |
 
-These two rows come from the model bench's own transistor read and write of the whole macro. They are
-the same accesses at the same corners as the access bench, whose figures (the CI run: read 2.170 to
-3.543 pJ, write 1.590 to 2.652 pJ) agree with them within 0.4 %.
+The worst read costs 1.32 pJ more than the cheapest at tt (1.64 at ff): the six address bits and CE's
+rise and fall move the address buffers, predecode lines, column selects, segment enables and switch
+lines, which a read of the same word back to back holds still. The array ground rises by the
+footer's drop while the row's 16 cells discharge their lines: 4.2 mV at ss, where the row is set, and
+10.8 mV (write) and 14.1 mV (read) at ff, where the cells' currents are largest.
 
 Other figures, extracted, from the CI run:
-- **Standby current**, clock stopped, data held, 1.6 to 2.0 us after the stop: 4.49 nA at tt (limit
-  300 nA) and 19.9 nA at ff (stretch limit 5 uA).
-- **Average power**, reads and writes alternating at 10 MHz, tt: 27.6 uW (limit 70).
-- **Segment saving**, the bitline energy of a read as a share of the same macro's with its switches
-  held on: 48.5 to 49.4 % (stretch limit 75).
-- **Sense-amplifier offset**, one sigma of 100 mismatch samples, schematic: 8.42 mV (limit 12).
-- **Function:** a checkerboard and its inverse on eight words over 32 accesses, at every corner: 0 errors
-  and 0 flipped cells.
+- **Standby current**, clock stopped, data held, 1.6 to 2.0 us after the stop (gmin 1e-15): 1.49 nA
+  at tt (limit 300 nA) and 16.5 nA at ff (stretch limit 5 uA). Settled (180 to 200 us after the
+  stop, the model bench's transistor run): 0.472 nA at tt and 15.8 nA at ff; the difference at tt is
+  the floating data and global lines settling after the last access.
+- **Average power**, reads and writes alternating at 10 MHz on four words, tt: 28.1 uW (limit 70).
+- **Segment saving**, the bitline energy of one settled read as a share of the same macro's with its
+  switches held on: 49.2 to 50.0 % (stretch limit 75).
+- **Sense-amplifier offset**, one sigma of 100 mismatch samples, schematic, on its real input lines
+  (the mux, global and local lines with the drawn slice's capacitance, cells' read stacks making the
+  differential): 6.82 mV (limit 12).
+- **Function:** a checkerboard and its inverse on eight words over 32 accesses, at every corner: 0
+  errors, 0 flipped cells, and every cell of the eight words holding what was last written after
+  every access. The wiring check (words 56, 38 and 21 with data c, a and 5, which tell every pair of
+  address and data bits apart; each written word's cells checked where its address places them): 0
+  of 48 bits wrong at tt.
+- **Cell margins:** static write margin at sf -40 C on the drawn cell 652.3 mV (the write path 3.21
+  kOhm), sigma/mean 0.085 over 30 mismatch samples; read noise margin at fs 85 C, sigma/mean 0.050
+  over 30 samples (both rows at most 0.13, the mean 6 sigma above zero against the upper bound of
+  sigma).
 
 ### The model against the transistors
 
-The model bench (`benches/model.py`, the CI run) does the following at each corner:
+The model bench (`benches/model.py`, the CI run) at each corner:
 1. It simulates the blocks, each on a supply of its own: one extracted column slice with its 64
    extracted cells and three more slices as the control lines' load, the row decoder, the control,
-   lone cells, and a second slice for the half-selected columns.
-2. It writes the model's parameters and runs the model with the controller in Icarus.
-3. It compares the model with one transistor read and write of the whole macro.
+   lone cells, a second slice for the half-selected columns, each address bit, the data and CE
+   changing alone, and the retention switch and clamp with the array's cells.
+2. It writes the model's parameters and runs the model with the controller in Icarus on the access
+   bench's program.
+3. It compares the model with the transistor run of the whole macro on the same program.
 
 | figure | tt | ss | ff | sf | fs | row |
 |---|---|---|---|---|---|---|
-| model read energy (pJ) | 2.752 | 2.196 | 3.496 | 2.128 | 2.349 | |
-| read error (%) | 2.40 | 2.69 | 1.34 | 1.91 | 1.92 | model_agreement, at most 15 |
-| model write energy (pJ) | 2.041 | 1.644 | 2.651 | 1.555 | 1.773 | |
-| write error (%) | 1.38 | 0.09 | 0.39 | 2.23 | 1.03 | project's, at most 15 |
-| bitline development, model / transistors (ns) | 0.237 / 0.219 | 0.401 / 0.408 | 0.153 / 0.138 | 0.295 / 0.311 | 0.325 / 0.317 | project's, error at most 25 % |
-| leakage at rest, model / settled transistor standby (nA) | 3.55 / 3.53 | 2.79 / 2.87 | 19.17 / 19.19 | 2.77 / 2.85 | 5.99 / 5.98 | project's, error at most 25 % |
+| worst read, model / transistors (pJ) | 3.758 / 3.784 | 2.947 / 3.007 | 4.736 / 4.723 | 2.876 / 2.917 | 3.160 / 3.168 | |
+| read error (%) | 0.68 | 2.01 | 0.28 | 1.41 | 0.25 | model_agreement, at most 15 |
+| worst write, model / transistors (pJ) | 3.082 / 3.095 | 2.401 / 2.490 | 3.922 / 3.951 | 2.373 / 2.427 | 2.619 / 2.613 | |
+| write error (%) | 0.42 | 3.57 | 0.75 | 2.23 | 0.23 | project's, at most 15 |
+| cheapest read error (%) | 0.61 | 0.29 | 0.40 | 1.40 | 0.28 | project's, at most 15 |
+| bitline development, model / transistors (ns) | 0.235 / 0.223 | 0.393 / 0.417 | 0.154 / 0.143 | 0.299 / 0.286 | 0.320 / 0.319 | project's, error at most 25 % |
+| leakage at rest, model / settled transistors (nA) | 0.469 / 0.472 | 0.135 / 0.141 | 15.76 / 15.78 | 0.111 / 0.118 | 3.19 / 3.12 | project's, error at most 25 % |
 
-The bitline-development equation is the model's weakest part: 1.6 to 10.7 % (ff) from the
-transistors; its attempts are recorded in `doc/failures.md`. These development figures are from the
-CI run of 4bce3c3, which corrected the model bench's cell current at half wordline; every other
-figure of the model is the same in both runs. The model's leakage is the settled standby, reached
-some 10 us after the clock stops. The standby bench measures at 2 us, when the macro still draws about
-1 nA more: 4.56 against 3.53 nA at tt.
+The model's energy per access is
 
-Each term of a read at ff (pJ), against the plan's budget line plus its 10 % short-circuit allowance:
+    E_read  = 16 E_local + 4 E_sel + E_row + sum E_sense + E_ctl,read  + E_pins + V I_leak T
+    E_write = 16 E_local + 4 E_sel + E_row + 4 E_drive  + E_ctl,write + E_pins + V I_leak T
+    E_pins  = sum_k n_A,k E_a,k + n_D E_d + r E_ce,rise + f E_ce,fall + b (select-line terms)
 
-| term | ff | budget |
-|---|---|---|
-| 16 E_local | 0.672 | 0.726 |
-| 4 E_sel | 0.513 | 0.682 |
-| E_row | 0.294 | 0.583 |
-| sense, latch and Q (half the bits toggling) plus E_ctl,read | 1.776 | 1.98 |
-| 4 E_drive (write) | 0.365 | 0.44 |
-| dynamic read | 3.492 | 3.96 |
-| V I_leak T | 0.0038 | 0.50 |
+where n_A,k and n_D count the address and data bits that changed since the last access, r and f are
+1 when CE rose before the access or fell after it, and b is 1 for an access back to back with the
+last (its select lines move only where the mux position, segment or predecode changed).
 
-Leakage at rest at tt and ff (nA):
+Each term of the worst read at ff (pJ), against the energy budget's line plus its 10 % short-circuit
+allowance:
+
+| term | ff | budget | |
+|---|---|---|---|
+| 16 E_local | 0.714 | 0.726 | met |
+| 4 E_sel | 0.518 | 0.682 | met |
+| E_row (with the address bits and CE on the row decoder) | 0.637 | 0.583 | open |
+| sense, latch and Q (half the bits toggling), E_ctl,read and CE's edges on the control | 2.624 | 1.98 | open |
+| 4 E_drive (write) | 0.356 | 0.44 | met |
+| dynamic read | 4.733 | 3.96 | open |
+| V I_leak T | 0.0031 | 0.50 | met |
+
+The three open lines were met by the read of one word back to back (the last landing: 0.294, 1.776 and
+3.492 pJ); on the worst access the address bits (0.24 pJ) and CE's rise and fall (0.89 pJ) exceed
+them. The periphery's energy diet (line drivers and buffer chains sized for the 25 ns phases) is the
+planned fix; until then they stand in `signoff/pending`.
+
+Leakage at rest at tt and ff (nA, settled, the model bench's block runs):
 
 | block | tt | ff | budget tt / ff |
 |---|---|---|---|
-| 256 cells | 2.74 | 16.1 | 30 / 1300 |
-| periphery | 0.81 | 3.07 | 70 / 1200 |
+| 256 cells | 0.442 | 13.6 | 30 / 1300 |
+| periphery | 0.027 | 2.20 | 70 / 1200 |
 
-### Controller
+### Cells and slice alone
+
+From the CI run, `signoff/cavsel_bitcell.toml` and `signoff/cavsel_colslice.toml`, extracted:
+
+| figure | tt | ss | ff | sf | fs | row |
+|---|---|---|---|---|---|---|
+| cell read current into a precharged line, seven cells as load (uA) | 144.4 | 97.0 | | | 84.2 | at least 20 |
+| slice: SAE to Q reading its own cell (ns) | 0.650 | 1.031 | 0.499 | 0.880 | 0.892 | at most 1.5 |
+| slice: systematic offset, the slice reading its own cells (mV) | 1.39 | 2.98 | 2.49 | 3.18 | 2.43 | at most 6 |
+
+## 6. Controller
 
 From the CI run:
 - **Flow:** the stock OpenROAD flow (sky130hd) gives 0 routing, DRC, antenna and electrical violations.
-- **Slack:** the worst setup and hold slack with a 5 % derate is 0.125 ns at the slow corner and
-  0.058 ns at the fast corner (hold, the synchronised reset). The die is 52.5 um square.
-- **DR-2:** in the routed netlist with the kit's cell and wire delays (SDF, both corners), 0 of 4358
-  pulses on the macro inputs are shorter than half a cycle. Every macro input is driven by a flop
-  through a buf_2.
-- **Logic bench around the model:** 93650 checks, 0 failures, 0 outputs unknown after reset.
+- **Slack:** the worst setup and hold slack with a 5 % derate is 0.190 ns at the slow corner and
+  0.080 ns at the fast corner (hold).
+- **DR-2:** in the routed netlist with the kit's cell and wire delays (SDF, both corners), 0 of 4442
+  pulses on the macro inputs are shorter than half a cycle, over accesses and seven retentions a
+  corner. Every macro input, RET included, is driven by a flop through buffers only.
+- **Logic bench around the model:** 142,853 checks, 0 failures, 0 outputs unknown after reset, with
+  the clock stopped in retention and in the wake and accesses requested during the wake.
 
-## 6. Energy against access rate, and leakage against temperature (model)
+Controller pins: clk, rst_n, req, wr, addr[5:0], wdata[3:0], ret_req -> rdata[3:0], done, busy, ret_ack,
+ready; macro side A, D, CE, PCH, WLE, SAE, WE, RET <- Q.
+
+## 7. Retention mode
+
+**Scheme.** In retention the footer opens and the cells' leakage charges VSSA until the clamp's two
+diode drops (and the footer's own leakage) hold it. Every access device above a 0 node then has
+Vgs = -VSSA and every off pull-down a reverse body bias. The periphery stays on VDD with every
+wordline low and the bitlines precharged. The scheme was chosen over a lowered array supply by one
+cell's leakage by path (bench ret_paths, the CI run, ff 1.98 V 85 C, pA):
+
+| path | normal | array ground at 0.4 V (chosen) | array supply at 1.0 V, bitlines at VDD | array supply at 1.0 V, bitlines parked at it |
+|---|---|---|---|---|
+| cell supply (off pull-down, off pull-up, junctions of the nodes held high) | 39.3 | 6.47 | 15.4 | 15.4 |
+| bitline above the 0 node (access device) | 13.4 | 0.28 | 13.4 | 5.51 |
+| one cell, all | 53.0 | 7.03 (13 %) | 29.1 (55 %) | 21.2 (40 %) |
+
+A lowered supply leaves the access devices' leakage from the bitlines, and the periphery's 2.2 nA
+(14 % of standby at ff) stays in either scheme, so only the raised ground reaches the 35 % target.
+
+**Sequence.** The controller raises RET at an idle rising edge after `ret_req` rises (an access in
+flight finishes first; at an idle edge with both `req` and `ret_req`, retention wins); `ret_ack`
+follows RET; `ready` is low through retention. The clock may stop. `ret_req` falling: RET falls at
+the next rising edge (e0), the wake counts edges, and the fourth after RET fell (e4) is the first that
+can start an access (100 ns at 40 MHz, against the macro's 50 ns wake). A reset forces RET low at once.
+
+**Figures** (the CI run, extracted). At ff and fs the entry is simulated (bench ret_entry: standby,
+entry, 8 ms hold, wake and two reads); at tt, ss and sf the array ground reaches its level only over
+seconds to minutes, so the hold starts from the settled level found by DC continuation of a replica
+of the switch, clamp and 256 cells (bench retention).
+
+| figure | tt | ss | ff | sf | fs | row |
+|---|---|---|---|---|---|---|
+| settled array ground in retention (mV) | 387 | 507 | 470 | 442 | 717 | |
+| cells' voltage in retention, lowest (mV) | 1413 | 1113 | 1510 | 1178 | 903 | at least 600 |
+| retention current, VDD and VPC, settled (nA) | 0.0515 | 0.0117 | 3.62 | 0.0103 | 2.44 | |
+| standby current in the same run (nA) | 1.24 | 0.843 | 15.7 | 0.686 | 3.09 | |
+| retention over standby (%) | 4.1 | 1.4 | 23.0 | 1.5 | 79.0 | ff at most 35, tt at most 100 |
+| entry: RET rise to the array ground within 10 mV of its level (ms) | | | 0.87 | | 2.47 | |
+| wake: RET fall to the array ground within 10 mV of its level at rest (ns) | 1.12 | 1.75 | 0.90 | 1.74 | 1.43 | ss at most 50 |
+| cells changed, read errors in two reads of opposite words | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| hold noise margin at the retention level, no mismatch (mV) | 589 | 498 | 614 | 427 | 333 | at least 200 |
+
+- The retention current at ff splits into 3.11 nA on VDD and 0.52 nA on VPC. At fs the cells' floor
+  is the junction leakage of the nodes held high, which the raised ground does not reduce: 79 %.
+- At tt, ss and sf the standby figure, 1.6 to 2.0 us after a clock stop that follows two reads,
+  still holds the floating lines' settling; the retention figure is the settled one.
+- **Hold margin with mismatch** at fs, the corner with the highest retention level and the lowest
+  margin: sigma/mean 0.075 over 30 samples (row at most 0.13), bench hold_margin, which also finds the
+  level by DC continuation.
+- **Entry and exit energy** (model bench's block runs): entry 0.04 to 0.07 pJ, exit 2.4 to 3.6 pJ
+  (the footer's gate and the array ground's charge). At ff retention saves 24 nW, so it pays for
+  itself after about 0.15 ms; at tt (0.42 nA saved on the settled standby) after about 4 ms.
+- **Model:** the retention current against temperature from the model bench's block runs at -40,
+  27 and 85 C (section 8): 0.0500 nA at tt 27 C and 3.65 nA at ff 85 C against the transistors'
+  0.0515 and 3.62 nA above.
+
+## 8. Energy against access rate, and leakage against temperature (model)
 
 ![energy against rate](img/model_energy_rate.png) ![leakage against temperature](img/model_leakage_temp.png)
 
-Both plots are **model** results: `make datasheet` (`doc/datasheet.py`, points in `doc/model_curves.csv`),
-with the model bench's parameters from the CI run at each corner.
+Both plots are **model** results: `make datasheet` (`doc/datasheet.py`, points in
+`doc/model_curves.csv`), with the model bench's parameters from the CI run at each corner.
 
-- **Energy against rate:** reads of two words of inverse data, with idle cycles between them; the
-  energy per read is the model's whole account over a period. The access energy dominates down to
-  about 100 kHz. Below that, leakage over the idle time dominates: at 1 kHz a read costs 9.2 pJ at tt
-  and 41 pJ at ff. The 6 pJ limit is the energy of one 100 ns access.
-- **Known limit of the curve:** the model takes its terms from back-to-back accesses and misses the
-  global and data lines' drift over an idle gap. On transistors at 1 MHz a read costs 3.54 pJ at tt,
-  against 2.82 pJ back to back; the model gives 2.76 pJ at both, 22 % low (doc/sweeps/rate.md).
-  Below 10 MHz the curve is low by up to that much until the leakage term takes over.
-- **Leakage against temperature:** the model interpolates the logarithm of each block's leakage
-  between its block runs at -40, 27 and 85 C (the review's DR-14).
+- **Energy against rate:** reads of two words of inverse data, with idle cycles between them, so that
+  every access changes its address and CE rises and falls; the energy per read is the model's whole
+  account over a period. The access energy dominates down to about 100 kHz (3.63 pJ at tt, 4.87 pJ
+  at ff). Below that, leakage over the idle time dominates: at 1 kHz a read costs 4.46 pJ at tt and
+  35.8 pJ at ff. The 6 pJ limit is the energy of one 100 ns access.
+- **Below 10 MHz:** a read after idle cycles costs the address and CE toggling that a back-to-back
+  read does not (3.62 pJ at 1 MHz against 3.41 pJ at 10 MHz, tt); the line drift over the idle gap,
+  which an earlier text blamed, costs almost nothing (the design review's transistor runs at ff: a
+  read of the same address after 1 us idle 3.53 pJ, a read of another address 3.84 pJ). At 1 MHz on
+  transistors a read costs 3.607 pJ against the model's 3.621 (+0.4 %; `make sweeps`,
+  doc/sweeps/rate.md, 2026-12-25, on the CI run's parameters); before the model had those terms it
+  read 22 % low there.
+- **Leakage against temperature:** the model interpolates the logarithm of each block's settled
+  leakage between its block runs at -40, 27 and 85 C (the review's DR-14), RET low (standby) and RET
+  high (retention).
 
-DR-14 check (`make dr14`, doc/sweeps/leakage.md, 2026-12-24): the transistor standby bench at tt
-against the model.
-
-| temperature | transistors | model |
-|---|---|---|
-| -40 C | 4.25 nA | 3.36 nA (-21 %) |
-| 27 C | 4.50 nA | 3.56 nA (-21 %) |
-| 85 C | 6.54 nA | 6.47 nA (-1 %) |
-
-The difference at -40 and 27 C is the same 0.9 nA of settling: the bench measures 2 us after the
-stop, and the model gives the settled state. Against the settled macro the model is within 0.6 % at
-tt (the model bench). Further sweeps on transistors are in `doc/sweeps/` (make sweeps).
+DR-14 check (`make dr14`, doc/sweeps/leakage.md): the transistor standby bench at tt at -40, 27 and
+85 C against the model. The bench reads 2 us after the clock stops, when the macro still settles, so
+the settled model reads 69 % low at -40 and 27 C and 4.5 % low at 85 C; against the settled macro at
+the corner's temperature the model is within 0.7 % at tt and 6.3 % at every corner (row
+model_standby).

@@ -70,7 +70,7 @@ the cell's edges, with the drawn array that is checked as tiled.
 ## Column slice and sense block did not fit one pitch
 Cause: the bitcell came out 2.57 um wide, so four columns made a 10.28 um slice, while the sense block
 (the StrongARM's input pair as ten 1 um fingers with its dummies) is 12.0 um wide; two slices side by
-side would have overlapped by 1.72 um. Fix: the column pitch is 3.0 um (the plan's estimate), the cell's
+side would have overlapped by 1.72 um. Fix: the column pitch is 3.0 um (the first estimate), the cell's
 core centred in it; the slice is 12.0 um wide. Cost: 17% of array area and 16 x 0.43 um more wordline.
 
 ## Slice LVS: the global lines on met4 stopped short of their via3
@@ -118,7 +118,7 @@ for four slices against 4 x 0.065 in the block run). Fix: three more extracted s
 cells, hang on the control lines as their load (on supplies not counted), and the control term is
 its block's supply charge alone. Write error 2.2% at tt and 1.6% at ss (from 12.5 and 17.1%).
 
-## The write driver against the cell: E_drive 0.65 pJ at ff against the plan's 0.44 pJ line
+## The write driver against the cell: E_drive 0.65 pJ at ff against the budget's 0.44 pJ line
 Cause: with the macro's edges (the finding above), WEN rises through the interlock's series pull-up
 (two 1.26/0.25 um PMOS) into four write drivers and 8.7 fF of wire; the written cell holds its
 line low against the driver's high side until the driver's slowly rising pull-down flips it.
@@ -187,12 +187,14 @@ taken back untried further. Standing: no transistor bench's figure depends on it
 whose program ends so, checks its last read from the waveform); the rate runs end with a read
 back to back with the one before.
 
-## Model: energy per read at 1 MHz is 22% under the transistors (doc/sweeps/rate.md, tt)
-Cause: between accesses the global and data lines float, and over an idle gap they drift from the
-precharge level; the next access restores them from VPC. The model's terms come from back-to-back
-accesses. On transistors at 1 MHz a read costs 3.54 pJ against 2.82 back to back; the model gives
-2.76 at both. Open: the datasheet's energy curve is low by up to that much below 10 MHz; a term for
-the lines' drift against idle time (from a block run with a long gap) is not built.
+## Model: energy per read at 1 MHz was 22% under the transistors (doc/sweeps/rate.md, tt)
+Cause (as first read): between accesses the global and data lines float, and over an idle gap they
+drift from the precharge level; the next access restores them from VPC. The model's terms come from
+back-to-back accesses. On transistors at 1 MHz a read costs 3.54 pJ against 2.82 back to back; the
+model gave 2.76 at both. Cause (the design review's DR-20, shown since): a read after idle cycles
+pays for its address bits and CE's rise and fall, which a back-to-back read of the same word does
+not; the drift costs almost nothing. Fix: the model's address, data and CE terms (DR-20). `make
+sweeps` on the CI run of ec80ebe: transistors 3.607 pJ a read at 1 MHz, model 3.621 (+0.4 %).
 
 ## Model: the cell current at half wordline read half its value (found at the review of the change)
 Cause: the lone cell for the current with its wordline at half supply has both lines on one source;
@@ -233,7 +235,7 @@ decision becomes the other end and the step doubles outwards, up to a 72 uA read
 Cause: in a B-source expression ngspice wrote the parameter expression `{1 - hist}` in as text, so
 `{vdd} * v(win1) * {1 - hist}` read as `... * 1 - 1`. Fix: parentheses, `({1 - hist})`.
 
-## Wordline rise 1.08 ns at ss on the product's enable, over the plan's 1 ns (rowdec, schematic)
+## Wordline rise 1.08 ns at ss on the product's enable, over the budget's 1 ns (rowdec, schematic)
 Cause: the bench took the decoder's enable from a kit buf_2 (0.924 ns at ss with today's drawn
 cell); through the interlock (DR-22) WLEN rises through two series PMOS of 1.26/0.25 um, 10 to 90 %
 in 0.67 ns at ss, and the predecoder answers the slow edge late: 1.083 ns at ss (1.067 with a 0.05 ns
@@ -293,14 +295,59 @@ its window (not kept); `.options bypass=1`, 121 s and energies within 0.15 %, bu
 low (not kept); a breakpoint every 1 ns through the program, the same 144 s and figures. The pin
 events were cut from 20 to 13 (one way for each address bit, D with A0). Open.
 
-## Budget rows at ff: the worst read is over the plan's lines (model bench, ff)
-Cause: with the worst read (DR-20) each term holds what the plan's table costs for a read whose
+## Budget rows at ff: the worst read is over the energy budget's lines (model bench, ff)
+Cause: with the worst read (DR-20) each term holds what the energy budget's table costs for a read whose
 address changes: at ff term_row 0.641 pJ (budget 0.583: E_row 0.301, the six address bits 0.242,
 row predecoder B's share of CE's rise and fall 0.099), term_sense_ctl 2.587 (1.98; CE's rise and
 fall 0.891 less that share) and read_dyn 4.785 (3.96). The model is within 0.7 % of the
 transistors' worst read (4.756 pJ), so the terms are the circuit's: the address bits and CE's
-edges cost 1.13 pJ where the plan's address, column-select and switch lines give 0.89. Attempt: CE's
+edges cost 1.13 pJ where the budget's address, column-select and switch lines give 0.89. Attempt: CE's
 edges split between the row and control lines by supply (the row decoder's share to E_row); the
-rows miss either way. Open: the periphery's energy (the plan's next step). budget_local misses too,
-0.790 against 0.726, from the redrawn cell (eecdf72, met2 array ground beside the bitlines): 16
-E_local went from 0.672 to 0.790 pJ at ff and from 0.566 to 0.658 at tt on the same block runs.
+rows miss either way. Open: the periphery's energy diet; the three rows stand in signoff/pending (CI
+run of ec80ebe: 0.637, 2.62 and 4.73 pJ). budget_local missed too, 0.790 against 0.726, from the
+redrawn cell (eecdf72, met2 array ground beside the bitlines): 16 E_local went from 0.672 to 0.790 pJ
+at ff and from 0.566 to 0.658 at tt on the same block runs; met again with the narrow line (the note
+on the cell's array-ground line below).
+
+## Retention level from an operating point: every cell on its metastable point (hold_margin, retention; tt, ss)
+Cause: an operating point of the array with RET high, from .nodeset guesses of each cell's state,
+converged with both nodes of every cell at the same voltage and the array ground at 0.85 V (ss) and
+1.06 V (tt, the whole macro): with the footer open the array ground is held only by nA, Newton's
+first steps move it by volts, and a symmetric cell then has nothing to keep it on its side.
+Fix: the level by DC continuation: RET swept from 0 (footer on, array ground at VSS, the guesses
+consistent) to VDD in 25 to 32 steps, each solved from the last; in the replica, 1 GOhm from each
+storage node to its rail so that a first point taken by gmin stepping cannot leave a cell balanced.
+The benches print cells_kept and cells_changed, so a lost state is a failing figure.
+
+## Retention bench: a second analysis in one ngspice run loses the co-simulated controller (tt)
+Cause: the cold retention deck ran the replica's DC sweep and then the macro's transient in one run;
+at the second analysis d_cosim reported "mismatched XSPICE/co-simulator input counts: 6/0" and the
+host never ran. Fix: benches/retention.py, a command bench of two ngspice runs (the replica's level,
+then the macro started at it).
+
+## Hold margin: 18 s a sample under signoff, 2.7 s in plain ngspice (fs, 30 samples)
+Cause: signoff's start-up file sets ngbehavior=hsa, under which each DC point of the butterfly cost
+about 8.5 ms with sixteen groups of background cells in the circuit. Fix: eight groups of 32 cells
+(m = 32 shares a mismatch draw in a group, which widens the level's spread over samples) and 5 mV
+steps: 31 runs in 2.0 CPU-minutes.
+
+## Cell: the array ground's met2 line added 16% to the local bitline (model bench, budget_local at ff)
+Cause: the first array-ground line was as wide as the spacing rules allowed (1.47 um, 0.2 um from BL
+and BLB): 0.39 fF a cell of coupling to each bitline, BL's wiring 0.53 to 0.74 fF a cell, and
+16 E_local at ff 0.790 pJ against its line of 0.726. Fix: a 0.5 um line at the column's centre,
+0.69 um from the bitlines: 0.59 fF a cell, 16 E_local 0.714 pJ (the CI run), 0.9 Ohm a cell of
+resistance, which the C-only extraction does not see and which drops under 2 mV down a column.
+
+## Row decoder bench: 15 wordlines high in the next slot after the interlock's pull-up was widened (ss)
+Cause: the bench moved the address 1.5 ns after the wordline enable fell. With the wider series
+pull-up the enable fell 0.2 ns later (more load on the WLE input buffer's first stage, more drain
+capacitance), and each wordline still stood above half supply as the next slot began; a buffer in
+front of the pull-up made it later still (0.56 ns after WLE). In the product 75 ns pass from WLE's
+fall to the next address. Fix: the bench's enable pulse 1.5 to 5.5 ns into each 8 ns slot (2.5 ns
+before the address moves), the addressed wordline sampled 5 ns into the slot; the check itself
+unchanged (any other wordline above half supply anywhere in the slot).
+
+## Retention post: no samples in a window of a quiet hold (ret_entry, ff)
+Cause: with steps up to 20 us the transient put no point inside the 0.4 us standby window, and a
+maximum over the window's samples failed on an empty array. Fix: every window check takes the
+samples inside and the values interpolated at its two ends.
