@@ -109,7 +109,7 @@ The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run): wo
 2.01 %, worst write 0.23 to 3.57 %, cheapest read 0.28 to 1.40 %, standby against the settled macro
 0.11 to 6.34 %, bitline development 0.44 to 7.87 % (ff). The model now carries the address, data and
 CE terms of each access and the retention current against temperature; its retention current is
-within 3 % of the retention benches at tt and ff. The planted faults are all caught: fault_circuit
+within 3 % of the retention benches at tt and ff. Every planted fault is caught: fault_circuit
 (3 read errors), fault_circuit_model (the wordline driver's pull-up at minimum length: periphery
 leakage 1527 nA at ff against 1200), fault_logic (2288 failures), fault_retention (the clamp's
 upper gate on VSS: the cells lose their state at fs, cell voltage 301 mV), fault_wiring (A0 and A1
@@ -188,7 +188,7 @@ and prints the pending list.
 | `benches/hold_margin.sp`, `benches/ret_paths.sp` | the hold margin at the retention level (with the level found by DC continuation), one cell's leakage by path under three ways of retention |
 | `benches/lib/`, `benches/rtl/` | bench-side wrappers: the controller in d_cosim through kit buffers |
 | `meas/` | measurement package: energy from supply current, crossings, data checks |
-| `tests/` | pytest tests; `tests/cases/` test inputs written here (some generated, as they say); `tests/faults/` the planted faults |
+| `tests/` | pytest tests; `tests/cases/` test inputs written here (some generated, as they say); `tests/faults/` faults planted in copies by the sign-off |
 | `signoff/cavsel.toml` | the macro's sign-off configuration (kind models), including the locked limits |
 | `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` | the drawn cells (kind analog) |
 | `doc/` | the datasheet, the review table, the failures, the crossings, the model's results and sweeps (`doc/sweeps/`), the pictures and the scripts that make them (`datasheet.py`, `sweeps.py`) |
