@@ -233,6 +233,9 @@ the rest. The margin is 4.4 CPU-minutes: the next change that adds a bench must 
 (the pattern bench holds 69 of it). On two cores, two runs at once, expect about 98 minutes of
 sign-off plus 2 of build and tests, within 120.
 
+- A second CI run, on d7bc27d (the documents of this landing, the Makefile's model-params target and
+  the sweep script; no bench or circuit changed), passed in 2469 s with 191.6 CPU-minutes and gave
+  the same figures to the digit; the commit after it adds only this line.
 - The model bench, per corner at tt: block runs (with the address, data and CE events) about 64 s,
   rest runs at three temperatures 12 s, retention runs under 1 s, the whole macro's five accesses
   and 200 us of clock stop about 140 s, the model in Icarus under a second.
