@@ -103,6 +103,10 @@ cw_seg1 SEG1 VSS 3f
 cw_wlen WLEN VSS 3f
 * RET pin to the switch's first stage: about 30 um
 cw_ret RET VSS 4.5f
+* the array ground's straps: each segment's 16 column lines (met2, drawn in the cells) end at the
+* array's outer edge (the slices between the segments carry no VSSA), joined there by a 48 um strap,
+* and the two straps joined down the array's side to the footer (about 120 um): 216 um, 32 fF
+cw_vssa VSSA VSS 32f
 cw_cet CET VSS 3f
 cw_a4 A4T VSS 3f
 cw_a5 A5T VSS 3f

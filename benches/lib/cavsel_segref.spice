@@ -78,6 +78,8 @@ cw_sae SAEI VSS 8.7f
 cw_wen WEN VSS 8.7f
 cw_wlen WLEN VSS 3f
 cw_ret RET VSS 4.5f
+* the array ground's straps, as in the macro
+cw_vssa VSSA VSS 32f
 cw_cet CET VSS 3f
 cw_a4 A4T VSS 3f
 cw_a5 A5T VSS 3f

@@ -25,6 +25,8 @@ cw_ret RET 0 4.5f
 xsw RET VSSW VDDW 0 cavsel_retsw
 xcl VSSW 0 cavsel_retclamp
 vam VSSA VSSW 0
+* the array ground's straps to the switch, as in the macro
+cw_vssa VSSA 0 32f
 xa0 VLB VLB 0 VDDA 0 VSSA cavsel_bitcell m=128
 xa1 VLB VLB 0 VDDA 0 VSSA cavsel_bitcell m=128
 .nodeset v(xa0.q)=0 v(xa0.qb)={vdd} v(xa1.q)={vdd} v(xa1.qb)=0
