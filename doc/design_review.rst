@@ -8,7 +8,7 @@ mode, the energy diet and the drawn macro (DR-25 to DR-29); three cases of a sec
 first design (which read it against the specification; nothing was simulated for it); and the
 findings of this project's own benches. Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, its result and the run that made it. "The CI run"
-is ``.ci/run`` of commit ec80ebe on a fresh clone with an empty HOME (2026-12-25); every figure it
+is ``.ci/run`` of commit 6e517d5 on a fresh clone with an empty HOME (2026-12-25); every figure it
 gives is from the macro with the drawn cell and slice extracted (C only) and every other leaf from
 its schematic, unless the row says otherwise. Rows not met stand in ``signoff/pending``; rows whose
 part comes with later work say so.
@@ -111,8 +111,8 @@ part comes with later work say so.
        in this landing the segment bench reads once from settled lines, and the bench host's bridges
        show the macro at rest to the operating point (less gmin stepping)
      - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
-     - 195.6 CPU-minutes for the three configurations' sign-off, .ci/run 2535 s on 8 cores, 5 runs
-       at once; about 100 minutes expected on two cores
+     - 187.7 CPU-minutes for the three configurations' sign-off, .ci/run 2412 s on 8 cores, 5 runs
+       at once; about 95 minutes expected on two cores
      - the CI run
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious
@@ -161,7 +161,8 @@ part comes with later work say so.
      - -69 % at -40 and 27 C, -4.5 % at 85 C: the bench reads 2 us after the clock stops, when the
        macro still settles by about 1 nA at tt; against the settled macro (180 to 200 us, model
        bench) the model is within 0.7 % at tt and 6.3 % at every corner
-     - make dr14, 2026-12-25, on the CI run's parameters
+     - make dr14, 2026-12-25, on the parameters of the CI run of ec80ebe (before the 32 fF strap
+       load; no model parameter moved by more than 1 %)
    * - DR-15 Sense-amplifier kickback onto the selected line (low)
      - low
      - none needed
@@ -288,7 +289,7 @@ part comes with later work say so.
        the switch, clamp and cells (RET swept from 0 to VDD, each point from the last)
      - benches ret_entry (ff, fs: entry_us, settled ret_na, drift of the array ground under 2 mV over
        the window or no figure) and retention (tt, ss, sf)
-     - entry 0.87 ms at ff, 2.47 ms at fs; the array ground moved 0.001 mV or less over each hold
+     - entry 0.88 ms at ff, 2.52 ms at fs; the array ground moved 0.002 mV or less over each hold
        window; 0 cells changed, 0 read errors at every corner
      - the CI run
    * - DR-29 Hold margin criterion too loose for 256 bits

@@ -39,7 +39,7 @@ off in normal operation; its level at every corner is a DC solution that the ret
 ## Results
 
 From the CI run of this landing (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit
-ec80ebe; `signoff run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 76 of 79 rows met, the three open rows
+6e517d5; `signoff run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 76 of 79 rows met, the three open rows
 in `signoff/pending`; `signoff/cavsel_bitcell.toml` and `signoff/cavsel_colslice.toml`: SIGNOFF PASS;
 the five faults of the macro's configuration and the cell's layout fault caught). "Extracted" means the
 macro with the drawn bitcell (all 256) and the drawn column slice (all four) extracted from their
@@ -82,7 +82,7 @@ there):
 | ret_current_ff: settled retention current over the same run's standby | at most 35 % | 23.0 % (3.62 against 15.7 nA) | ff |
 | ret_current_tt | at most 100 % | 4.1 % (0.0515 against 1.24 nA) | tt |
 | switch_drop: the array ground in the worst write | at most 10 mV | 4.19 mV | ss (10.8 mV at ff, no row) |
-| wake: RET's fall to the array ground within 10 mV of rest | at most 50 ns | 1.75 ns | ss |
+| wake: RET's fall to the array ground within 10 mV of rest | at most 50 ns | 1.76 ns | ss |
 | ret_cell_voltage_*, retention_cell_voltage: the cells' voltage in retention | at least 600 mV | 903 mV | fs |
 | ret_cells_*, ret_reads_*: cells changed, read errors in two reads of opposite words | 0, 0 | 0, 0 | all five |
 | retention_hold_margin: hold noise margin at the retention level | at least 200 mV | 333 mV | fs |
@@ -92,9 +92,9 @@ there):
 The scheme was chosen by one cell's leakage by path at ff (bench ret_paths): with the array ground
 raised to 0.4 V a cell leaks 13 % of its normal 53 pA (the access device above its 0 node falls from
 13.4 to 0.28 pA); a lowered array supply of 1.0 V leaves 55 %, or 40 % with the bitlines parked at
-it, and the periphery's 2.2 nA (14 % of standby at ff) stays in either. The entry takes 0.87 ms at ff
-and 2.47 ms at fs; at fs the retention current is 79 % of standby (the junctions of the nodes held
-high are the cells' floor there). Entry costs 0.04 to 0.07 pJ and exit 2.4 to 3.6 pJ (the model
+it, and the periphery's 2.2 nA (14 % of standby at ff) stays in either. The entry takes 0.88 ms at ff
+and 2.52 ms at fs; at fs the retention current is 79 % of standby (the junctions of the nodes held
+high are the cells' floor there). Entry costs 0.04 to 0.07 pJ and exit 2.5 to 3.6 pJ (the model
 bench's block runs): at ff retention pays for itself after about 0.15 ms.
 
 Open in `signoff/pending` (three rows of the project, none of the specification): the energy
@@ -107,7 +107,7 @@ their fix.
 
 The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run): worst read error 0.25 to
 2.01 %, worst write 0.23 to 3.57 %, cheapest read 0.28 to 1.40 %, standby against the settled macro
-0.11 to 6.34 %, bitline development 0.44 to 7.87 % (ff). The model now carries the address, data and
+0.11 to 6.34 %, bitline development 0.44 to 7.93 % (ff). The model now carries the address, data and
 CE terms of each access and the retention current against temperature; its retention current is
 within 3 % of the retention benches at tt and ff. Every planted fault is caught: fault_circuit
 (3 read errors), fault_circuit_model (the wordline driver's pull-up at minimum length: periphery
@@ -195,47 +195,48 @@ and prints the pending list.
 
 ## Run notes
 
-From the CI run of ec80ebe on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
-runs at once, nothing else running on the machine): passed in 2535 s (42.3 min). CPU-minutes per
+From the CI run of 6e517d5 on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
+runs at once, nothing else running on the machine): passed in 2412 s (40.2 min). CPU-minutes per
 bench, from its run folders' times (each run's first file to its last; the faults' runs under
-`faults/*`), against the last landing's run of 4bce3c3 where a figure of it was recorded (its
-bf11ae4 run's per-bench table, in brackets the totals of 4bce3c3):
+`faults/*`), against the last landing's run of bf11ae4 (whose totals, over three runs, were 175.7,
+178.9 and 194.6):
 
 | bench | runs | CPU-min | longest run, min | last landing (bf11ae4) |
 |---|---|---|---|---|
-| pattern | 5 | 69.1 | 14.4 | 74.2 |
-| segment (one settled read a macro, was two reads) | 5 | 22.5 | 6.3 | 30.3 |
-| model (five accesses, address and CE terms, retention runs) | 5 | 18.7 | 4.3 | 15.2 |
-| access (five accesses, was three) | 5 | 14.2 | 3.1 | 8.8 |
-| rowdec (enable through the interlock) | 5 | 13.3 | 3.2 | 9.3 |
-| reset_phase | 2 | 11.0 | 5.6 | 10.6 |
-| retention (new; tt, ss, sf) | 3 | 7.1 | 2.6 | |
-| ret_entry (new; ff, fs, 8 ms holds) | 2 | 4.8 | 2.5 | |
-| average (the wiring check folded in) | 1 | 3.6 | 3.6 | 3.7 |
-| fault_wiring (the average bench at tt) | 1 | 3.7 | 3.7 | |
-| fault_circuit_model (the model bench at ff) | 1 | 3.6 | 3.6 | 2.6 |
-| sa_offset (on its real lines) | 100 | 3.4 | 0.04 | 3.6 |
-| write_margin | 31 | 3.2 | 0.4 | 4.2 |
+| pattern | 5 | 68.1 | 14.1 | 74.2 |
+| segment (one settled read a macro, was two reads) | 5 | 22.7 | 6.6 | 30.3 |
+| model (five accesses, address and CE terms, retention runs) | 5 | 18.0 | 4.2 | 15.2 |
+| access (five accesses, was three) | 5 | 13.8 | 3.1 | 8.8 |
+| rowdec (enable through the interlock) | 5 | 12.1 | 2.7 | 9.3 |
+| reset_phase | 2 | 10.6 | 5.4 | 10.6 |
+| retention (new; tt, ss, sf) | 3 | 6.5 | 2.4 | |
+| ret_entry (new; ff, fs, 8 ms holds) | 2 | 4.5 | 2.4 | |
+| average (the wiring check folded in) | 1 | 3.4 | 3.4 | 3.7 |
+| fault_wiring (the average bench at tt) | 1 | 3.3 | 3.3 | |
+| fault_circuit_model (the model bench at ff) | 1 | 3.2 | 3.2 | 2.6 |
+| sa_offset (on its real lines) | 100 | 3.3 | 0.04 | 3.6 |
+| write_margin | 31 | 2.8 | 0.3 | 4.2 |
 | bitline | 1 | 2.8 | 2.8 | 2.8 |
-| standby | 2 | 2.6 | 1.3 | 2.7 |
-| clockstop | 1 | 2.5 | 2.5 | 2.4 |
-| hold_margin (new) | 35 | 1.4 | 0.04 | |
+| clockstop | 1 | 2.6 | 2.6 | 2.4 |
+| standby | 2 | 2.4 | 1.3 | 2.7 |
+| hold_margin (new) | 35 | 1.3 | 0.05 | |
 | flow (one thread) | 1 | 1.3 | 1.3 | 1.9 |
 | cell_margin, sa_delay, leak_um, logic, ret_paths, fault_circuit, fault_logic, fault_retention | 50 | 1.4 | 0.2 | 0.9 |
-| signoff/cavsel_colslice.toml (its offset bench on drawn cells), signoff/cavsel_bitcell.toml | 13 | 5.5 | 1.3 | 2.6 |
+| signoff/cavsel_colslice.toml (its offset bench on drawn cells), signoff/cavsel_bitcell.toml | 13 | 3.8 | 0.7 | 2.6 |
 
-Sum: 195.6 CPU-minutes against the budget of 200 (the last landing's three runs: 175.7, 178.9 and
-194.6). What paid for the new work: the segment bench reads once from settled lines (-7.8), and the
-bench host's bridges show the macro at rest to the operating point (an operating point at vdd/2 on
-every pin took gmin stepping: the segment bench's operating point at tt fell from 4.1 to 2.9
-minutes); the new retention, hold-margin and wiring runs and the longer access and model runs added
-the rest. The margin is 4.4 CPU-minutes: the next change that adds a bench must take time off first
-(the pattern bench holds 69 of it). On two cores, two runs at once, expect about 98 minutes of
+Sum: 187.7 CPU-minutes against the budget of 200. What paid for the new work: the segment bench reads
+once from settled lines (-7.6), and the bench host's bridges show the macro at rest to the operating
+point (an operating point at vdd/2 on every pin took gmin stepping: the segment bench's operating
+point at tt fell from 4.1 to 2.9 minutes); the new retention, hold-margin and wiring runs and the
+longer access and model runs added the rest. Two earlier runs of this landing's decks, before the
+array ground's strap load was added, took 195.6 (ec80ebe, 2535 s) and 191.6 CPU-minutes (d7bc27d,
+2469 s): the margin is 4 to 12 CPU-minutes, and the next change that adds a bench must take time off
+first (the pattern bench holds 68 of it). On two cores, two runs at once, expect about 95 minutes of
 sign-off plus 2 of build and tests, within 120.
 
-- A second CI run, on d7bc27d (the documents of this landing, the Makefile's model-params target and
-  the sweep script; no bench or circuit changed), passed in 2469 s with 191.6 CPU-minutes and gave
-  the same figures to the digit; the commit after it adds only this line.
+- Those two earlier runs gave the same figures as this one but for the entry times (0.87 and 2.47 ms
+  at ff and fs) and changes under 1 % elsewhere; the strap load (32 fF on the array ground) moved the
+  entry by 2 %.
 - The model bench, per corner at tt: block runs (with the address, data and CE events) about 64 s,
   rest runs at three temperatures 12 s, retention runs under 1 s, the whole macro's five accesses
   and 200 us of clock stop about 140 s, the model in Icarus under a second.
@@ -243,5 +244,6 @@ sign-off plus 2 of build and tests, within 120.
   (the array ground moved less than 0.001 mV over the last 1.6 ms at both).
 - The flow: synthesis to routed GDS, the KLayout DRC, timing at two corners and the DR-2 gate-level
   runs at two corners on one thread in 1.3 minutes.
-- Sweeps outside CI (`make dr14`, `make sweeps`, run on the CI run's model parameters, 2026-12-25):
-  `doc/sweeps/`.
+- Sweeps outside CI (`make dr14`, `make sweeps`, 2026-12-25, on the model parameters of the CI run of
+  ec80ebe; the strap load moved none of them by more than 1 %): `doc/sweeps/`. The datasheet's model
+  curves are drawn from this run's parameters.

@@ -4,7 +4,7 @@ Preliminary. Every figure names the run that made it and says what it was simula
 **extracted** (the macro with its drawn 6T cells and column slices extracted from their layouts,
 capacitance only; the row decoder, control and retention switch and clamp from their schematics),
 **schematic** (a leaf from its schematic alone), or **model** (the real-number model
-`rtl/cavsel_model.sv` alone). "The CI run" is `.ci/run` of commit ec80ebe on a fresh clone with an
+`rtl/cavsel_model.sv` alone). "The CI run" is `.ci/run` of commit 6e517d5 on a fresh clone with an
 empty HOME (2026-12-25): SIGNOFF PASS on the cell and slice configurations, SIGNOFF OPEN on the
 macro's, whose three open rows (the energy budget's lines for the row, control and dynamic terms at
 ff) stand in `signoff/pending`.
@@ -141,7 +141,7 @@ read). Energy counts VDD and VPC of the macro only.
 | worst read energy (pJ) | 3.781 | 3.012 | 4.752 | 2.917 | 3.192 | 6 |
 | worst write energy (pJ) | 3.104 | 2.502 | 3.978 | 2.434 | 2.612 | 8 |
 | cheapest read energy (pJ) | 2.461 | 1.968 | 3.110 | 1.887 | 2.112 | |
-| SAE to Q, worst read (ns) | 1.118 | 1.751 | 0.825 | 1.593 | 1.435 | 5 |
+| SAE to Q, worst read (ns) | 1.119 | 1.751 | 0.825 | 1.593 | 1.435 | 5 |
 | sense amplifier's high input, lowest after SAE (mV) | | 1162.8 | 1362.7 | | | project's, at least 810 |
 | array ground in the worst write / read (mV) | 6.9 / 9.1 | 4.2 / 6.0 | 10.8 / 14.1 | 4.3 / 5.4 | 6.9 / 8.6 | project's: write at ss, at most 10 |
 
@@ -190,7 +190,7 @@ The model bench (`benches/model.py`, the CI run) at each corner:
 | worst write, model / transistors (pJ) | 3.082 / 3.095 | 2.401 / 2.490 | 3.922 / 3.951 | 2.373 / 2.427 | 2.619 / 2.613 | |
 | write error (%) | 0.42 | 3.57 | 0.75 | 2.23 | 0.23 | project's, at most 15 |
 | cheapest read error (%) | 0.61 | 0.29 | 0.40 | 1.40 | 0.28 | project's, at most 15 |
-| bitline development, model / transistors (ns) | 0.235 / 0.223 | 0.393 / 0.417 | 0.154 / 0.143 | 0.299 / 0.286 | 0.320 / 0.319 | project's, error at most 25 % |
+| bitline development, model / transistors (ns) | 0.235 / 0.223 | 0.393 / 0.417 | 0.154 / 0.142 | 0.299 / 0.286 | 0.320 / 0.319 | project's, error at most 25 % |
 | leakage at rest, model / settled transistors (nA) | 0.469 / 0.472 | 0.135 / 0.141 | 15.76 / 15.78 | 0.111 / 0.118 | 3.19 / 3.12 | project's, error at most 25 % |
 
 The model's energy per access is
@@ -288,8 +288,8 @@ of the switch, clamp and 256 cells (bench retention).
 | retention current, VDD and VPC, settled (nA) | 0.0515 | 0.0117 | 3.62 | 0.0103 | 2.44 | |
 | standby current in the same run (nA) | 1.24 | 0.843 | 15.7 | 0.686 | 3.09 | |
 | retention over standby (%) | 4.1 | 1.4 | 23.0 | 1.5 | 79.0 | ff at most 35, tt at most 100 |
-| entry: RET rise to the array ground within 10 mV of its level (ms) | | | 0.87 | | 2.47 | |
-| wake: RET fall to the array ground within 10 mV of its level at rest (ns) | 1.12 | 1.75 | 0.90 | 1.74 | 1.43 | ss at most 50 |
+| entry: RET rise to the array ground within 10 mV of its level (ms) | | | 0.88 | | 2.52 | |
+| wake: RET fall to the array ground within 10 mV of its level at rest (ns) | 1.12 | 1.76 | 0.90 | 1.74 | 1.44 | ss at most 50 |
 | cells changed, read errors in two reads of opposite words | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 | hold noise margin at the retention level, no mismatch (mV) | 589 | 498 | 614 | 427 | 333 | at least 200 |
 
@@ -300,7 +300,7 @@ of the switch, clamp and 256 cells (bench retention).
 - **Hold margin with mismatch** at fs, the corner with the highest retention level and the lowest
   margin: sigma/mean 0.075 over 30 samples (row at most 0.13), bench hold_margin, which also finds the
   level by DC continuation.
-- **Entry and exit energy** (model bench's block runs): entry 0.04 to 0.07 pJ, exit 2.4 to 3.6 pJ
+- **Entry and exit energy** (model bench's block runs): entry 0.04 to 0.07 pJ, exit 2.5 to 3.6 pJ
   (the footer's gate and the array ground's charge). At ff retention saves 24 nW, so it pays for
   itself after about 0.15 ms; at tt (0.42 nA saved on the settled standby) after about 4 ms.
 - **Model:** the retention current against temperature from the model bench's block runs at -40,
@@ -324,13 +324,15 @@ Both plots are **model** results: `make datasheet` (`doc/datasheet.py`, points i
   which an earlier text blamed, costs almost nothing (the design review's transistor runs at ff: a
   read of the same address after 1 us idle 3.53 pJ, a read of another address 3.84 pJ). At 1 MHz on
   transistors a read costs 3.607 pJ against the model's 3.621 (+0.4 %; `make sweeps`,
-  doc/sweeps/rate.md, 2026-12-25, on the CI run's parameters); before the model had those terms it
+  doc/sweeps/rate.md, 2026-12-25, on the parameters of the CI run of ec80ebe, the same decks
+  before the array ground's strap load, which moved no model parameter by more than 1 %); before the model had those terms it
   read 22 % low there.
 - **Leakage against temperature:** the model interpolates the logarithm of each block's settled
   leakage between its block runs at -40, 27 and 85 C (the review's DR-14), RET low (standby) and RET
   high (retention).
 
-DR-14 check (`make dr14`, doc/sweeps/leakage.md): the transistor standby bench at tt at -40, 27 and
+DR-14 check (`make dr14`, doc/sweeps/leakage.md, on the parameters of the CI run of ec80ebe): the
+transistor standby bench at tt at -40, 27 and
 85 C against the model. The bench reads 2 us after the clock stops, when the macro still settles, so
 the settled model reads 69 % low at -40 and 27 C and 4.5 % low at 85 C; against the settled macro at
 the corner's temperature the model is within 0.7 % at tt and 6.3 % at every corner (row

@@ -304,7 +304,7 @@ transistors' worst read (4.756 pJ), so the terms are the circuit's: the address 
 edges cost 1.13 pJ where the budget's address, column-select and switch lines give 0.89. Attempt: CE's
 edges split between the row and control lines by supply (the row decoder's share to E_row); the
 rows miss either way. Open: the periphery's energy diet; the three rows stand in signoff/pending (CI
-run of ec80ebe: 0.637, 2.62 and 4.73 pJ). budget_local missed too, 0.790 against 0.726, from the
+run of 6e517d5: 0.637, 2.62 and 4.73 pJ). budget_local missed too, 0.790 against 0.726, from the
 redrawn cell (eecdf72, met2 array ground beside the bitlines): 16 E_local went from 0.672 to 0.790 pJ
 at ff and from 0.566 to 0.658 at tt on the same block runs; met again with the narrow line (the note
 on the cell's array-ground line below).
