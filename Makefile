@@ -117,6 +117,10 @@ build/gds/%.gds: layout/%.tcl | build/gds build/mag
 
 # the slice places the sense block, which its script loads from build/mag
 build/gds/cavsel_colslice.gds: build/gds/cavsel_sense.gds
+# the array places the cell and takes the height of its gap from the slice; the core places both
+build/gds/cavsel_array.gds: build/gds/cavsel_bitcell.gds
+build/gds/cavsel_array.gds: build/gds/cavsel_colslice.gds
+build/gds/cavsel_core.gds: build/gds/cavsel_array.gds build/gds/cavsel_colslice.gds
 
 build/gds build/mag:
 	mkdir -p $@

@@ -6,7 +6,9 @@ load cavsel_bitcell
 # gate. Met2 runs edge to edge: BL and BLB at the sides, and at the centre the array ground
 # VSSA (the pull-downs' sources, raised in retention); the p-tap alone is on the VSS rail. Tiling:
 # columns repeat at cell_w unmirrored; rows mirror about the horizontal edges (VSS rail and p-tap
-# shared below, VDD rail, n-tap and n-well above).
+# shared below, VDD rail, n-tap and n-well above). Both taps and their implants run to the left and
+# right edges, so neighbours' taps merge into one strip. What crosses the left and right edges: the
+# VDD and VSS rails, WL (met1) and the n-well (VDD); VSSA crosses only the top and bottom edges.
 # Coordinates in um on the 5 nm grid; x is left-right symmetric except the cross-coupling pads.
 box -2um -2um 6um 6um
 erase *
@@ -61,15 +63,17 @@ r  ndc [expr {$c - 0.085}] 1.17 [expr {$c + 0.085}] 1.34
 r  pdiff 0.51 2.69 [expr {$Wc - 0.51}] 3.11
 rr pdc 0.57 2.815 0.74 2.985
 r  pdc [expr {$c - 0.085}] 2.815 [expr {$c + 0.085}] 2.985
-re nwell 0 2.2 $W [expr {$H + 0.18}]
+re nwell -0.18 2.2 [expr {$W + 0.18}] [expr {$H + 0.18}]
 
 # --- taps: p-tap strip on the bottom edge, n-tap strip on the top edge (0.27 from the PMOS gates,
-# diff/tap.3), 0.18 inside the n-well at the sides; the n-well runs 0.18 past the top edge into the
-# mirrored row; one contact each at the centre, 0.095 inside the edge so that the mirrored row's
-# contacts, li and mcon keep 0.19 from them (mcon.2)
+# diff/tap.3), both edge to edge: the n-tap inset 0.18 from the sides left its implant 0.11 from the
+# next column's (nsdm.1, 0.38), so the n-well runs 0.18 past the sides (its enclosure of the tap,
+# shared with the neighbour's) and past the top edge into the mirrored row; one contact each at the
+# centre, 0.095 inside the edge so that the mirrored row's contacts, li and mcon keep 0.19 from them
+# (mcon.2)
 re psd 0 0 $W 0.27
 r  psc [expr {$c - 0.085}] 0.095 [expr {$c + 0.085}] 0.265
-re nsd 0.18 [expr {$H - 0.27}] [expr {$W - 0.18}] $H
+re nsd 0 [expr {$H - 0.27}] $W $H
 r  nsc [expr {$c - 0.085}] [expr {$H - 0.265}] [expr {$c + 0.085}] [expr {$H - 0.095}]
 
 # --- VSS and VDD: the p-tap's li (li.6 area) to the VSS rail; li from the PMOS source contact to

@@ -1,4 +1,6 @@
 * Cells: the pull-down sources on VSSA, the array ground (the retention switch and clamp hold it), bodies on VSS.
+* The LVS schematic of the drawn array (layout/cavsel_array.tcl): its extracted netlist is flat, so a
+* cell's node xs0/xr3/xc5/q is xs0_xr3_xc5_q there.
 * One row: a wordline across 16 cells.
 .subckt cavsel_arow WL BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDD VSS VSSA

@@ -351,3 +351,34 @@ unchanged (any other wordline above half supply anywhere in the slot).
 Cause: with steps up to 20 us the transient put no point inside the 0.4 us standby window, and a
 maximum over the window's samples failed on an empty array. Fix: every window check takes the
 samples inside and the values interpolated at its two ends.
+
+## Bitcell tile: nsdm.1 at every column boundary (the kit's KLayout deck, tile of the drawn cell)
+Cause: the n-tap strip stood 0.18 um inside the cell's sides (its n-well enclosure inside the cell),
+so the n-implants of neighbouring columns stood 0.11 um apart (nsdm.1 is 0.38): 16 violations in a
+3 x 4 tile (columns unmirrored at 3.00 um, rows mirrored at 3.65 um), 2026-12-25. Fix: the n-tap
+runs edge to edge like the p-tap, and the n-well 0.18 um past both sides, where it overlaps the
+neighbour's; devices, ports and wiring unchanged. The same tile: 0 violations; the cell's read
+current 84.159 uA at fs as before (its configuration SIGNOFF PASS, the layout fault caught); its
+extracted wiring moves only between VDD and VSS (+0.067 fF between them, from the n-well). The
+16 x 16 array and the array with the four slices in its gap are clean in the kit's deck and Magic's
+full rules (signoff/cavsel_array.toml). This closes what stood open in the note "Bitcell: contacts
+and taps under the logic rules".
+
+## Aggressor read: the physical checkerboard is the quiet pattern for unmirrored columns (extracted array, ss)
+Cause: the columns repeat unmirrored, so each column's BLB lies beside the next column's BL (1.48 fF
+over a segment, 0.185 fF a cell). On the checkerboard the two lines at every column boundary move
+together: at one boundary both stay high, at the other both fall, so the coupling neither loads the
+falling line nor pulls down the high one. With every cell of the read row at one value, each
+boundary has a falling line beside a high one. The aggressor bench's deck on the sign-off's run
+folder (plain ngspice, ss), slowest development to 120 mV and smallest |DL - DLB| at SAE: on the
+checkerboard 0.261 ns and 1425 mV; every cell at 0, 0.317 ns and 1356 mV; rows of one value each
+(cell (r, k) at r mod 2, row 3 read at mux position 1, then row 4 at position 2, Q right in both),
+0.318 ns and 1358 mV. Fix: the review's checkerboard keeps its rows (benches/aggressor.sp), and a
+second deck reads the pattern that stresses this array, rows of one value each (22 % slower
+development), with two opposite words and a development row of its own (benches/aggressor_rows.sp,
+at most the specification's 1.5 ns).
+
+## Aggressor bench: a loop variable before a dot read as a longer name (ngspice control block)
+Cause: in `foreach b 0 1 2 3`, `v(xb$b.dl)` is read as the variable `b.dl`, which does not exist, so
+every difference measure failed and the minimum kept its start value. Fix: the four differences
+named one by one (dd0 to dd3), the loop over those names.
