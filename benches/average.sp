@@ -35,10 +35,10 @@ shell cp $ROOT/tests/cases/average.prog average.prog
 * only what the post needs: supplies, PCH, done, rdata, Q, and the written words' cells
 save v(fin) v(done) v(vdd) i(vdd) i(vpc) v(xtb.pch) v(rd0) v(rd1) v(rd2) v(rd3)
 save v(xtb.q0) v(xtb.q1) v(xtb.q2) v(xtb.q3)
-save v(xtb.xdut.xarr.xs1.xr6.xc0.q) v(xtb.xdut.xarr.xs1.xr6.xc4.q) v(xtb.xdut.xarr.xs1.xr6.xc8.q) v(xtb.xdut.xarr.xs1.xr6.xc12.q)
-save v(xtb.xdut.xarr.xs1.xr1.xc2.q) v(xtb.xdut.xarr.xs1.xr1.xc6.q) v(xtb.xdut.xarr.xs1.xr1.xc10.q) v(xtb.xdut.xarr.xs1.xr1.xc14.q)
-save v(xtb.xdut.xarr.xs0.xr5.xc1.q) v(xtb.xdut.xarr.xs0.xr5.xc5.q) v(xtb.xdut.xarr.xs0.xr5.xc9.q) v(xtb.xdut.xarr.xs0.xr5.xc13.q)
-save v(xtb.xdut.xarr.xs1.xr2.xc2.q) v(xtb.xdut.xarr.xs1.xr2.xc6.q) v(xtb.xdut.xarr.xs1.xr2.xc10.q) v(xtb.xdut.xarr.xs1.xr2.xc14.q)
+save v(xtb.xdut.xarr.xs1_xr6_xc0_q) v(xtb.xdut.xarr.xs1_xr6_xc4_q) v(xtb.xdut.xarr.xs1_xr6_xc8_q) v(xtb.xdut.xarr.xs1_xr6_xc12_q)
+save v(xtb.xdut.xarr.xs1_xr1_xc2_q) v(xtb.xdut.xarr.xs1_xr1_xc6_q) v(xtb.xdut.xarr.xs1_xr1_xc10_q) v(xtb.xdut.xarr.xs1_xr1_xc14_q)
+save v(xtb.xdut.xarr.xs0_xr5_xc1_q) v(xtb.xdut.xarr.xs0_xr5_xc5_q) v(xtb.xdut.xarr.xs0_xr5_xc9_q) v(xtb.xdut.xarr.xs0_xr5_xc13_q)
+save v(xtb.xdut.xarr.xs1_xr2_xc2_q) v(xtb.xdut.xarr.xs1_xr2_xc6_q) v(xtb.xdut.xarr.xs1_xr2_xc10_q) v(xtb.xdut.xarr.xs1_xr2_xc14_q)
 tran 0.1n 1000n 0 1n
 if vecmax(v(fin)) < 0.5*v(vdd)[0]
   echo "ERROR: FIN never rose: the program did not finish"

@@ -75,12 +75,12 @@ save v(fin) v(busy) v(vdd) i(vdd) i(vpc) v(xtb.clk) v(cken)
 + v(xtb.ce) v(xtb.pch) v(xtb.wle) v(xtb.sae) v(xtb.we) v(xtb.q0) v(xtb.q1) v(xtb.q2) v(xtb.q3)
 + v(xtb.xdut.wl5) v(xtb.xdut.wlen) v(xtb.xdut.wen) v(xtb.xdut.pcb0)
 + v(xtb.xdut.l0_1) v(xtb.xdut.l0b_1) v(xtb.xdut.l0_0) v(xtb.xdut.l0b_0)
-+ v(xtb.xdut.xarr.xs0.xr5.xc0.q) v(xtb.xdut.xarr.xs0.xr5.xc1.q) v(xtb.xdut.xarr.xs0.xr5.xc2.q)
-+ v(xtb.xdut.xarr.xs0.xr5.xc3.q) v(xtb.xdut.xarr.xs0.xr5.xc4.q) v(xtb.xdut.xarr.xs0.xr5.xc5.q)
-+ v(xtb.xdut.xarr.xs0.xr5.xc6.q) v(xtb.xdut.xarr.xs0.xr5.xc7.q) v(xtb.xdut.xarr.xs0.xr5.xc8.q)
-+ v(xtb.xdut.xarr.xs0.xr5.xc9.q) v(xtb.xdut.xarr.xs0.xr5.xc10.q) v(xtb.xdut.xarr.xs0.xr5.xc11.q)
-+ v(xtb.xdut.xarr.xs0.xr5.xc12.q) v(xtb.xdut.xarr.xs0.xr5.xc13.q) v(xtb.xdut.xarr.xs0.xr5.xc14.q)
-+ v(xtb.xdut.xarr.xs0.xr5.xc15.q)
++ v(xtb.xdut.xarr.xs0_xr5_xc0_q) v(xtb.xdut.xarr.xs0_xr5_xc1_q) v(xtb.xdut.xarr.xs0_xr5_xc2_q)
++ v(xtb.xdut.xarr.xs0_xr5_xc3_q) v(xtb.xdut.xarr.xs0_xr5_xc4_q) v(xtb.xdut.xarr.xs0_xr5_xc5_q)
++ v(xtb.xdut.xarr.xs0_xr5_xc6_q) v(xtb.xdut.xarr.xs0_xr5_xc7_q) v(xtb.xdut.xarr.xs0_xr5_xc8_q)
++ v(xtb.xdut.xarr.xs0_xr5_xc9_q) v(xtb.xdut.xarr.xs0_xr5_xc10_q) v(xtb.xdut.xarr.xs0_xr5_xc11_q)
++ v(xtb.xdut.xarr.xs0_xr5_xc12_q) v(xtb.xdut.xarr.xs0_xr5_xc13_q) v(xtb.xdut.xarr.xs0_xr5_xc14_q)
++ v(xtb.xdut.xarr.xs0_xr5_xc15_q)
 * steps of at most 50 ns: the sources' breakpoints and the truncation error resolve every edge, and
 * the stops are quiet (at fs every figure agreed within 0.01% with 5 ns steps, which agreed within
 * 0.1% with 0.5 ns steps on a 1 us stop)

@@ -52,9 +52,10 @@ def accesses():
 
 
 def cell_node(row: int, col: int, side: str = "q") -> str:
-    """Hierarchical node of a cell's storage node in the bench (cavsel_tb instance xtb)."""
+    """Node of a cell's storage node in the bench (cavsel_tb instance xtb): the array is extracted
+    flat, so its cell xs<segment>/xr<row>/xc<column> names its node q as xs<s>_xr<r>_xc<c>_q."""
     seg, r = divmod(row, 8)
-    return f"xtb.xdut.xarr.xs{seg}.xr{r}.xc{col}.{side}"
+    return f"xtb.xdut.xarr.xs{seg}_xr{r}_xc{col}_{side}"
 
 
 def cells():

@@ -16,7 +16,8 @@ T_C0_TO_PCH = 37.5e-9  # C0 rise to the PCH fall at C1 fall
 # Posts of the macro benches: figures from the waveforms a deck wrote into $SIGNOFF_DIR.
 #
 #     python3 benches/post.py access    read_pj, write_pj, read_cheap_pj, sense_ns,
-#                                       high_input_min_mv, vssa_write_mv, vssa_read_mv (access.dat)
+#                                       high_input_min_mv, vssa_write_mv, vssa_read_mv,
+#                                       line_settle_ns (access.dat)
 #     python3 benches/post.py bitline   develop_ns                   (bitline.dat)
 #     python3 benches/post.py standby   current_na, wl_rest_max_mv   (standby.dat)
 #     python3 benches/post.py average   power_uw, wiring_errors, wiring_checks (average.dat)
@@ -100,6 +101,7 @@ def access():
     # footer's drop while the row's cells discharge their lines)
     vssa = w["v(xtb.xdut.vssa)"]
     drop = {k: float(np.max(vssa[(t >= t0) & (t <= t1)])) for k, (t0, t1) in worst.items()}
+    settle = line_settle(w, t, vdd, list(worst.values()))
     print(f"read_pj = {read_pj:.4f}")
     print(f"write_pj = {write_pj:.4f}")
     print(f"read_cheap_pj = {cheap_pj:.4f}")
@@ -107,6 +109,41 @@ def access():
     print(f"high_input_min_mv = {high_min * 1e3:.1f}")
     print(f"vssa_write_mv = {abs(drop[1]) * 1e3:.3f}")
     print(f"vssa_read_mv = {abs(drop[4]) * 1e3:.3f}")
+    print(f"line_settle_ns = {settle * 1e9:.3f}")
+
+
+SETTLE_LINES = ("cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 seg0 seg1 pcb0 pcb1 saei wen wlen "
+                "s0_0 s0_1 s0_2 s0_3 sb0_0 sb0_1 sb0_2 sb0_3 s1_0 s1_1 s1_2 s1_3 sb1_0 sb1_1 sb1_2 sb1_3 "
+                "wl5 wl10 a0t a1t a2t a3t a4t a5t cet").split()
+
+
+def line_settle(w, t, vdd, wins):
+    """The slowest 10 to 90 % transition (seconds) of the driven lines and the data lines within the
+    windows: each time a line crosses 10 % (50 %, 90 %) of the supply, the transition is timed from
+    its last crossing of the start level before the half-supply crossing to its first crossing of the
+    end level after it. Lines that never cross half supply in a window have no transition there."""
+    names = [f"v(xtb.xdut.{n})" for n in SETTLE_LINES]
+    names += [f"v(xtb.xdut.xb{b}.{p})" for b in range(4) for p in ("dl", "dlb")]
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+    worst = 0.0
+    count = 0
+    for n in names:
+        y = w[n]
+        for t0, t1 in wins:
+            for tm in crossings(t, y, 0.5 * vdd, "either"):
+                if not t0 <= tm <= t1:
+                    continue
+                rising = np.interp(tm + 1e-12, t, y) > np.interp(tm - 1e-12, t, y)
+                start, end = (lo, hi) if rising else (hi, lo)
+                before = [c for c in crossings(t, y, start, "either") if c <= tm]
+                after = [c for c in crossings(t, y, end, "either") if c >= tm]
+                if not before or not after:
+                    raise MeasureError(f"{n}: an edge at {tm * 1e9:.2f} ns does not reach 10 and 90 %")
+                worst = max(worst, after[0] - before[-1])
+                count += 1
+    if count < 20:
+        raise MeasureError(f"only {count} line transitions in the worst windows")
+    return worst
 
 
 def bitline():
@@ -142,7 +179,7 @@ def cell_q(address: int, bit: int) -> str:
     4 bit + address mod 4 (segment row div 8)."""
     row, pos = divmod(address, 4)
     seg, r = divmod(row, 8)
-    return f"v(xtb.xdut.xarr.xs{seg}.xr{r}.xc{4 * bit + pos}.q)"
+    return f"v(xtb.xdut.xarr.xs{seg}_xr{r}_xc{4 * bit + pos}_q)"
 
 
 def average():

@@ -1,6 +1,6 @@
 CAVSEL rowdec: row decoder states with every address, enable low and high
 .include $ROOT/spice/cavsel_rowdec.spice
-.include $ROOT/spice/cavsel_array.spice
+.include $ROOT/benches/lib/cavsel_wlrow.spice
 
 .param T=8n
 * hi: 0 for the run of slots 0..31 (enable low), 1 for the run of the enable-high slots
@@ -92,37 +92,37 @@ xrd a2t a3t a4t a5t wlen cet wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 w
 
 * each wordline drives one row of 16 cells; BL and BLB of every cell on vbl
 xr0 wl0 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr1 wl1 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr2 wl2 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr3 wl3 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr4 wl4 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr5 wl5 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr6 wl6 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr7 wl7 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr8 wl8 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr9 wl9 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr10 wl10 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr11 wl11 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr12 wl12 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr13 wl13 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr14 wl14 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
-+ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_arow
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vdd 0 0 cavsel_wlrow
 
 * start values: a checkerboard
 .ic v(xr0.xc0.q)=0 v(xr0.xc1.q)={vdd} v(xr0.xc2.q)=0 v(xr0.xc3.q)={vdd}
@@ -192,7 +192,7 @@ xr15 wl15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 
 * How the figures are taken:
 * The row decoder composition (cavsel_rowdec: two cavsel_predec and 16 cavsel_wldrv with the
-* predecode wire loads), each wordline loaded by a real row of the array (cavsel_arow: 16 cells'
+* predecode wire loads), each wordline loaded by a real row of the array (cavsel_wlrow, the array's row: 16 cells'
 * access gates and the 48 um wordline wire). The cells' bitlines are tied to a supply node vbl at
 * vdd, the precharged level that every wordline rises onto. A supply rather than precharge devices:
 * the bench judges the decoder, and on shared precharged lines a wrongly open row would fight the

@@ -1,4 +1,3 @@
-.include "cavsel_array.spice"
 .include "cavsel_rowdec.spice"
 
 .subckt cavsel_macro VDD VPC VSS A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 CE PCH WLE SAE WE RET Q0 Q1 Q2 Q3
@@ -68,45 +67,47 @@ xb2 L0_8 L0_9 L0_10 L0_11 L0B_8 L0B_9 L0B_10 L0B_11 L1_8 L1_9 L1_10 L1_11 L1B_8 
 xb3 L0_12 L0_13 L0_14 L0_15 L0B_12 L0B_13 L0B_14 L0B_15 L1_12 L1_13 L1_14 L1_15 L1B_12 L1B_13 L1B_14 L1B_15 PCB0 PCB1
 + S0_0 S0_1 S0_2 S0_3 SB0_0 SB0_1 SB0_2 SB0_3 S1_0 S1_1 S1_2 S1_3 SB1_0 SB1_1 SB1_2 SB1_3
 + CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 SAEI WEN D3 Q3 VDD VPC VSS cavsel_colslice
-* --- wire loads of the lines that cross the four slices (16 columns x 3 um = 48 um, plus 10 um to
-* the control block = 58 um, 8.7 fF), and of the short control nets (about 20 um, 3 fF)
-cw_pcb0 PCB0 VSS 8.7f
-cw_pcb1 PCB1 VSS 8.7f
-cw_s00 S0_0 VSS 8.7f
-cw_s01 S0_1 VSS 8.7f
-cw_s02 S0_2 VSS 8.7f
-cw_s03 S0_3 VSS 8.7f
-cw_s10 S1_0 VSS 8.7f
-cw_s11 S1_1 VSS 8.7f
-cw_s12 S1_2 VSS 8.7f
-cw_s13 S1_3 VSS 8.7f
-cw_sb00 SB0_0 VSS 8.7f
-cw_sb01 SB0_1 VSS 8.7f
-cw_sb02 SB0_2 VSS 8.7f
-cw_sb03 SB0_3 VSS 8.7f
-cw_sb10 SB1_0 VSS 8.7f
-cw_sb11 SB1_1 VSS 8.7f
-cw_sb12 SB1_2 VSS 8.7f
-cw_sb13 SB1_3 VSS 8.7f
-cw_cs0 CS0 VSS 8.7f
-cw_cs1 CS1 VSS 8.7f
-cw_cs2 CS2 VSS 8.7f
-cw_cs3 CS3 VSS 8.7f
-cw_csb0 CSB0 VSS 8.7f
-cw_csb1 CSB1 VSS 8.7f
-cw_csb2 CSB2 VSS 8.7f
-cw_csb3 CSB3 VSS 8.7f
-cw_sae SAEI VSS 8.7f
-cw_wen WEN VSS 8.7f
+* --- wire loads of the lines that cross the four slices: each is drawn edge to edge in the slice, so
+* its 48 um across the four slices is in the extracted slices; only the 10 um from the slice band to
+* the control block is estimated here (1.5 fF; it was 8.7 fF for 58 um, which counted the drawn
+* 48 um twice). The short control nets: about 20 um, 3 fF
+cw_pcb0 PCB0 VSS 1.5f
+cw_pcb1 PCB1 VSS 1.5f
+cw_s00 S0_0 VSS 1.5f
+cw_s01 S0_1 VSS 1.5f
+cw_s02 S0_2 VSS 1.5f
+cw_s03 S0_3 VSS 1.5f
+cw_s10 S1_0 VSS 1.5f
+cw_s11 S1_1 VSS 1.5f
+cw_s12 S1_2 VSS 1.5f
+cw_s13 S1_3 VSS 1.5f
+cw_sb00 SB0_0 VSS 1.5f
+cw_sb01 SB0_1 VSS 1.5f
+cw_sb02 SB0_2 VSS 1.5f
+cw_sb03 SB0_3 VSS 1.5f
+cw_sb10 SB1_0 VSS 1.5f
+cw_sb11 SB1_1 VSS 1.5f
+cw_sb12 SB1_2 VSS 1.5f
+cw_sb13 SB1_3 VSS 1.5f
+cw_cs0 CS0 VSS 1.5f
+cw_cs1 CS1 VSS 1.5f
+cw_cs2 CS2 VSS 1.5f
+cw_cs3 CS3 VSS 1.5f
+cw_csb0 CSB0 VSS 1.5f
+cw_csb1 CSB1 VSS 1.5f
+cw_csb2 CSB2 VSS 1.5f
+cw_csb3 CSB3 VSS 1.5f
+cw_sae SAEI VSS 1.5f
+cw_wen WEN VSS 1.5f
 cw_seg0 SEG0 VSS 3f
 cw_seg1 SEG1 VSS 3f
 cw_wlen WLEN VSS 3f
 * RET pin to the switch's first stage: about 30 um
 cw_ret RET VSS 4.5f
-* the array ground's straps: each segment's 16 column lines (met2, drawn in the cells) end at the
-* array's outer edge (the slices between the segments carry no VSSA), joined there by a 48 um strap,
-* and the two straps joined down the array's side to the footer (about 120 um): 216 um, 32 fF
-cw_vssa VSSA VSS 32f
+* the array ground's straps are drawn in the array (met3 along both outer edges and down its right
+* side) and extracted with it; the run from the strap's foot to the footer, about 20 um, is an
+* estimate here (the footer is not drawn): 3 fF
+cw_vssa VSSA VSS 3f
 cw_cet CET VSS 3f
 cw_a4 A4T VSS 3f
 cw_a5 A5T VSS 3f

@@ -16,19 +16,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {first stage: the only load the macro pin sees} -40 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MP1 W=0.84 L=0.25 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MP1 W=0.64 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=C}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {L 0.25: off with VDD across whenever IN is high (PCH at rest)} 280 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN2 W=0.64 L=0.15 nf=1 model=nfet_01v8}
+T {0.64, L 0.25: off with VDD across whenever IN is high (PCH at rest)} 280 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN2 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=T}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=C}
 C {lab_pin.sym} 660 30 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
-T {second stage, taper x1.5: drives the decode gates} 600 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=1.26 L=0.25 nf=1 model=pfet_01v8}
+T {second stage, minimum width: drives the decode gates, within a third of a phase at ss} 600 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=0.84 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=T}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=C}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 sig_type=std_logic lab=VDD}

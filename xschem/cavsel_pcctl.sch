@@ -11,53 +11,53 @@ C {ipin.sym} -400 -140 0 0 {name=p3 lab=WEN}
 C {opin.sym} -400 -110 0 0 {name=p4 lab=PCB}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.84 L=0.15 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.64 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PCHB}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {OAI21 pull-down: (PCHB or WEN) and SEGEN} -40 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=0.84 L=0.15 nf=1 model=nfet_01v8}
+T {OAI21 pull-down: (PCHB or WEN) and SEGEN; 0.64, it drives only the line driver} -40 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=0.64 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 340 -30 2 0 {name=l5 sig_type=std_logic lab=X}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=WEN}
 C {lab_pin.sym} 340 30 2 0 {name=l7 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 T {OAI21: an active write holds precharge off} 280 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN3 W=0.84 L=0.15 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN3 W=0.64 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=SEGEN}
 C {lab_pin.sym} 660 30 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {OAI21: only the selected segment is released} 600 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP1 W=0.84 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP1 W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=PCHB}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 2 0 {name=l16 sig_type=std_logic lab=VDD}
-T {OAI21 series pull-up, on at rest (PCH high)} 920 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MP2 W=0.84 L=0.15 nf=1 model=pfet_01v8}
+T {OAI21 series pull-up, minimum width; on at rest (PCH high)} 920 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 140 0 0 {name=MP2 W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 20 170 2 0 {name=l17 sig_type=std_logic lab=X}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=WEN}
 C {lab_pin.sym} 20 110 2 0 {name=l19 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VDD}
 T {OAI21 series pull-up, on at rest} -40 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP3 W=0.84 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=MP3 W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 170 2 0 {name=l21 sig_type=std_logic lab=X}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=SEGEN}
 C {lab_pin.sym} 340 110 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 140 2 0 {name=l24 sig_type=std_logic lab=VDD}
 T {OAI21 parallel pull-up, on at rest} 280 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MN4 W=1.5 L=0.15 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MN4 W=0.64 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 110 2 0 {name=l25 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 620 140 0 0 {name=l26 sig_type=std_logic lab=X}
 C {lab_pin.sym} 660 170 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 140 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {line driver pull-down: turns the 48 precharge PMOS back on (restore) fast} 600 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 140 0 0 {name=MP4 W=3.0 L=0.25 nf=1 model=pfet_01v8}
+T {line driver pull-down: turns the 48 precharge PMOS back on (restore) within a third of the phase at ss} 600 182 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 140 0 0 {name=MP4 W=1.26 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 170 2 0 {name=l29 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 940 140 0 0 {name=l30 sig_type=std_logic lab=X}
 C {lab_pin.sym} 980 110 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {line driver pull-up: about 60 fF of gate line; L 0.25, off at rest} 920 182 0 0 0.18 0.18 {}
+T {line driver pull-up: 48 minimum precharge gates and the line; L 0.25, off at rest} 920 182 0 0 0.18 0.18 {}
 T {PCB high = precharge off. PCB = SEGEN and (not PCH or WEN): precharge returns only after the internal} 1320 -200 0 0 0.2 0.2 {}
 T {write enable has fallen. Its far end feeds the interlock.} 1320 -178 0 0 0.2 0.2 {}

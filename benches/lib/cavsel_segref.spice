@@ -12,9 +12,9 @@
 *  - both precharge controls take CE (CET) as their segment enable, so both PCB lines fall together
 *    when CE is high and PCH low, and the interlock still reads both far ends.
 * Ports and pin order: those of cavsel_macro, so a bench drives both the same way.
-* The deck includes the macro composition first: it defines cavsel_array and cavsel_rowdec, which this
-* file uses; cavsel_colslice and cavsel_bitcell are the drawn cells, which the sign-off supplies as
-* extracted to the product and the reference alike.
+* The deck includes the macro composition first: it defines cavsel_rowdec, which this file uses;
+* cavsel_array and cavsel_colslice are the drawn blocks, which the sign-off supplies as extracted to
+* the product and the reference alike.
 * --- input buffers (true T, complement C), as in the macro
 xia0 A0 A0T A0C VDD VSS cavsel_inbuf
 xia1 A1 A1T A1C VDD VSS cavsel_inbuf
@@ -64,22 +64,22 @@ xb3 L0_12 L0_13 L0_14 L0_15 L0B_12 L0B_13 L0B_14 L0B_15 L1_12 L1_13 L1_14 L1_15 
 + VDD VDD VDD VDD VSS VSS VSS VSS VDD VDD VDD VDD VSS VSS VSS VSS
 + CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 SAEI WEN D3 Q3 VDD VPC VSS cavsel_colslice
 * --- wire loads, as in the macro, less the S, SB and segment-enable lines that are left out
-cw_pcb0 PCB0 VSS 8.7f
-cw_pcb1 PCB1 VSS 8.7f
-cw_cs0 CS0 VSS 8.7f
-cw_cs1 CS1 VSS 8.7f
-cw_cs2 CS2 VSS 8.7f
-cw_cs3 CS3 VSS 8.7f
-cw_csb0 CSB0 VSS 8.7f
-cw_csb1 CSB1 VSS 8.7f
-cw_csb2 CSB2 VSS 8.7f
-cw_csb3 CSB3 VSS 8.7f
-cw_sae SAEI VSS 8.7f
-cw_wen WEN VSS 8.7f
+cw_pcb0 PCB0 VSS 1.5f
+cw_pcb1 PCB1 VSS 1.5f
+cw_cs0 CS0 VSS 1.5f
+cw_cs1 CS1 VSS 1.5f
+cw_cs2 CS2 VSS 1.5f
+cw_cs3 CS3 VSS 1.5f
+cw_csb0 CSB0 VSS 1.5f
+cw_csb1 CSB1 VSS 1.5f
+cw_csb2 CSB2 VSS 1.5f
+cw_csb3 CSB3 VSS 1.5f
+cw_sae SAEI VSS 1.5f
+cw_wen WEN VSS 1.5f
 cw_wlen WLEN VSS 3f
 cw_ret RET VSS 4.5f
 * the array ground's straps, as in the macro
-cw_vssa VSSA VSS 32f
+cw_vssa VSSA VSS 3f
 cw_cet CET VSS 3f
 cw_a4 A4T VSS 3f
 cw_a5 A5T VSS 3f

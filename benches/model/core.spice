@@ -61,35 +61,36 @@ xsw13 SEG1 CS3 S1_3 SB1_3 VDDC 0 cavsel_and2drv
 xpc0 SEG0 PCHB WEN PCB0 VDDC 0 cavsel_pcctl
 xpc1 SEG1 PCHB WEN PCB1 VDDC 0 cavsel_pcctl
 xil WLEB WEB PCB0 PCB1 WLEN WEN VDDC 0 cavsel_ilock
-* the macro's wire loads on the lines that cross the four slices and on the short control nets
-cw_pcb0 PCB0 0 8.7f
-cw_pcb1 PCB1 0 8.7f
-cw_s00 S0_0 0 8.7f
-cw_s01 S0_1 0 8.7f
-cw_s02 S0_2 0 8.7f
-cw_s03 S0_3 0 8.7f
-cw_s10 S1_0 0 8.7f
-cw_s11 S1_1 0 8.7f
-cw_s12 S1_2 0 8.7f
-cw_s13 S1_3 0 8.7f
-cw_sb00 SB0_0 0 8.7f
-cw_sb01 SB0_1 0 8.7f
-cw_sb02 SB0_2 0 8.7f
-cw_sb03 SB0_3 0 8.7f
-cw_sb10 SB1_0 0 8.7f
-cw_sb11 SB1_1 0 8.7f
-cw_sb12 SB1_2 0 8.7f
-cw_sb13 SB1_3 0 8.7f
-cw_cs0 CS0 0 8.7f
-cw_cs1 CS1 0 8.7f
-cw_cs2 CS2 0 8.7f
-cw_cs3 CS3 0 8.7f
-cw_csb0 CSB0 0 8.7f
-cw_csb1 CSB1 0 8.7f
-cw_csb2 CSB2 0 8.7f
-cw_csb3 CSB3 0 8.7f
-cw_sae SAEI 0 8.7f
-cw_wen WEN 0 8.7f
+* the macro's wire loads (as spice/cavsel_macro.spice): 1.5 fF from the slice band to the control
+* block on the lines that cross the four slices (drawn in the slices), and the short control nets
+cw_pcb0 PCB0 0 1.5f
+cw_pcb1 PCB1 0 1.5f
+cw_s00 S0_0 0 1.5f
+cw_s01 S0_1 0 1.5f
+cw_s02 S0_2 0 1.5f
+cw_s03 S0_3 0 1.5f
+cw_s10 S1_0 0 1.5f
+cw_s11 S1_1 0 1.5f
+cw_s12 S1_2 0 1.5f
+cw_s13 S1_3 0 1.5f
+cw_sb00 SB0_0 0 1.5f
+cw_sb01 SB0_1 0 1.5f
+cw_sb02 SB0_2 0 1.5f
+cw_sb03 SB0_3 0 1.5f
+cw_sb10 SB1_0 0 1.5f
+cw_sb11 SB1_1 0 1.5f
+cw_sb12 SB1_2 0 1.5f
+cw_sb13 SB1_3 0 1.5f
+cw_cs0 CS0 0 1.5f
+cw_cs1 CS1 0 1.5f
+cw_cs2 CS2 0 1.5f
+cw_cs3 CS3 0 1.5f
+cw_csb0 CSB0 0 1.5f
+cw_csb1 CSB1 0 1.5f
+cw_csb2 CSB2 0 1.5f
+cw_csb3 CSB3 0 1.5f
+cw_sae SAEI 0 1.5f
+cw_wen WEN 0 1.5f
 cw_seg0 SEG0 0 3f
 cw_seg1 SEG1 0 3f
 cw_wlen WLEN 0 3f

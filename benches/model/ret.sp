@@ -25,7 +25,9 @@ cw_ret RET 0 4.5f
 xsw RET VSSW VDDW 0 cavsel_retsw
 xcl VSSW 0 cavsel_retclamp
 vam VSSA VSSW 0
-* the array ground's straps to the switch, as in the macro
+* the array ground's straps to the switch: the macro has them drawn in the array (extracted with it)
+* and 3 fF to the footer; these cells are lone cells, so the straps' 48 + 48 + 120 um of met3 stand
+* here as 32 fF, the estimate the macro used before the array was drawn
 cw_vssa VSSA 0 32f
 xa0 VLB VLB 0 VDDA 0 VSSA cavsel_bitcell m=128
 xa1 VLB VLB 0 VDDA 0 VSSA cavsel_bitcell m=128
