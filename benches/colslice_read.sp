@@ -64,7 +64,7 @@ xs1c3 l13 l1b3 0 0 0 0 0 0 0 0 vdd 0 seg8
 .ic v(xs1c3.x0.q)={vdd} v(xs1c3.x0.qb)=0 v(xs1c3.x1.q)=0 v(xs1c3.x1.qb)={vdd} v(xs1c3.x2.q)={vdd} v(xs1c3.x2.qb)=0 v(xs1c3.x3.q)=0 v(xs1c3.x3.qb)={vdd}
 + v(xs1c3.x4.q)={vdd} v(xs1c3.x4.qb)=0 v(xs1c3.x5.q)=0 v(xs1c3.x5.qb)={vdd} v(xs1c3.x6.q)={vdd} v(xs1c3.x6.qb)=0 v(xs1c3.x7.q)=0 v(xs1c3.x7.qb)={vdd}
 
-.save v(vdd) v(sae) v(q) v(wl5) v(xsl.dl) v(xsl.dlb)
+.save v(vdd) v(sae) v(q) v(wl5) v(xsl.dl) v(xsl.dlb) v(pcb0) v(l01) v(l0b1) v(xsl.g1) v(xsl.gb1)
 .control
 tran 10p 75n 0 0.1n
 meas tran vv find v(vdd) at=1n
@@ -86,6 +86,20 @@ if read_errors = 0
     let sense_ns = sense_rise_ns
   end
   let develop_ns = td * 1e9
+  * restore: from PCB0 falling through half supply after the first and second reads (the first read
+  * pulls L0B_1, GB1 and DLB to ground, the second L0_1, G1 and DL) to the line at 99% of VPC
+  let lv = 0.99 * vv
+  meas tran tlb trig v(pcb0) val=$&hv fall=1 td=11n targ v(l0b1) val=$&lv rise=1 td=11n
+  meas tran tgb trig v(pcb0) val=$&hv fall=1 td=11n targ v(xsl.gb1) val=$&lv rise=1 td=11n
+  meas tran tdb trig v(pcb0) val=$&hv fall=1 td=11n targ v(xsl.dlb) val=$&lv rise=1 td=11n
+  meas tran tl trig v(pcb0) val=$&hv fall=1 td=36n targ v(l01) val=$&lv rise=1 td=36n
+  meas tran tg trig v(pcb0) val=$&hv fall=1 td=36n targ v(xsl.g1) val=$&lv rise=1 td=36n
+  meas tran tdd trig v(pcb0) val=$&hv fall=1 td=36n targ v(xsl.dl) val=$&lv rise=1 td=36n
+  let restore_local_ns = 1e9 * max(tlb, tl)
+  let restore_global_ns = 1e9 * max(tgb, tg)
+  let restore_data_ns = 1e9 * max(tdb, tdd)
+  let restore_ns = max(restore_local_ns, max(restore_global_ns, restore_data_ns))
+  print restore_local_ns restore_global_ns restore_data_ns restore_ns
   print sense_fall_ns
   print sense_rise_ns
   print sense_ns

@@ -1,9 +1,12 @@
 load cavsel_colslice -force
 # CAVSEL column slice: four columns at the bitcell pitch, segment 1 at the top, segment 0 at the
-# bottom, mirrored. From the top edge down: L1/L1B enter on met2, precharge (VPC well), segment
-# switch N then P (VDD well), 4:1 mux P then N, the sense block, then segment 0's switch and
-# precharge mirrored, L0/L0B leaving at the bottom edge. Vertical lines are met2, horizontal control
-# lines met1 (edge to edge), the sense block's lines met3, global lines and rail straps met4 over it.
+# bottom. Each half from its outer edge inwards: L/LB enter on met2, precharge (VPC well), VSS tap,
+# S lines, segment switch N row, then in the VDD well the switch P row, SB lines and VDD tap. Between
+# the halves: segment 1's 4:1 mux (CSB lines, DL track, P row, VSS shield, N row, DLB track, CS lines)
+# and the sense block. Vertical lines are met2, horizontal control lines met1 (edge to edge), the sense
+# block's lines met3, and over the sense block the global lines on met4 with a supply strap between
+# the two lines of each column (G to GB 3.3 fF before, a pair 1.0 um apart with nothing between).
+# Taps, implants and wells run to the left and right edges, so that slices side by side merge them.
 # Coordinates in um on the 5 nm grid; "d" is the distance from the slice's outer edge of that half.
 snap internal
 box -100um -100um 100um 100um
@@ -11,11 +14,15 @@ select area
 delete
 erase labels
 
+# device widths (um)
+set w_pc 0.42   ;# precharge MP1, MP2 and the equaliser MEQ
+set w_sw 0.42   ;# segment switch, N and P
+set w_mx 0.42   ;# 4:1 mux, N and P
+
 # bitcell pitch (layout/cavsel_bitcell.tcl): columns repeat unmirrored, BL/BLB 0.14 wide
 set cell_w 3.0
 set bl_x 0.495
 set blb_x 2.505
-set bl_layer metal2
 set W [expr {4 * $cell_w}]
 
 proc g {v} { expr {round($v * 200.0) / 200.0} }
@@ -36,292 +43,305 @@ proc lab {name layer x1 y1 x2 y2 {port 1}} {
 proc Y {d} { expr {$::Y0 + $::S * $d} }
 proc rd {layer x1 d1 x2 d2} { r $layer $x1 [Y $d1] $x2 [Y $d2] }
 
-# column tracks: L at x1, G at x2, GB at x3, LB at x4; 0.45 from contact to contact across a
-# 0.15 gate (0.065 contact to gate), 1.0 between G and GB (0.27 diffusion spacing inside the
-# column); diffusion spans xc +- 1.095, which leaves 0.38 between columns at 2.57
+# column tracks: T1 = xc - 0.9 (G), T2 = xc - 0.45 (L, DL), T3 = xc + 0.45 (LB, DLB), T4 = xc + 0.9
+# (GB): 0.45 from contact to contact across a 0.15 gate; the two islands of a switch or mux row 0.61
+# apart at xc (the data lines' stubs 0.9 apart), 0.91 from the next column's
 proc tracks {c} {
     set xc [expr {($c + 0.5) * $::cell_w}]
-    list $xc [expr {$xc - 0.95}] [expr {$xc - 0.5}] [expr {$xc + 0.5}] [expr {$xc + 0.95}]
+    list $xc [expr {$xc - 0.9}] [expr {$xc - 0.45}] [expr {$xc + 0.45}] [expr {$xc + 0.9}]
 }
 # diffusion contact at x over the diffusion d0..d1: li 0.08 past it, mcon, met1 pad, via1 to met2
+# (v1 0: no via1; -1: li only)
 proc dcon {type x d0 d1 {v1 1}} {
     set m [expr {($d0 + $d1) / 2.0}]
     rd $type [expr {$x - 0.085}] [expr {$d0 + 0.06}] [expr {$x + 0.085}] [expr {$d1 - 0.06}]
     rd li [expr {$x - 0.085}] [expr {$d0 - 0.02}] [expr {$x + 0.085}] [expr {$d1 + 0.02}]
+    if {$v1 < 0} return
     rd mcon [expr {$x - 0.085}] [expr {$m - 0.085}] [expr {$x + 0.085}] [expr {$m + 0.085}]
     rd m1 [expr {$x - 0.13}] [expr {$m - 0.17}] [expr {$x + 0.13}] [expr {$m + 0.17}]
     if {$v1} { rd via1 [expr {$x - 0.13}] [expr {$m - 0.13}] [expr {$x + 0.13}] [expr {$m + 0.13}] }
 }
-# a row of two transmission-gate halves in column c: L|g|G and GB|g|LB, W along d
-proc tgrow {c diff ctype d0 d1} {
+# a row of two transmission-gate halves in column c: T1|g|T2 and T3|g|T4, W along d (d0 < d1); vias:
+# which of the four contacts get a via1 to met2
+proc tgrow {c diff ctype d0 d1 {vias {1 1 1 1}}} {
     lassign [tracks $c] xc x1 x2 x3 x4
     rd $diff [expr {$x1 - 0.145}] $d0 [expr {$x2 + 0.145}] $d1
     rd $diff [expr {$x3 - 0.145}] $d0 [expr {$x4 + 0.145}] $d1
-    foreach x [list $x1 $x2 $x3 $x4] { dcon $ctype $x $d0 $d1 }
+    foreach x [list $x1 $x2 $x3 $x4] v $vias { dcon $ctype $x $d0 $d1 $v }
 }
-# the row's two gates joined by a poly bar on one side, poly contact at xc 0.24 from the
-# diffusion (licon to p-diffusion 0.235), li from it to the control line at dl (mcon there)
-proc tggate {c d0 d1 side dl} {
+# the row's two gates (at xc -+ 0.675) joined by a poly bar on one side (side -1: towards smaller d),
+# poly contact at xc, e from the diffusion (0.28 for N, 0.31 for P: the contact clears the islands'
+# inner corners by licon.14 / licon.9), li from it to the control line at dl (mcon there)
+proc tggate {c d0 d1 side e dl} {
     lassign [tracks $c] xc x1 x2 x3 x4
-    set dir [expr {$side eq "out" ? -1 : 1}]
-    set e [expr {$side eq "out" ? $d0 : $d1}]
-    set b0 [expr {$e + $dir * 0.18}]
-    set b1 [expr {$e + $dir * 0.33}]
-    set p0 [expr {$e + $dir * 0.24}]
-    set p1 [expr {$e + $dir * 0.41}]
-    set far [expr {$side eq "out" ? $d1 + 0.13 : $d0 - 0.13}]
-    foreach gx [list [expr {$x1 + 0.225}] [expr {$x4 - 0.225}]] {
-        rd poly [expr {$gx - 0.075}] $far [expr {$gx + 0.075}] $b1
+    set edge [expr {$side < 0 ? $d0 : $d1}]
+    set p [expr {$edge + $side * $e}]
+    foreach gx [list [expr {$xc - 0.675}] [expr {$xc + 0.675}]] {
+        rd poly [expr {$gx - 0.075}] [expr {$side < 0 ? $p : $d0 - 0.13}] [expr {$gx + 0.075}] [expr {$side < 0 ? $d1 + 0.13 : $p}]
     }
-    rd poly [expr {$x1 + 0.15}] $b0 [expr {$x4 - 0.15}] $b1
-    rd poly [expr {$xc - 0.165}] [expr {min($p0, $p1) - 0.05}] [expr {$xc + 0.165}] [expr {max($p0, $p1) + 0.05}]
-    rd pc [expr {$xc - 0.085}] $p0 [expr {$xc + 0.085}] $p1
-    rd li [expr {$xc - 0.165}] $p0 [expr {$xc + 0.165}] $p1
-    set pm [expr {($p0 + $p1) / 2.0}]
-    rd li [expr {$xc - 0.085}] $pm [expr {$xc + 0.085}] [expr {$dl + $dir * 0.085}]
+    rd poly [expr {$xc - 0.75}] [expr {$p - 0.165}] [expr {$xc + 0.75}] [expr {$p + 0.165}]
+    rd pc [expr {$xc - 0.085}] [expr {$p - 0.085}] [expr {$xc + 0.085}] [expr {$p + 0.085}]
+    rd li [expr {$xc - 0.165}] [expr {$p - 0.085}] [expr {$xc + 0.165}] [expr {$p + 0.085}]
+    rd li [expr {$xc - 0.085}] [expr {min($p, $dl) - 0.085}] [expr {$xc + 0.085}] [expr {max($p, $dl) + 0.085}]
     rd mcon [expr {$xc - 0.085}] [expr {$dl - 0.085}] [expr {$xc + 0.085}] [expr {$dl + 0.085}]
 }
-# met1 line edge to edge, 0.26 wide, centred at d
-proc hline {d {name ""}} {
-    rd m1 0 [expr {$d - 0.13}] $::W [expr {$d + 0.13}]
-    if {$name ne ""} { lab $name metal1 0 [Y [expr {$d - 0.13}]] 0.3 [Y [expr {$d + 0.13}]] }
+# met1 line edge to edge, 0.23 wide, centred at d
+proc hline {d {name ""} {w 0.23}} {
+    rd m1 0 [expr {$d - $w/2.0}] $::W [expr {$d + $w/2.0}]
+    if {$name ne ""} { lab $name metal1 0 [Y [expr {$d - $w/2.0}]] 0.3 [Y [expr {$d + $w/2.0}]] }
 }
-# tap strip under a met1 rail at d: contacts at xc +- 0.75 of every column (clear of the li stubs
-# at xc), li and mcon on each
-proc taprow {d tap tc} {
-    set e [expr {$tap eq "nsd" ? 0.2 : 0}]
-    rd $tap $e [expr {$d - 0.2}] [expr {$::W - $e}] [expr {$d + 0.2}]
+# tap strip edge to edge under a met1 rail at d (0.3 wide): neighbours' taps and implants merge;
+# contacts at xc -+ 0.75 of every column
+proc taprow {d tap tc {name ""}} {
+    rd $tap 0 [expr {$d - 0.15}] $::W [expr {$d + 0.15}]
     for {set c 0} {$c < 4} {incr c} {
         set xc [lindex [tracks $c] 0]
         foreach x [list [expr {$xc - 0.75}] [expr {$xc + 0.75}]] {
             rd $tc [expr {$x - 0.085}] [expr {$d - 0.085}] [expr {$x + 0.085}] [expr {$d + 0.085}]
-            rd li [expr {$x - 0.085}] [expr {$d - 0.17}] [expr {$x + 0.085}] [expr {$d + 0.17}]
+            rd li [expr {$x - 0.17}] [expr {$d - 0.085}] [expr {$x + 0.17}] [expr {$d + 0.085}]
             rd mcon [expr {$x - 0.085}] [expr {$d - 0.085}] [expr {$x + 0.085}] [expr {$d + 0.085}]
         }
     }
-    rd m1 0 [expr {$d - 0.15}] $::W [expr {$d + 0.15}]
+    hline $d $name 0.3
 }
-# a rail's strap: via1 at column c's centre (free met2 between G and GB), via2 0.45 towards the
-# outer edge, met3 over to the strap's met4 line at xs, via3
-proc strap {c d xs} {
-    set xc [lindex [tracks $c] 0]
-    set v [expr {$d - 0.45}]
-    rd via1 [expr {$xc - 0.13}] [expr {$d - 0.13}] [expr {$xc + 0.13}] [expr {$d + 0.13}]
-    rd m2 [expr {$xc - 0.185}] [expr {$v - 0.185}] [expr {$xc + 0.185}] [expr {$d + 0.16}]
-    rd via2 [expr {$xc - 0.14}] [expr {$v - 0.14}] [expr {$xc + 0.14}] [expr {$v + 0.14}]
-    rd m3 [expr {$xc - 0.2}] [expr {$v - 0.2}] [expr {$xs + 0.2}] [expr {$v + 0.2}]
-    rd via3 [expr {$xs - 0.16}] [expr {$v - 0.16}] [expr {$xs + 0.16}] [expr {$v + 0.16}]
+# via stack from a met1 rail at (x, d) up to met4 at xs: via1, via2 at x, met3 over to xs, via3
+proc stack {x d xs} {
+    rd m1 [expr {$x - 0.19}] [expr {$d - 0.13}] [expr {$x + 0.19}] [expr {$d + 0.13}]
+    rd via1 [expr {$x - 0.13}] [expr {$d - 0.13}] [expr {$x + 0.13}] [expr {$d + 0.13}]
+    rd m2 [expr {$x - 0.19}] [expr {$d - 0.16}] [expr {$x + 0.19}] [expr {$d + 0.16}]
+    rd via2 [expr {$x - 0.14}] [expr {$d - 0.14}] [expr {$x + 0.14}] [expr {$d + 0.14}]
+    set h [expr {$x == $xs ? 0.31 : 0.2}]
+    rd m3 [expr {min($x, $xs) - 0.2}] [expr {$d - $h}] [expr {max($x, $xs) + 0.2}] [expr {$d + $h}]
+    rd via3 [expr {$xs - 0.16}] [expr {$d - 0.16}] [expr {$xs + 0.16}] [expr {$d + 0.16}]
+    rd m4 [expr {$xs - 0.2}] [expr {$d - 0.2}] [expr {$xs + 0.2}] [expr {$d + 0.2}]
 }
-# a global line's step from met2 up to met4: via2 at d, via3 0.6 further in
-proc gstep {x d} {
+# a global line's step from met2 up to met4 at (x, d): via2, met3 towards dir (+1: larger d), via3
+proc gstep {x d dir} {
     rd m2 [expr {$x - 0.14}] [expr {$d - 0.2}] [expr {$x + 0.14}] [expr {$d + 0.2}]
     rd via2 [expr {$x - 0.14}] [expr {$d - 0.14}] [expr {$x + 0.14}] [expr {$d + 0.14}]
-    rd m3 [expr {$x - 0.2}] [expr {$d - 0.2}] [expr {$x + 0.2}] [expr {$d + 0.84}]
-    rd via3 [expr {$x - 0.16}] [expr {$d + 0.44}] [expr {$x + 0.16}] [expr {$d + 0.76}]
+    rd m3 [expr {$x - 0.2}] [expr {$d - $dir * 0.2}] [expr {$x + 0.2}] [expr {$d + $dir * 0.8}]
+    rd via3 [expr {$x - 0.16}] [expr {$d + $dir * 0.6 - 0.16}] [expr {$x + 0.16}] [expr {$d + $dir * 0.6 + 0.16}]
+    rd m4 [expr {$x - 0.2}] [expr {$d + $dir * 0.6 - 0.2}] [expr {$x + 0.2}] [expr {$d + $dir * 0.6 + 0.2}]
 }
 
-# ---------------------------------------------------------------- sense block and its pins
-# pads read from the sense cell's labels (centres, from its lower-left corner)
-set sense_pins {DL DLB SAE WEN D Q VDD VSS OUTP OUTN}
+# ---------------------------------------------------------------- the sense block
 load cavsel_sense
+set sh [property height]
+# getcell puts the cell's bounding box (its wells run 0.18 past its sides) at the box
 select top cell
-lassign [box values] a b c d
-set sw [expr {($c - $a) / 200.0}]
-set sh [expr {($d - $b) / 200.0}]
-foreach p $sense_pins {
-    findlabel $p
-    lassign [box values] a2 b2 c2 d2
-    set pin($p) [list [expr {($a2 + $c2) / 400.0 - $a / 200.0}] [expr {($b2 + $d2) / 400.0 - $b / 200.0}]]
-}
+lassign [box values] bx0 by0
+set bx0 [expr {$bx0 / 200.0}]
+set by0 [expr {$by0 / 200.0}]
+foreach {n x y} [property pads] { lappend spad($n) [list $x $y] }
 load cavsel_colslice
 
-# the halves: segment 0 from d = 0 at the bottom, the sense block 14.5 above it, the mux half
-# 24.5 tall above the sense block (room for the data lines' two met3 jogs)
-set sy 14.5
-set H [expr {$sy + $sh + 24.5}]
-set sx [expr {($W - $sw) / 2.0}]
-box [g $sx]um [g $sy]um [g $sx]um [g $sy]um
+# the halves' rows, d from the edge: line entry 0..1.6 (met2 only), VPC well from 1.6 (precharge row,
+# PCB, VPC tap), VSS tap, S lines, switch N row, VDD well (P row, SB lines, VDD tap); the mux's rows,
+# d from the top edge: CSB lines in segment 1's VDD well, DL track, P row (gate CSB, bar outwards),
+# N row (gate CS, bar inwards), DLB track, CS lines, then the sense block's top VSS rail (its tap
+# serves the N row). Control lines 0.23 wide at a 0.37 pitch.
+set d_pc 1.85
+set d_pcb [expr {$d_pc + $w_pc + 0.32}]
+set d_vpc [expr {max(3.10, $d_pcb + 0.51)}]
+set d_vss [expr {$d_vpc + 0.70}]
+proc sline {c} { expr {$::d_vss + 0.42 + 0.37 * $c} }
+set d_n [expr {[sline 3] + 0.47}]
+set d_p [expr {$d_n + $w_sw + 0.52}]
+proc sbline {c} { expr {$::d_p + $::w_sw + 0.54 + 0.37 * $c} }
+set d_vdd [expr {[sbline 3] + 0.44}]
+proc csbline {c} { expr {$::d_vdd + 0.45 + 0.37 * $c} }
+set d_dl [expr {[csbline 3] + 0.44}]
+set dm_p [expr {$d_dl + 0.35}]
+set dm_n [expr {$dm_p + $w_mx + 0.53}]
+set d_dlb [expr {$dm_n + $w_mx + 0.28}]
+proc csline {c} { expr {$::d_dlb + 0.44 + 0.37 * $c} }
+set dmux [expr {[csline 3] + 0.26}]
+set sy [expr {$d_vdd + 0.45}]
+set H [expr {$sy + $sh + $dmux}]
+box [g $bx0]um [g [expr {$sy + $by0}]]um [g $bx0]um [g [expr {$sy + $by0}]]um
 getcell cavsel_sense
-foreach p $sense_pins {
-    lassign $pin($p) px py
-    set at($p) [list [expr {$sx + $px}] [expr {$sy + $py}]]
+proc at {n {i 0}} {
+    lassign [lindex $::spad($n) $i] x y
+    list $x [expr {$::sy + $y}]
 }
 
 # ---------------------------------------------------------------- one half's columns
-# d values: line entry 0..1.13, VPC tap 2.0, precharge rows, VSS tap 4.8, S lines, switch N row,
-# switch P row in the VDD well, SB lines, VDD tap 12.4
 proc colend {seg} {
+    global w_pc w_sw w_mx d_pc d_pcb d_vpc d_vss d_n d_p d_vdd dm_p W cell_w
     set ::S [expr {$seg ? -1 : 1}]
     set ::Y0 [expr {$seg ? $::H : 0}]
     for {set c 0} {$c < 4} {incr c} {
         lassign [tracks $c] xc x1 x2 x3 x4
-        set x0 [expr {$c * $::cell_w}]
-        # local lines: bitline stubs at the cell's x, jogs to x1/x4 at two depths
-        foreach {n bx tx dj} [list L${seg}_$c $::bl_x $x1 0.5 L${seg}B_$c $::blb_x $x4 1.0] {
-            set bx [expr {$x0 + $bx}]
-            rd $::bl_layer [expr {$bx - 0.07}] 0 [expr {$bx + 0.07}] [expr {$dj + 0.13}]
-            if {![string match *2 $::bl_layer]} {
-                rd m1 [expr {$bx - 0.13}] [expr {$dj - 0.16}] [expr {$bx + 0.13}] [expr {$dj + 0.16}]
-                rd via1 [expr {$bx - 0.13}] [expr {$dj - 0.13}] [expr {$bx + 0.13}] [expr {$dj + 0.13}]
-            }
-            rd m2 [expr {min($bx, $tx) - 0.13}] [expr {$dj - 0.13}] [expr {max($bx, $tx) + 0.13}] [expr {$dj + 0.13}]
-            rd m2 [expr {$tx - 0.13}] [expr {$dj - 0.13}] [expr {$tx + 0.13}] 9.55
-            lab $n $::bl_layer [expr {$bx - 0.07}] [Y 0] [expr {$bx + 0.07}] [Y 0.3]
+        set x0 [expr {$c * $cell_w}]
+        # local lines: bitline stubs at the cell's x, a jog on met2 to T2 / T3 at d 0.8, then inwards
+        foreach {n bx tx} [list L${seg}_$c [expr {$x0 + $::bl_x}] $x2 L${seg}B_$c [expr {$x0 + $::blb_x}] $x3] {
+            rd m2 [expr {$bx - 0.07}] 0 [expr {$bx + 0.07}] 0.93
+            if {$bx < $tx} { rd m2 [expr {$bx - 0.07}] 0.67 [expr {$tx + 0.13}] 0.93 } else { rd m2 [expr {$tx - 0.13}] 0.67 [expr {$bx + 0.07}] 0.93 }
+            rd m2 [expr {$tx - 0.13}] 0.67 [expr {$tx + 0.13}] [expr {$d_n + $w_sw/2.0}]
+            rd m2 [expr {$tx - 0.13}] [expr {$d_n + $w_sw/2.0}] [expr {$tx + 0.13}] [expr {$d_p + $w_sw/2.0 + 0.17}]
+            lab $n metal2 [expr {$bx - 0.07}] [Y 0] [expr {$bx + 0.07}] [Y 0.3]
         }
-        # precharge row A: L|MP1|VPC|MP2|LB, W 0.55; VPC contact over xc +- 0.3, li up to the tap
-        rd pdiff [expr {$x1 - 0.145}] 2.6 [expr {$x4 + 0.145}] 3.15
-        dcon pdc $x1 2.6 3.15
-        dcon pdc $x4 2.6 3.15
-        rd pdc [expr {$xc - 0.3}] 2.66 [expr {$xc + 0.3}] 3.09
-        rd li [expr {$xc - 0.38}] 2.66 [expr {$xc + 0.38}] 3.09
-        rd li [expr {$xc - 0.085}] 1.83 [expr {$xc + 0.085}] 2.66
-        rd nsc [expr {$xc - 0.085}] 1.915 [expr {$xc + 0.085}] 2.085
-        rd mcon [expr {$xc - 0.085}] 1.915 [expr {$xc + 0.085}] 2.085
-        # precharge row B: L|MEQ|LB, W 0.42, long source/drain to the line contacts
-        rd pdiff [expr {$x1 - 0.145}] 3.79 [expr {$x4 + 0.145}] 4.21
-        dcon pdc $x1 3.79 4.21
-        dcon pdc $x4 3.79 4.21
-        # PCB gates: MP1/MP2 down from row A, MEQ up from row B, a bar between with the poly
-        # contact at xc, 0.235 from both rows (licon.9 + psdm.5a)
-        foreach gx [list [expr {$x1 + 0.225}] [expr {$x4 - 0.225}]] {
-            rd poly [expr {$gx - 0.075}] 2.47 [expr {$gx + 0.075}] 3.55
+        # precharge: VPC | MP1 | L | MEQ | LB | MP2 | VPC, one row of three gates, W w_pc; L and LB
+        # contacts at xc -+ 0.225 on met1 pads to the met2 lines at T2 / T3
+        set d1 [expr {$d_pc + $w_pc}]
+        rd pdiff [expr {$xc - 0.80}] $d_pc [expr {$xc + 0.80}] $d1
+        foreach x [list [expr {$xc - 0.655}] [expr {$xc + 0.655}]] {
+            rd pdc [expr {$x - 0.085}] [expr {$d_pc + 0.06}] [expr {$x + 0.085}] [expr {$d1 - 0.06}]
+            rd li [expr {$x - 0.085}] [expr {$d_pc - 0.02}] [expr {$x + 0.085}] [expr {$d_vpc}]
         }
-        rd poly [expr {$xc - 0.075}] 3.40 [expr {$xc + 0.075}] 4.34
-        rd poly [expr {$x1 + 0.15}] 3.40 [expr {$x4 - 0.15}] 3.55
-        rd poly [expr {$xc - 0.165}] 3.335 [expr {$xc + 0.165}] 3.605
-        rd pc [expr {$xc - 0.085}] 3.385 [expr {$xc + 0.085}] 3.555
-        rd li [expr {$xc - 0.165}] 3.385 [expr {$xc + 0.165}] 3.555
-        rd mcon [expr {$xc - 0.085}] 3.385 [expr {$xc + 0.085}] 3.555
+        set dm [expr {($d_pc + $d1) / 2.0}]
+        foreach x [list [expr {$xc - 0.225}] [expr {$xc + 0.225}]] t [list $x2 $x3] {
+            rd pdc [expr {$x - 0.085}] [expr {$d_pc + 0.06}] [expr {$x + 0.085}] [expr {$d1 - 0.06}]
+            rd li [expr {$x - 0.085}] [expr {$d_pc - 0.02}] [expr {$x + 0.085}] [expr {$d1 + 0.02}]
+            rd mcon [expr {$x - 0.085}] [expr {$dm - 0.085}] [expr {$x + 0.085}] [expr {$dm + 0.085}]
+            rd m1 [expr {min($x, $t) - 0.13}] [expr {$dm - 0.16}] [expr {max($x, $t) + 0.13}] [expr {$dm + 0.16}]
+            rd via1 [expr {$t - 0.13}] [expr {$dm - 0.13}] [expr {$t + 0.13}] [expr {$dm + 0.13}]
+        }
+        foreach gx [list [expr {$xc - 0.44}] $xc [expr {$xc + 0.44}]] {
+            rd poly [expr {$gx - 0.075}] [expr {$d_pc - 0.13}] [expr {$gx + 0.075}] [expr {$d_pcb}]
+        }
+        rd poly [expr {$xc - 0.515}] [expr {$d_pcb - 0.165}] [expr {$xc + 0.515}] [expr {$d_pcb + 0.165}]
+        rd pc [expr {$xc - 0.085}] [expr {$d_pcb - 0.085}] [expr {$xc + 0.085}] [expr {$d_pcb + 0.085}]
+        rd li [expr {$xc - 0.165}] [expr {$d_pcb - 0.085}] [expr {$xc + 0.165}] [expr {$d_pcb + 0.085}]
+        rd mcon [expr {$xc - 0.085}] [expr {$d_pcb - 0.085}] [expr {$xc + 0.085}] [expr {$d_pcb + 0.085}]
         # segment switch: N row (gate S, bar towards the S lines), P row (gate SB, bar inwards)
-        tgrow $c ndiff ndc 7.3 8.14
-        tggate $c 7.3 8.14 out [expr {5.35 + 0.46 * $c}]
-        tgrow $c pdiff pdc 8.8 9.64
-        tggate $c 8.8 9.64 in [expr {10.45 + 0.46 * $c}]
+        tgrow $c ndiff ndc $d_n [expr {$d_n + $w_sw}]
+        tggate $c $d_n [expr {$d_n + $w_sw}] -1 0.28 [sline $c]
+        tgrow $c pdiff pdc $d_p [expr {$d_p + $w_sw}]
+        tggate $c $d_p [expr {$d_p + $w_sw}] 1 0.31 [sbline $c]
         # the global lines start at the N row and run inwards
-        rd m2 [expr {$x2 - 0.13}] 7.55 [expr {$x2 + 0.13}] 13.3
-        rd m2 [expr {$x3 - 0.13}] 7.55 [expr {$x3 + 0.13}] 13.3
+        foreach x [list $x1 $x4] {
+            rd m2 [expr {$x - 0.13}] [expr {$d_n + $w_sw/2.0 - 0.17}] [expr {$x + 0.13}] [expr {$d_vdd + 0.2}]
+        }
     }
-    # rails, wells and edge-to-edge control lines of the half
-    rd nwell 0 1.6 $::W 4.45
-    taprow 2.0 nsd nsc
-    taprow 4.8 psd psc
-    rd nwell 0 8.5 $::W [expr {$seg ? 16.05 : 12.8}]
-    taprow 12.4 nsd nsc
-    hline 2.0 [expr {$seg ? "" : "VPC"}]
-    hline 3.47 PCB$seg
-    hline 4.8 [expr {$seg ? "" : "VSS"}]
-    hline 12.4 [expr {$seg ? "" : "VDD"}]
+    # wells, taps, rails and edge-to-edge control lines of the half; the wells run 0.18 past the
+    # slice's sides (their taps' enclosure; neighbours' overlap)
+    rd nwell -0.18 1.6 [expr {$W + 0.18}] [expr {$d_vpc + 0.33}]
+    rd nwell -0.18 [expr {$d_n + $w_sw + 0.34}] [expr {$W + 0.18}] [expr {$seg ? $dm_p + $w_mx + 0.18 : $d_vdd + 0.33}]
+    taprow $d_vpc nsd nsc [expr {$seg ? "" : "VPC"}]
+    taprow $d_vss psd psc [expr {$seg ? "" : "VSS"}]
+    taprow $d_vdd nsd nsc [expr {$seg ? "" : "VDD"}]
+    hline $d_pcb PCB$seg 0.26
     for {set c 0} {$c < 4} {incr c} {
-        hline [expr {5.35 + 0.46 * $c}] S${seg}_$c
-        hline [expr {10.45 + 0.46 * $c}] SB${seg}_$c
+        hline [sline $c] S${seg}_$c
+        hline [sbline $c] SB${seg}_$c
     }
-    # rail straps to the met4 lines at the column edges: VPC at cell_w, VSS at 2, VDD at 3
-    strap 0 2.0 $::cell_w
-    strap 1 4.8 [expr {2 * $::cell_w}]
-    strap 2 12.4 [expr {3 * $::cell_w}]
+    # rail straps to the met4 lines at the column centres: VSS at xc0 and xc3, VPC at xc1, VDD at xc2
+    stack 3.0 $d_vss 1.5
+    stack 9.0 $d_vss 10.5
+    stack 6.0 $d_vpc 4.5
+    stack 7.5 $d_vdd 7.5
 }
 colend 0
-# segment 0: the global lines step up to met4 before the sense block
-for {set c 0} {$c < 4} {incr c} {
-    lassign [tracks $c] xc x1 x2 x3 x4
-    gstep $x2 13.1
-    gstep $x3 13.1
-}
 colend 1
 
-# ---------------------------------------------------------------- 4:1 mux (segment 1's half)
-# P row in the VDD well below the SB lines (gate CSB, bar outwards to the CSB lines), DL/DLB
-# lines, N row (gate CS, bar inwards to the CS lines), VSS tap; DL on x1, DLB on x4 of each column
+# ---------------------------------------------------------------- 4:1 mux (segment 1's side)
+# DL on T2 and DLB on T3 of each column, each line's track on its own side of the rows so that only
+# short stubs between the rows run side by side; the global lines through on T1 / T4
+set S -1; set Y0 $H
+set d_sh [expr {($dm_p + $w_mx + $dm_n) / 2.0}]
 for {set c 0} {$c < 4} {incr c} {
     lassign [tracks $c] xc x1 x2 x3 x4
-    tgrow $c pdiff pdc 15.0 15.84
-    tggate $c 15.0 15.84 out [expr {13.0 + 0.46 * $c}]
-    tgrow $c ndiff ndc 17.1 17.94
-    tggate $c 17.1 17.94 in [expr {18.8 + 0.46 * $c}]
-    rd m2 [expr {$x1 - 0.13}] 15.25 [expr {$x1 + 0.13}] 17.69
-    rd m2 [expr {$x4 - 0.13}] 15.25 [expr {$x4 + 0.13}] 17.69
-    rd via1 [expr {$x1 - 0.13}] 16.05 [expr {$x1 + 0.13}] 16.31
-    rd via1 [expr {$x4 - 0.13}] 16.55 [expr {$x4 + 0.13}] 16.81
-    # globals through the mux, then up to met4 and over the sense block to segment 0
-    rd m2 [expr {$x2 - 0.13}] 13.0 [expr {$x2 + 0.13}] 21.8
-    rd m2 [expr {$x3 - 0.13}] 13.0 [expr {$x3 + 0.13}] 21.8
-    gstep $x2 21.6
-    gstep $x3 21.6
-    foreach x [list $x2 $x3] { r m4 [expr {$x - 0.2}] [Y 21.98] [expr {$x + 0.2}] 13.48 }
-    lab G$c metal2 [expr {$x2 - 0.13}] [Y 18.5] [expr {$x2 + 0.13}] [Y 18.8] 0
-    lab GB$c metal2 [expr {$x3 - 0.13}] [Y 18.5] [expr {$x3 + 0.13}] [Y 18.8] 0
-    hline [expr {13.0 + 0.46 * $c}] CSB$c
-    hline [expr {18.8 + 0.46 * $c}] CS$c
-}
-# DL and DLB on met1 inside the slice (not to the edges: the next slice has its own)
-lassign [tracks 0] - a1 - - a4
-lassign [tracks 3] - b1 - - b4
-rd m1 [expr {$a1 - 0.23}] 16.05 [expr {$b1 + 0.23}] 16.31
-rd m1 [expr {$a4 - 0.23}] 16.55 [expr {$b4 + 0.23}] 16.81
-lab DL metal1 [expr {$a1 + 0.2}] [Y 16.05] [expr {$a1 + 0.3}] [Y 16.31] 0
-lab DLB metal1 [expr {$a4 + 0.2}] [Y 16.55] [expr {$a4 + 0.3}] [Y 16.81] 0
-taprow 20.7 psd psc
-hline 20.7
-strap 1 20.7 [expr {2 * $cell_w}]
-
-# ---------------------------------------------------------------- data lines to the sense block
-# DL from the column whose x1 is nearest its pad: met2 down to 23.0, via2, met3 jog and drop onto
-# the pad; DLB likewise from the nearest x4 at 23.75 (0.3 met3 spacing to the steps and each other)
-foreach {p k dj} {DL 1 23.0 DLB 4 23.75} {
-    lassign $at($p) px py
-    set best 1e9
-    for {set c 0} {$c < 4} {incr c} {
-        set x [lindex [tracks $c] $k]
-        if {abs($x - $px) < $best} { set best [expr {abs($x - $px)}]; set xs $x }
+    tgrow $c pdiff pdc $dm_p [expr {$dm_p + $w_mx}] [list 1 1 -1 1]
+    tggate $c $dm_p [expr {$dm_p + $w_mx}] -1 0.31 [csbline $c]
+    tgrow $c ndiff ndc $dm_n [expr {$dm_n + $w_mx}] [list 1 [expr {$c % 2 ? 1 : -1}] 1 1]
+    tggate $c $dm_n [expr {$dm_n + $w_mx}] 1 0.28 [csline $c]
+    # DL on met2 from its track to the P row, DLB from the N row to its track, each joined to the
+    # other row on li, and no met1 pad on a contact that needs no via: DL to DLB was 1.18 fF with met2
+    # stubs between the rows and a pad on every contact, 0.74 so and with the VSS line (extracted)
+    rd m2 [expr {$x2 - 0.13}] [expr {$d_dl - 0.16}] [expr {$x2 + 0.13}] [expr {$dm_p + $w_mx/2.0 + 0.17}]
+    rd m2 [expr {$x3 - 0.13}] [expr {$dm_n + $w_mx/2.0 - 0.17}] [expr {$x3 + 0.13}] [expr {$d_dlb + 0.16}]
+    foreach x [list $x2 $x3] {
+        rd li [expr {$x - 0.085}] [expr {$dm_p + $w_mx}] [expr {$x + 0.085}] $dm_n
     }
-    rd m2 [expr {$xs - 0.13}] 17.5 [expr {$xs + 0.13}] [expr {$dj + 0.2}]
-    rd m2 [expr {$xs - 0.14}] [expr {$dj - 0.2}] [expr {$xs + 0.14}] [expr {$dj + 0.2}]
-    rd via2 [expr {$xs - 0.14}] [expr {$dj - 0.14}] [expr {$xs + 0.14}] [expr {$dj + 0.14}]
-    rd m3 [expr {min($xs, $px) - 0.2}] [expr {$dj - 0.2}] [expr {max($xs, $px) + 0.2}] [expr {$dj + 0.2}]
-    r m3 [expr {$px - 0.2}] [Y $dj] [expr {$px + 0.2}] [expr {$py - 0.2}]
-    r via2 [expr {$px - 0.14}] [expr {$py - 0.14}] [expr {$px + 0.14}] [expr {$py + 0.14}]
+    foreach x [list $x2 $x3] dt [list $d_dl $d_dlb] {
+        rd via1 [expr {$x - 0.13}] [expr {$dt - 0.13}] [expr {$x + 0.13}] [expr {$dt + 0.13}]
+        rd m1 [expr {$x - 0.13}] [expr {$dt - 0.16}] [expr {$x + 0.13}] [expr {$dt + 0.16}]
+    }
+    # global lines through the mux, up to met4 above the sense block (the step's met3 towards segment 1)
+    foreach x [list $x1 $x4] {
+        rd m2 [expr {$x - 0.13}] [expr {$d_vdd}] [expr {$x + 0.13}] [expr {$dmux - 0.51}]
+        gstep $x [expr {$dmux - 0.71}] -1
+    }
+    lab G$c metal2 [expr {$x1 - 0.13}] [Y [expr {$d_sh - 0.1}]] [expr {$x1 + 0.13}] [Y [expr {$d_sh + 0.1}]] 0
+    lab GB$c metal2 [expr {$x4 - 0.13}] [Y [expr {$d_sh - 0.1}]] [expr {$x4 + 0.13}] [Y [expr {$d_sh + 0.1}]] 0
+    hline [csbline $c] CSB$c
+    hline [csline $c] CS$c
 }
-
-# ---------------------------------------------------------------- sense block's lines on met3
-# SAE, VDD, VSS: met3 edge to edge at the pad (via2); VDD and VSS strap to their met4 lines.
-# WEN drops 0.935 below its pad first, clear of D's pad; D and Q are this slice's own pads.
-proc m3line {y x0 x1} { r m3 $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}] }
-proc v2pad {x y} {
-    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    r m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+# a VSS line on met1 between the two rows, edge to edge: it shields the DL track and the P row's DL
+# contacts from the DLB track and the N row's (DL to DLB 0.89 fF without it, 0.74 with it, extracted)
+hline $d_sh "" 0.20
+stack 3.0 $d_sh 1.5
+stack 9.0 $d_sh 10.5
+# DL and DLB tracks on met1 across the four columns (not to the edges: the next slice has its own)
+rd m1 [expr {1.05 - 0.13}] [expr {$d_dl - 0.115}] [expr {10.05 + 0.13}] [expr {$d_dl + 0.115}]
+rd m1 [expr {1.95 - 0.13}] [expr {$d_dlb - 0.115}] [expr {10.95 + 0.13}] [expr {$d_dlb + 0.115}]
+lab DL metal1 2.5 [Y [expr {$d_dl - 0.1}]] 2.6 [Y [expr {$d_dl + 0.1}]] 0
+lab DLB metal1 2.5 [Y [expr {$d_dlb - 0.1}]] 2.6 [Y [expr {$d_dlb + 0.1}]] 0
+# DL on columns 1 and 3 continues from the N row's contact down into the sense block's lines, DLB on
+# columns 0 and 2 from the P row's level: from its track, DLB carried 8.78 fF against DL's 9.24
+# (extracted), and 0.46 fF more on DLB moved the slice's offset by 2.6 mV at tt; so, 9.11 against 9.26
+set ytop [expr {$sy + $sh}]
+foreach x {4.05 10.05} {
+    r m2 [expr {$x - 0.13}] [expr {$ytop - 0.3}] [expr {$x + 0.13}] [Y [expr {$dm_n + $w_mx/2.0 - 0.17}]]
 }
+foreach x {1.95 7.95} {
+    r m2 [expr {$x - 0.13}] [expr {$ytop - 0.3}] [expr {$x + 0.13}] [Y [expr {$dm_p + $w_mx/2.0}]]
+}
+# segment 0's global lines: up to met4 over its VDD tap (the step's met3 towards the sense block)
 set S 1; set Y0 0
-foreach p {SAE VDD VSS WEN D Q} {
-    lassign $at($p) px py
+for {set c 0} {$c < 4} {incr c} {
+    lassign [tracks $c] xc x1 x2 x3 x4
+    foreach x [list $x1 $x4] { gstep $x $d_vdd 1 }
+}
+# met4 over the sense block: each column's G and GB, the supply strap between them
+for {set c 0} {$c < 4} {incr c} {
+    lassign [tracks $c] xc x1 x2 x3 x4
+    foreach x [list $x1 $x4] {
+        r m4 [expr {$x - 0.15}] [expr {$d_vdd + 0.4}] [expr {$x + 0.15}] [expr {$H - $dmux + 1.51}]
+    }
+}
+foreach xs {1.5 4.5 7.5 10.5} {
+    r m4 [expr {$xs - 0.15}] [expr {$d_vpc - 0.2}] [expr {$xs + 0.15}] [expr {$H - $d_vpc + 0.2}]
+}
+
+# ---------------------------------------------------------------- the sense block's lines
+proc v2pad {x y} {
+    r m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+proc m3line {y x0 x1} { r m3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
+# SAE and WEN: met3 edge to edge, via2 on the sense block's pads
+foreach p {SAE WEN} {
+    set ly [lindex [at $p] 1]
+    m3line $ly 0 $W
+    foreach pt $spad($p) { lassign $pt x y ; v2pad $x [expr {$sy + $y}] }
+    lab $p metal3 0 [expr {$ly - 0.15}] 0.3 [expr {$ly + 0.15}]
+}
+# D and Q: this slice's own pads on met3
+foreach p {D Q} {
+    lassign [at $p] px py
     v2pad $px $py
-    set ly $py
-    if {$p eq "WEN"} {
-        set ly [expr {$py - 0.935}]
-        r m3 [expr {$px - 0.2}] $ly [expr {$px + 0.2}] $py
-    }
-    if {$p in {SAE VDD VSS WEN}} {
-        set x0 [expr {min(0, $px - 0.25)}]
-        set x1 [expr {max($W, $px + 0.25)}]
-        m3line $ly $x0 $x1
-        lab $p metal3 $x0 [expr {$ly - 0.2}] [expr {$x0 + 0.3}] [expr {$ly + 0.2}]
-    } else {
-        lab $p metal3 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
-    }
+    r m3 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
+    lab $p metal3 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$py + 0.25}]
 }
-foreach {p xs} [list VSS [expr {2 * $cell_w}] VDD [expr {3 * $cell_w}]] {
-    set ly [lindex $at($p) 1]
-    r via3 [expr {$xs - 0.16}] [expr {$ly - 0.16}] [expr {$xs + 0.16}] [expr {$ly + 0.16}]
-}
-foreach p {OUTP OUTN} {
-    lassign $at($p) px py
+# the sense block's supplies to the straps: its VDD rail to the VDD strap, its top VSS rail to both
+# VSS straps
+lassign [at VDDR] x y
+set S 1; set Y0 0
+stack $x $y 7.5
+lassign [at VSST 0] x y ; stack $x $y 1.5
+lassign [at VSST 1] x y ; stack $x $y 10.5
+# inner nets named in the top cell
+foreach p {XP XN OUTP OUTN} {
+    lassign [at $p] px py
     lab $p metal1 [expr {$px - 0.01}] [expr {$py - 0.01}] [expr {$px + 0.01}] [expr {$py + 0.01}] 0
 }
-# met4 straps: VPC, VSS, VDD at the column edges, from one half's outermost rail to the other's
-foreach k {1 2 3} d {1.55 4.35 4.35} {
-    set xs [expr {$k * $cell_w}]
-    r m4 [expr {$xs - 0.2}] [expr {$d - 0.2}] [expr {$xs + 0.2}] [expr {$H - $d + 0.2}]
-}
 
+# the slice's box: four cell columns by its height (its wells run 0.18 past its sides), which the
+# array takes for its gap and the core for the slices' placement
+property FIXED_BBOX "0 0 [expr {round($W * 200)}] [expr {round($H * 200)}]"
 save cavsel_colslice
 gds write ../gds/cavsel_colslice.gds
 quit -noprompt

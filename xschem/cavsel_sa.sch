@@ -12,43 +12,43 @@ C {opin.sym} -400 -110 0 0 {name=p4 lab=OUTP}
 C {opin.sym} -400 -80 0 0 {name=p5 lab=OUTN}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTAIL W=1 L=0.15 nf=1 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MTAIL W=0.6 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=T}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail: 1/0.15 gives SAE to Q of 0.87 ns at ss 1.62 V -40 C; a 0.42/0.5 tail lowered the estimated offset by 9% at 1.9x the delay; off at rest, pA of NMOS leakage} -40 42 0 0 0.18 0.18 {}
+T {tail W 0.6 L 0.15: SAE to Q 1.04 ns at ss 1.62 V -40 C with 120 mV at the inputs (sa_delay), 1.18 ns in the drawn slice reading a cell (colslice_read); off at rest, pA of NMOS leakage} -40 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M1 W=4 L=0.5 nf=4 model=nfet_01v8}
 C {lab_pin.sym} 340 -30 2 0 {name=l5 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 340 30 2 0 {name=l7 sig_type=std_logic lab=T}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input pair: L 0.5, 2 um2: 2.8 mV threshold sigma each (kit matching constant); 4 fingers for a common-centroid layout} 280 42 0 0 0.18 0.18 {}
+T {input pair W 4 L 0.5, 2 um2 each, four 1 um fingers (a two-row common-centroid quad in the layout): offset sigma 7.98 mV at tt over 100 samples with this whole sizing (sa_offset, at most 12)} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M2 W=4 L=0.5 nf=4 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 660 30 2 0 {name=l11 sig_type=std_logic lab=T}
 C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {mirror of M1, its own instance so it takes its own mismatch draw} 600 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 W=4 L=0.3 nf=2 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 W=2 L=0.3 nf=2 model=nfet_01v8}
 C {lab_pin.sym} 980 -30 2 0 {name=l13 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 980 30 2 0 {name=l15 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 980 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {latch NMOS: with inputs at VDD the pair is in triode when the latch takes over, so this threshold mismatch reaches the input at about 1.1x; 1.2 um2 each (4.0 mV sigma), about 10 fF of gate on each output; at W 1 L 0.15 it was 20 mV} 920 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M4 W=4 L=0.3 nf=2 model=nfet_01v8}
+T {latch NMOS W 2 L 0.3, two 1 um fingers: half the gate load on each output of the W 4 it replaced; with the tail and latch PMOS resized alongside, the offset sigma went from 6.82 to 7.98 mV at tt (sa_offset)} 920 42 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M4 W=2 L=0.3 nf=2 model=nfet_01v8}
 C {lab_pin.sym} 20 110 2 0 {name=l17 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 170 2 0 {name=l19 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {mirror of M3} -40 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=M5 W=1 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 140 0 0 {name=M5 W=0.5 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 170 2 0 {name=l21 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 340 110 2 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 140 2 0 {name=l24 sig_type=std_logic lab=VDD}
-T {latch PMOS: 0.04x to the offset, so short; 0 V across at rest (outputs reset to VDD), no off-state leakage} 280 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 140 0 0 {name=M6 W=1 L=0.15 nf=1 model=pfet_01v8}
+T {latch PMOS W 0.5 L 0.15: a small share of the offset, so short and narrow; 0 V across at rest (outputs reset to VDD), no off-state leakage} 280 182 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 140 0 0 {name=M6 W=0.5 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 660 170 2 0 {name=l25 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 140 0 0 {name=l26 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 660 110 2 0 {name=l27 sig_type=std_logic lab=VDD}
@@ -80,4 +80,4 @@ C {lab_pin.sym} 660 280 2 0 {name=l44 sig_type=std_logic lab=VDD}
 T {reset of XN, as MR3} 600 322 0 0 0.18 0.18 {}
 T {SAE low: OUTP, OUTN, XP and XN held at VDD, tail off. SAE high: INP above INN discharges XP first, OUTN falls, OUTP stays high.} 1320 -200 0 0 0.2 0.2 {}
 T {Inputs sit near VDD (precharged data lines), hence the NMOS input pair.} 1320 -178 0 0 0.2 0.2 {}
-T {Offset estimate (threshold sigma times gate-shift sensitivity, tt): pair 2 x 2.8 mV, latch NMOS 2 x 4.6 mV, others under 1 mV: 7.6 mV. Mismatch run, 100 samples at tt: 8.4 mV.} 1320 -156 0 0 0.2 0.2 {}
+T {Mismatch run, 100 samples at tt (sa_offset): offset sigma 7.98 mV, history offset 0.37 to 0.56 mV.} 1320 -156 0 0 0.2 0.2 {}

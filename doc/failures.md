@@ -382,3 +382,35 @@ at most the specification's 1.5 ns).
 Cause: in `foreach b 0 1 2 3`, `v(xb$b.dl)` is read as the variable `b.dl`, which does not exist, so
 every difference measure failed and the minimum kept its start value. Fix: the four differences
 named one by one (dd0 to dd3), the loop over those names.
+
+## Slice redrawn for energy: DL shorted to WEN (slice LVS, first build)
+Cause: getcell places a cell by its bounding box, and the redrawn sense block's n-wells run 0.18 past
+its sides (the enclosure of its edge taps), so the block landed 0.18 to the right and the slice's WEN
+via landed on the DL line. Fix: the slice places the block at its bounding box's offset (and its own
+box is fixed at 12.00 wide for the array and the core).
+
+## Redrawn sense block: SAE saw XN 16% more than XP (coupling bench, extracted)
+Cause: the second SAE track, under the latch row, faced the XN track above the latch (the nearer of
+the two tracks) across a row with no met1: SAE to XP 0.40 fF, to XN 0.47. Fix: a VSS line on met1 over
+the latch row, joined to its dummies: 0.36 and 0.35 fF (3.3%).
+
+## Redrawn slice: DL to DLB 2.2 fF, over the 1.05 fF row (coupling bench, extracted)
+Cause: in the mux the DL and DLB tracks ran 0.6 apart between its rows, and each column's DL and DLB
+stubs 0.6 apart (the kit's Magic extraction couples met1 by 44 aF per um of run over (spacing + 0.25),
+spacing in um). Fix: the
+DL track above the P row and the DLB track below the N row, the stubs 0.9 apart, each row joined to the
+other on li, no met1 pad on a contact that needs no via, a VSS line between the rows: 0.77 fF.
+
+## Redrawn slice: systematic offset 4.3 to 6.2 mV, over the 6 mV row at ff (colslice_offset)
+Cause: DL carried 0.46 fF more than DLB (its track's stubs), XP 0.16 fF more than XN (the lower input
+row's gate straps beside the XP track), and OUTP and OUTN took SAE and VSS unevenly (the latch's
+dummies face OUTP's end regions). Adding 0.46 fF to DLB in the netlist moved the offset by 2.6 mV at tt;
+SAE's share of OUTN moved it most (the OUTN track 0.2 um longer each end: -3.2 to +2.7 mV). Fix: DLB's
+continuation from the P row's level, the lower row's straps 0.41 further from the XP track, the OUTN
+track 0.1 longer at each end: 0.23 to 0.75 mV at the five corners.
+
+## Two slices side by side: met2 0.08 apart at the shared edge (KLayout deck, scratch 2-slice tile)
+Cause: the sense block's VSS straps at 0.2 from its sides carried via pads 0.32 wide, so the pads of
+neighbouring slices came 0.08 apart; each slice alone was clean. Fix: the straps 0.22 in with upright
+pads, 0.18 apart across the edge; the tile, alone and with two rows of cells above and below (either
+edge of the cell facing the slice), clean in the kit's deck and Magic's rules.
