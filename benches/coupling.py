@@ -11,6 +11,10 @@ capacitor between the two nets, in fF:
   sae_xp_ff         SAE to the StrongARM's inner node XP
   sae_xn_ff         SAE to XN
   sae_mismatch_pct  100 |sae_xp_ff - sae_xn_ff| / max(sae_xp_ff, sae_xn_ff)
+and each a net's whole wiring capacitance (every capacitor on the net, whatever the other net):
+  ctl_line_max_ff   the largest over the control lines that cross the slices edge to edge (S*, SB*,
+                    CS*, CSB*, PCB*), its name on stderr
+  sae_ff            SAE
 It exits non-zero, with an ERROR line, when the subcircuit or one of the nets is missing.
 """
 from __future__ import annotations
@@ -113,6 +117,17 @@ def main() -> None:
     if big <= 0:
         fail("no capacitance between SAE and XP or XN")
     print(f"sae_mismatch_pct = {100.0 * abs(xp - xn) / big:.2f}")
+    total: dict[str, float] = defaultdict(float)
+    for pair, cap in caps.items():
+        for n in pair:
+            total[n] += cap * 1e15
+    ctl = {n: v for n, v in total.items() if re.fullmatch(r"(s|sb)[01]_[0-3]|csb?[0-3]|pcb[01]", n)}
+    if len(ctl) != 26:
+        fail(f"found {len(ctl)} of the 26 control lines (S, SB, CS, CSB, PCB)")
+    worst = max(ctl, key=ctl.get)
+    print(f"the largest control line: {worst}", file=sys.stderr)
+    print(f"ctl_line_max_ff = {ctl[worst]:.4f}")
+    print(f"sae_ff = {total[name['sae']]:.4f}")
 
 
 if __name__ == "__main__":

@@ -59,7 +59,10 @@ proc dcon {type x d0 d1 {v1 1}} {
     if {$v1 < 0} return
     rd mcon [expr {$x - 0.085}] [expr {$m - 0.085}] [expr {$x + 0.085}] [expr {$m + 0.085}]
     rd m1 [expr {$x - 0.13}] [expr {$m - 0.17}] [expr {$x + 0.13}] [expr {$m + 0.17}]
-    if {$v1} { rd via1 [expr {$x - 0.13}] [expr {$m - 0.13}] [expr {$x + 0.13}] [expr {$m + 0.13}] }
+    if {$v1} {
+        rd via1 [expr {$x - 0.13}] [expr {$m - 0.13}] [expr {$x + 0.13}] [expr {$m + 0.13}]
+        rd m2 [expr {$x - 0.13}] [expr {$m - 0.16}] [expr {$x + 0.13}] [expr {$m + 0.16}]
+    }
 }
 # a row of two transmission-gate halves in column c: T1|g|T2 and T3|g|T4, W along d (d0 < d1); vias:
 # which of the four contacts get a via1 to met2
@@ -89,6 +92,12 @@ proc tggate {c d0 d1 side e dl} {
 proc hline {d {name ""} {w 0.23}} {
     rd m1 0 [expr {$d - $w/2.0}] $::W [expr {$d + $w/2.0}]
     if {$name ne ""} { lab $name metal1 0 [Y [expr {$d - $w/2.0}]] 0.3 [Y [expr {$d + $w/2.0}]] }
+}
+# a control line: met1 w_ctl wide edge to edge at d, a 0.23 pad over each mcon at xs (the line alone
+# cannot enclose it)
+proc cline {d name xs} {
+    hline $d $name $::w_ctl
+    foreach x $xs { rd m1 [expr {$x - 0.145}] [expr {$d - 0.115}] [expr {$x + 0.145}] [expr {$d + 0.115}] }
 }
 # tap strip edge to edge under a met1 rail at d (0.3 wide): neighbours' taps and implants merge;
 # contacts at xc -+ 0.75 of every column
@@ -139,22 +148,28 @@ load cavsel_colslice
 # PCB, VPC tap), VSS tap, S lines, switch N row, VDD well (P row, SB lines, VDD tap); the mux's rows,
 # d from the top edge: CSB lines in segment 1's VDD well, DL track, P row (gate CSB, bar outwards),
 # N row (gate CS, bar inwards), DLB track, CS lines, then the sense block's top VSS rail (its tap
-# serves the N row). Control lines 0.23 wide at a 0.37 pitch.
+# serves the N row). The control lines that cross the slices edge to edge carry more wire than gate,
+# so they are drawn 0.14 wide (a pad only at each contact) at a pitch of p_ctl: at 0.23 wide each
+# carried 3.0 to 4.1 fF, 1.4 to each neighbour; at 0.14 wide 2.6 to 3.4 (extracted). A wider pitch
+# (0.70, the rails 0.77 away) took them to 2.2 to 2.8 but lengthened the local, global and data lines
+# that cross the bands (the global lines 0.3 fF more), so the bands keep their height.
+set w_ctl 0.14
+set p_ctl 0.37
 set d_pc 1.85
 set d_pcb [expr {$d_pc + $w_pc + 0.32}]
 set d_vpc [expr {max(3.10, $d_pcb + 0.51)}]
 set d_vss [expr {$d_vpc + 0.70}]
-proc sline {c} { expr {$::d_vss + 0.42 + 0.37 * $c} }
+proc sline {c} { expr {$::d_vss + 0.42 + $::p_ctl * $c} }
 set d_n [expr {[sline 3] + 0.47}]
 set d_p [expr {$d_n + $w_sw + 0.52}]
-proc sbline {c} { expr {$::d_p + $::w_sw + 0.54 + 0.37 * $c} }
+proc sbline {c} { expr {$::d_p + $::w_sw + 0.54 + $::p_ctl * $c} }
 set d_vdd [expr {[sbline 3] + 0.44}]
-proc csbline {c} { expr {$::d_vdd + 0.45 + 0.37 * $c} }
+proc csbline {c} { expr {$::d_vdd + 0.45 + $::p_ctl * $c} }
 set d_dl [expr {[csbline 3] + 0.44}]
 set dm_p [expr {$d_dl + 0.35}]
 set dm_n [expr {$dm_p + $w_mx + 0.53}]
 set d_dlb [expr {$dm_n + $w_mx + 0.28}]
-proc csline {c} { expr {$::d_dlb + 0.44 + 0.37 * $c} }
+proc csline {c} { expr {$::d_dlb + 0.44 + $::p_ctl * $c} }
 set dmux [expr {[csline 3] + 0.26}]
 set sy [expr {$d_vdd + 0.45}]
 set H [expr {$sy + $sh + $dmux}]
@@ -174,11 +189,12 @@ proc colend {seg} {
         lassign [tracks $c] xc x1 x2 x3 x4
         set x0 [expr {$c * $cell_w}]
         # local lines: bitline stubs at the cell's x, a jog on met2 to T2 / T3 at d 0.8, then inwards
+        # (0.14 wide between their vias, as the global lines: less wire where they cross the bands)
         foreach {n bx tx} [list L${seg}_$c [expr {$x0 + $::bl_x}] $x2 L${seg}B_$c [expr {$x0 + $::blb_x}] $x3] {
             rd m2 [expr {$bx - 0.07}] 0 [expr {$bx + 0.07}] 0.93
             if {$bx < $tx} { rd m2 [expr {$bx - 0.07}] 0.67 [expr {$tx + 0.13}] 0.93 } else { rd m2 [expr {$tx - 0.13}] 0.67 [expr {$bx + 0.07}] 0.93 }
-            rd m2 [expr {$tx - 0.13}] 0.67 [expr {$tx + 0.13}] [expr {$d_n + $w_sw/2.0}]
-            rd m2 [expr {$tx - 0.13}] [expr {$d_n + $w_sw/2.0}] [expr {$tx + 0.13}] [expr {$d_p + $w_sw/2.0 + 0.17}]
+            rd m2 [expr {$tx - 0.13}] 0.67 [expr {$tx + 0.13}] 0.93
+            rd m2 [expr {$tx - 0.07}] 0.93 [expr {$tx + 0.07}] [expr {$d_p + $w_sw/2.0}]
             lab $n metal2 [expr {$bx - 0.07}] [Y 0] [expr {$bx + 0.07}] [Y 0.3]
         }
         # precharge: VPC | MP1 | L | MEQ | LB | MP2 | VPC, one row of three gates, W w_pc; L and LB
@@ -196,6 +212,7 @@ proc colend {seg} {
             rd mcon [expr {$x - 0.085}] [expr {$dm - 0.085}] [expr {$x + 0.085}] [expr {$dm + 0.085}]
             rd m1 [expr {min($x, $t) - 0.13}] [expr {$dm - 0.16}] [expr {max($x, $t) + 0.13}] [expr {$dm + 0.16}]
             rd via1 [expr {$t - 0.13}] [expr {$dm - 0.13}] [expr {$t + 0.13}] [expr {$dm + 0.13}]
+            rd m2 [expr {$t - 0.13}] [expr {$dm - 0.16}] [expr {$t + 0.13}] [expr {$dm + 0.16}]
         }
         foreach gx [list [expr {$xc - 0.44}] $xc [expr {$xc + 0.44}]] {
             rd poly [expr {$gx - 0.075}] [expr {$d_pc - 0.13}] [expr {$gx + 0.075}] [expr {$d_pcb}]
@@ -211,7 +228,7 @@ proc colend {seg} {
         tggate $c $d_p [expr {$d_p + $w_sw}] 1 0.31 [sbline $c]
         # the global lines start at the N row and run inwards
         foreach x [list $x1 $x4] {
-            rd m2 [expr {$x - 0.13}] [expr {$d_n + $w_sw/2.0 - 0.17}] [expr {$x + 0.13}] [expr {$d_vdd + 0.2}]
+            rd m2 [expr {$x - 0.07}] [expr {$d_n + $w_sw/2.0}] [expr {$x + 0.07}] [expr {$d_vdd + 0.2}]
         }
     }
     # wells, taps, rails and edge-to-edge control lines of the half; the wells run 0.18 past the
@@ -221,10 +238,12 @@ proc colend {seg} {
     taprow $d_vpc nsd nsc [expr {$seg ? "" : "VPC"}]
     taprow $d_vss psd psc [expr {$seg ? "" : "VSS"}]
     taprow $d_vdd nsd nsc [expr {$seg ? "" : "VDD"}]
-    hline $d_pcb PCB$seg 0.26
+    set xcs {1.5 4.5 7.5 10.5}
+    cline $d_pcb PCB$seg $xcs
     for {set c 0} {$c < 4} {incr c} {
-        hline [sline $c] S${seg}_$c
-        hline [sbline $c] SB${seg}_$c
+        set xc [lindex $xcs $c]
+        cline [sline $c] S${seg}_$c $xc
+        cline [sbline $c] SB${seg}_$c $xc
     }
     # rail straps to the met4 lines at the column centres: VSS at xc0 and xc3, VPC at xc1, VDD at xc2
     stack 3.0 $d_vss 1.5
@@ -260,13 +279,13 @@ for {set c 0} {$c < 4} {incr c} {
     }
     # global lines through the mux, up to met4 above the sense block (the step's met3 towards segment 1)
     foreach x [list $x1 $x4] {
-        rd m2 [expr {$x - 0.13}] [expr {$d_vdd}] [expr {$x + 0.13}] [expr {$dmux - 0.51}]
+        rd m2 [expr {$x - 0.07}] [expr {$d_vdd}] [expr {$x + 0.07}] [expr {$dmux - 0.51}]
         gstep $x [expr {$dmux - 0.71}] -1
     }
     lab G$c metal2 [expr {$x1 - 0.13}] [Y [expr {$d_sh - 0.1}]] [expr {$x1 + 0.13}] [Y [expr {$d_sh + 0.1}]] 0
     lab GB$c metal2 [expr {$x4 - 0.13}] [Y [expr {$d_sh - 0.1}]] [expr {$x4 + 0.13}] [Y [expr {$d_sh + 0.1}]] 0
-    hline [csbline $c] CSB$c
-    hline [csline $c] CS$c
+    cline [csbline $c] CSB$c $xc
+    cline [csline $c] CS$c $xc
 }
 # a VSS line on met1 between the two rows, edge to edge: it shields the DL track and the P row's DL
 # contacts from the DLB track and the N row's (DL to DLB 0.89 fF without it, 0.74 with it, extracted)

@@ -414,3 +414,14 @@ Cause: the sense block's VSS straps at 0.2 from its sides carried via pads 0.32 
 neighbouring slices came 0.08 apart; each slice alone was clean. Fix: the straps 0.22 in with upright
 pads, 0.18 apart across the edge; the tile, alone and with two rows of cells above and below (either
 edge of the cell facing the slice), clean in the kit's deck and Magic's rules.
+
+## Slice's crossing lines: 3.0 to 4.1 fF of wire each, PCB 4.05, SAE 10.0 (coupling bench, extracted)
+Cause: the control lines that cross the four slices edge to edge (S, SB, CS, CSB, PCB) were met1
+0.23 wide at a 0.37 pitch, 0.14 apart, 1.4 fF to each neighbour; PCB (0.26 wide) stood 0.23 from the
+VPC rail (2.5 fF). Tried: the lines 0.14 wide at a 0.70 pitch, 0.55 clear of the rails (slice 49.63
+um tall): 2.2 to 2.9 fF, PCB 3.4, but the local, global and data lines that cross the bands grew
+(the global lines 0.3 fF each, extracted), so it was not kept. Fix: the lines 0.14 wide on the
+same centres (a 0.23 pad at each contact), the local and global met2 verticals 0.14 wide between
+their vias: S, SB, CS, CSB 2.6 to 3.4 fF, PCB 3.68, the local lines 0.15 fF less, the global 0.3
+less, DL and DLB 0.2 less; offset 0.15 to 0.66 mV. Open: the 2.0 fF aim (it needs a wider pitch
+without lengthening the crossing verticals) and SAE (10.0 fF, unchanged).
