@@ -20,19 +20,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
 T {input inverter, drives two NAND3 gates} -40 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MI1P W=0.64 L=0.25 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MI1P W=0.42 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {L 0.25: off with VDD across when A1 is 1} 280 42 0 0 0.18 0.18 {}
+T {minimum width, L 0.25: off with VDD across when A1 is 1} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MI0 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 660 30 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {input inverter} 600 42 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MI0P W=0.64 L=0.25 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MI0P W=0.42 L=0.25 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 980 -30 2 0 {name=l15 sig_type=std_logic lab=VDD}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 110 2 0 {name=l17 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} -20 140 0 0 {name=l18 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 170 2 0 {name=l19 sig_type=std_logic lab=N0A}
 C {lab_pin.sym} 20 140 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {NAND3 stack 3x a unit 0.42 device: output falls as fast as an inverter} -40 182 0 0 0.18 0.18 {}
+T {NAND3 stack 3x a unit 0.42 device: the output falls as fast as an inverter; the enable to wordline delay sets the wordline rise row (0.957 ns at ss against 1, bench rowdec)} -40 182 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=M0B W=1.26 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 340 110 2 0 {name=l21 sig_type=std_logic lab=N0A}
 C {lab_pin.sym} 300 140 0 0 {name=l22 sig_type=std_logic lab=A1B}
@@ -56,19 +56,19 @@ C {lab_pin.sym} 620 140 0 0 {name=l26 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 660 170 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 140 2 0 {name=l28 sig_type=std_logic lab=VSS}
 T {NAND3 stack} 600 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 140 0 0 {name=M0D W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 140 0 0 {name=M0D W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 170 2 0 {name=l29 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 940 140 0 0 {name=l30 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 980 110 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 140 2 0 {name=l32 sig_type=std_logic lab=VDD}
-T {on at rest (EN low); output high at rest, so the other two see no drop} 920 182 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=M0E W=0.64 L=0.15 nf=1 model=pfet_01v8}
+T {NAND3 pull-ups at minimum width: they only restore the line after the access (the wordline falls), and less drain on the line lets it fall faster (wordline rise 0.967 to 0.957 ns at ss) and lowers the row term at ff (0.592 to 0.567 pJ, model bench); on at rest (EN low); output high at rest, so the other two see no drop} 920 182 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=M0E W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 20 310 2 0 {name=l33 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} -20 280 0 0 {name=l34 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 20 250 2 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 280 2 0 {name=l36 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} -40 322 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=M0F W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=M0F W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 310 2 0 {name=l37 sig_type=std_logic lab=PB0}
 C {lab_pin.sym} 300 280 0 0 {name=l38 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 340 250 2 0 {name=l39 sig_type=std_logic lab=VDD}
@@ -92,19 +92,19 @@ C {lab_pin.sym} -20 420 0 0 {name=l50 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 20 450 2 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 420 2 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NAND3 stack} -40 462 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 420 0 0 {name=M1D W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 420 0 0 {name=M1D W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 450 2 0 {name=l53 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 300 420 0 0 {name=l54 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 340 390 2 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 420 2 0 {name=l56 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} 280 462 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 420 0 0 {name=M1E W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 640 420 0 0 {name=M1E W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 660 450 2 0 {name=l57 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 620 420 0 0 {name=l58 sig_type=std_logic lab=A1B}
 C {lab_pin.sym} 660 390 2 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 420 2 0 {name=l60 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} 600 462 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 420 0 0 {name=M1F W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 420 0 0 {name=M1F W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 450 2 0 {name=l61 sig_type=std_logic lab=PB1}
 C {lab_pin.sym} 940 420 0 0 {name=l62 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 980 390 2 0 {name=l63 sig_type=std_logic lab=VDD}
@@ -128,19 +128,19 @@ C {lab_pin.sym} 620 560 0 0 {name=l74 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 660 590 2 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 560 2 0 {name=l76 sig_type=std_logic lab=VSS}
 T {NAND3 stack} 600 602 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 560 0 0 {name=M2D W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 560 0 0 {name=M2D W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 590 2 0 {name=l77 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 940 560 0 0 {name=l78 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 980 530 2 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 560 2 0 {name=l80 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} 920 602 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=M2E W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=M2E W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 20 730 2 0 {name=l81 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} -20 700 0 0 {name=l82 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 20 670 2 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 700 2 0 {name=l84 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} -40 742 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 700 0 0 {name=M2F W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 700 0 0 {name=M2F W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 730 2 0 {name=l85 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 300 700 0 0 {name=l86 sig_type=std_logic lab=A0B}
 C {lab_pin.sym} 340 670 2 0 {name=l87 sig_type=std_logic lab=VDD}
@@ -164,19 +164,19 @@ C {lab_pin.sym} -20 840 0 0 {name=l98 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 20 870 2 0 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 840 2 0 {name=l100 sig_type=std_logic lab=VSS}
 T {NAND3 stack} -40 882 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 840 0 0 {name=M3D W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 320 840 0 0 {name=M3D W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 870 2 0 {name=l101 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 300 840 0 0 {name=l102 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 340 810 2 0 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 340 840 2 0 {name=l104 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} 280 882 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 840 0 0 {name=M3E W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 640 840 0 0 {name=M3E W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 660 870 2 0 {name=l105 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 620 840 0 0 {name=l106 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 660 810 2 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 840 2 0 {name=l108 sig_type=std_logic lab=VDD}
 T {NAND3 pull-up} 600 882 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 840 0 0 {name=M3F W=0.64 L=0.15 nf=1 model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8.sym} 960 840 0 0 {name=M3F W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 870 2 0 {name=l109 sig_type=std_logic lab=PB3}
 C {lab_pin.sym} 940 840 0 0 {name=l110 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 980 810 2 0 {name=l111 sig_type=std_logic lab=VDD}
