@@ -8,9 +8,10 @@ mode, the energy diet and the drawn macro (DR-25 to DR-29); three cases of a sec
 first design (which read it against the specification; nothing was simulated for it); and the
 findings of this project's own benches. Each row gives the failing case, its severity, the fix or the
 reason for none, the test or run that covers it, its result and the run that made it. "The CI run"
-is ``.ci/run`` of commit 6e517d5 on a fresh clone with an empty HOME (2026-12-25); every figure it
-gives is from the macro with the drawn cell and slice extracted (C only) and every other leaf from
-its schematic, unless the row says otherwise. Rows not met stand in ``signoff/pending``; rows whose
+is ``.ci/run`` of commit aedd3a6 on a fresh clone with an empty HOME (2026-12-25); every figure it
+gives is from the macro with the drawn array (extracted as one block) and slices extracted (C only)
+and every other leaf from its schematic, unless the row says otherwise; "before the diet" is the CI
+run of commit 6e517d5. Rows not met stand in ``signoff/pending``; rows whose
 part comes with later work say so.
 
 .. list-table::
@@ -31,7 +32,7 @@ part comes with later work say so.
        (DR-22); rows rowdec_rest, rowdec_select, rowdec_addresses (five corners), wordline_rise
        (ss); the standby bench's highest wordline at rest, row wordline_rest (tt, ff)
      - met at all five corners: 0 wordlines high with the enable low, 0 errors with it high, 16
-       addresses; slowest rise 0.951 ns at ss against the 1 ns budget; highest wordline at rest
+       addresses; slowest rise 0.957 ns at ss against the 1 ns budget; highest wordline at rest
        6.2e-9 mV at tt, 2.4e-6 mV at ff
      - the CI run
    * - DR-2 Decode glitches on SAE, PCH and WE from a binary phase count
@@ -51,8 +52,8 @@ part comes with later work say so.
        selected precharge line; precharge returns only after the internal write enable falls
      - bench clockstop: the clock stopped 10 us at two points inside C1 of a read and of a write at
        fs 85 C; rows clockstop_row, clockstop_read, clockstop_fight
-     - met at fs 85 C: 0 cells of the row changed, 0 read errors; mean current over a stop 0.53 uA
-       (a fight would draw about 400 uA a bit); peaks of 368 uA at C1 and 656 uA at C3 are the
+     - met at fs 85 C: 0 cells of the row changed, 0 read errors; mean current over a stop 0.29 uA
+       (a fight would draw about 400 uA a bit); peaks of 263 uA at C1 and 506 uA at C3 are the
        lines' charge and restore
      - the CI run
    * - DR-4 Segment-saving row passes on a false reference
@@ -62,18 +63,18 @@ part comes with later work say so.
      - bench segment: one settled read (the global and data lines start at the precharge level a
        restore leaves them at); no ratio unless both of the reference's segments swing to within
        10% of ground; stretch row segment_saving
-     - stretch row met: 49.2 to 50.0%; the product's unselected segment stays at vdd; the
-       reference's lines reach -15.8 to -34.0 mV
+     - stretch row met: 53.1 to 53.5% (49.2 to 50.0 before the diet, whose shorter global lines
+       cost the reference less); the product's unselected segment stays at vdd; the reference's
+       lines reach -21.1 to -39.2 mV
      - the CI run
    * - DR-5 Read energy under-costed at ff
      - serious
      - a segment switch closes only for the selected segment and column; re-costed budget
      - bench access at all five corners on the worst access (DR-20), rows read_energy and
        write_energy; the model bench's terms against the energy budget's lines at ff (rows budget_*)
-     - worst read 2.92 to 4.75 pJ (ff) against the limit of 6; worst write 2.43 to 3.98 pJ; the
-       local, select, drive and leakage lines met; the row, control and dynamic lines missed on the
-       worst access (0.637, 2.62 and 4.73 pJ against 0.583, 1.98 and 3.96): pending, with the energy
-       diet as the fix (DR-18, DR-20)
+     - worst read 2.25 to 3.62 pJ (ff) against the limit of 6; worst write 1.87 to 3.06 pJ; every
+       budget line met at ff: the row, control and dynamic lines, missed on the worst access before
+       the diet (0.637, 2.62 and 4.73 pJ), are 0.566, 1.874 and 3.631 against 0.583, 1.98 and 3.96
      - the CI run
    * - DR-6 Write at sf -40 C is a static ratio, not a time
      - serious
@@ -83,9 +84,10 @@ part comes with later work say so.
        mismatch samples, and a transient write on a loaded local line (its wire loads from the drawn
        slice's extraction); rows write_margin, write_margin_mismatch (sigma/mean at most 0.13,
        DR-29), write_transient
-     - met on the drawn cell: it trips at 685.3 mV on BL, the path holds BL at 33.0 mV against the
-       cell's 10.3 uA: margin 652.3 mV; 30 samples sigma/mean 0.085; the transient write completes.
-       The path is 3.21 kOhm, above the 1.5 kOhm budget (DR-21)
+     - met on the drawn cell: it trips at 665.6 mV on BL, the path holds BL at 75.0 mV against the
+       cell's 11.5 uA: margin 590.6 mV; 30 samples sigma/mean 0.088; the transient write completes.
+       The path is 6.53 kOhm through the minimum-width switch and mux (3.21 before the diet), above
+       the 1.5 kOhm budget (DR-21)
      - the CI run
    * - DR-7 Leakage at ff 85 C 1.98 V has no basis
      - serious
@@ -94,8 +96,8 @@ part comes with later work say so.
        standby at tt and ff (gmin 1e-15, DR-19); the model bench's block leakage (budget_cells_*,
        budget_periphery_*)
      - met: at ff 85 C 3.1 pA/um (p, L 0.25), 1.0 (p, L 0.35), 44.7 (n, L 0.15) against 10, 10 and
-       100; standby 1.49 nA at tt (limit 300) and 16.5 nA at ff; settled cells 0.44 and 13.6 nA,
-       periphery 0.027 and 2.20 nA (tt, ff)
+       100; standby 0.97 nA at tt (limit 300) and 15.8 nA at ff; settled cells 0.44 and 13.6 nA,
+       periphery 0.044 and 1.96 nA (tt, ff)
      - the CI run
    * - DR-8 CI run time
      - serious
@@ -111,8 +113,8 @@ part comes with later work say so.
        in this landing the segment bench reads once from settled lines, and the bench host's bridges
        show the macro at rest to the operating point (less gmin stepping)
      - the run folders' times per bench, summed, and ``.ci/run``'s wall time, in the README
-     - 187.7 CPU-minutes for the three configurations' sign-off, .ci/run 2412 s on 8 cores, 5 runs
-       at once; about 95 minutes expected on two cores
+     - 190.4 CPU-minutes for the four configurations' sign-off, .ci/run 2464 s on 8 cores, 5 runs
+       at once; about 96 minutes expected on two cores
      - the CI run
    * - DR-10 Circuit faults in drawn leaves stop being caught
      - serious
@@ -131,7 +133,7 @@ part comes with later work say so.
      - the reference composition uses the same slice and cell, which the sign-off supplies extracted
        to both, and the same retention switch and clamp
      - bench segment on the drawn slice and cell; the reference's swing check
-     - within 10% of ground in both segments at all five corners; ratio 49.2 to 50.0%
+     - within 10% of ground in both segments at all five corners; ratio 53.1 to 53.5%
      - the CI run
    * - DR-12 A layout fault that probes inner nets is voided, not caught
      - serious
@@ -149,8 +151,8 @@ part comes with later work say so.
        program (model_agreement), the same for the worst write, the cheapest read, bitline
        development and settled standby (model_write, model_read_cheap, model_develop,
        model_standby), each term against its budget line at ff (budget_*)
-     - read error 0.25 to 2.0 %, write 0.23 to 3.6 %, cheapest read 0.28 to 1.4 %, standby 0.11 to
-       6.3 %, bitline development 0.44 to 7.9 % (ff)
+     - read error 0.19 to 1.8 %, write 0.12 to 4.4 %, cheapest read 1.4 to 2.0 %, standby 0.01 to
+       4.0 %, bitline development 5.0 to 17.4 % (sf; row at most 25 %)
      - the CI run
    * - DR-14 Leakage against temperature from a model fitted at one temperature
      - moderate
@@ -168,32 +170,47 @@ part comes with later work say so.
      - none needed
      - the access bench prints the high input's lowest level after SAE in the worst read at ss and
        ff (row kickback_high_min, at least half the lowest supply)
-     - 1162.8 mV at ss, 1362.7 mV at ff
+     - 1147.0 mV at ss, 1343.9 mV at ff
      - the CI run
    * - DR-16 The drawn cells do not tile clean: nsdm.1 at every column boundary of a tile in the kit's
        deck (the n-tap inset 0.18 um); each cell passes alone, and the failure log said a tile was
        clean
      - serious
-     - the failure log corrected (a tile was clean in Magic's rules only); implants and taps to the
-       cell's edges, and the array drawn and checked as a tiled block, come with the drawn array
-     - a 2 x 2 tile of the cell in the kit's KLayout deck (a scratch script, one thread), both ways of
-       sharing a row edge
-     - open: nsdm.1 2 and 4 times in the two tiles, the same before and after the cell gained its
-       array-ground line; the cell alone and the slice are clean in both decks
-     - scratch tile check, 2026-12-25; the CI run (cell and slice)
+     - the cell's n-tap and implants run to its edges and its n-well 0.18 um past both sides; the
+       slice's taps, implants and wells run to its left and right edges and the first 1.6 um inside
+       its top and bottom edges hold only the local lines; the array drawn as one block (rows
+       mirrored) and the core (the array with four slices side by side in its gap) checked by the
+       sign-off as drawn; the failure log corrected
+     - ``signoff/cavsel_array.toml``: DRC in the kit's KLayout deck and Magic's full rules, and LVS,
+       of the array, the cell, the slice and the core; a scratch 3 x 4 tile of the cell and a
+       2-slice tile with cell rows above and below (kit's deck)
+     - met: zero violations in both decks for the array, the core, the cell and the slice, LVS
+       matched (the core 1956 devices and 56 ports); the scratch tiles 16 to 0 (cell) and clean
+       (slices)
+     - the CI run; scratch tiles, 2026-12-25
    * - DR-17 Coupling between neighbouring columns is in no simulation
      - serious
-     - comes with the drawn array (extracted as a whole, an aggressor read at ss)
-     - none yet
-     - open
-     -
+     - the array is a drawn block listed with its layout in ``signoff/cavsel.toml``: every macro bench
+       simulates it extracted as a whole, the coupling between columns included; the array's own
+       configuration reads it through four extracted slices at ss in the review's checkerboard and in
+       rows of one value, which stress this array (this work's finding below)
+     - ``signoff/cavsel_array.toml`` (ss): aggressor_q_errors, aggressor_reads, aggressor_sae_diff;
+       aggressor_rows_q_errors, aggressor_rows_reads, aggressor_rows_develop (at most 1.5 ns)
+     - met: Q right in all four reads, 1542 mV between the data lines at SAE in the checkerboard;
+       development to 120 mV 0.327 ns in rows of one value
+     - the CI run
    * - DR-18 The global and data lines dominate the read path
      - serious (energy)
-     - comes with the periphery's energy diet (switch, mux and data lines); the read path's lines
-       are unchanged here
-     - the model bench's terms at ff: 4 E_sel 0.518 pJ against 16 E_local 0.714 pJ; the three budget
-       rows that the worst access misses (DR-5) stand in ``signoff/pending``
-     - open
+     - the periphery's energy diet: switch, mux and precharge devices at minimum width, the slice
+       redrawn 40.47 um tall (from 59.7) with short data lines, G and GB with a supply strap between
+       them, DL and DLB on either side of the mux with a VSS line between, the crossing lines thinner;
+       the control's drivers sized for 25 ns phases (every line settles within a third of its phase
+       at ss, row line_settle)
+     - the slice's coupling bench (rows slice_g_gb, slice_dl_dlb, at most half the old figures); the
+       model bench's terms; the diet rows on the access bench (tt, ff)
+     - coupling G-GB 3.31 to 0.26 fF, DL-DLB 2.09 to 0.77 fF; 4 E_sel at ff 0.518 to 0.36 pJ; the
+       worst read 22.7 % (tt) and 23.9 % (ff) below its reference, not the 40 % the diet rows ask: open in
+       ``signoff/pending`` with three recorded attempts (doc/failures.md, "Energy diet")
      - the CI run
    * - DR-19 Two thirds of the standby figure is gmin
      - serious
@@ -201,8 +218,8 @@ part comes with later work say so.
        block, macro and retention runs, the retention benches, the hold margin, ret_paths
      - bench standby (rows standby, standby_fast); bench model (model_standby, budget_cells_*,
        budget_periphery_*); ``make dr14`` redone
-     - standby 1.49 nA at tt (4.49 with the default gmin), 16.5 nA at ff (19.9); the model against
-       the settled macro 0.11 to 6.3 %; the leakage budget rows met
+     - standby 0.97 nA at tt (1.49 before the diet; 4.49 with the default gmin then), 15.8 nA at ff;
+       the model against the settled macro 0.01 to 4.0 %; the leakage budget rows met
      - the CI run; make dr14, 2026-12-25
    * - DR-20 Read and write energy are the cheapest access
      - serious
@@ -212,17 +229,19 @@ part comes with later work say so.
        data and CE terms (from block runs of each bit changing alone) and is compared on the worst
      - bench access (read_energy, write_energy, read_cheap_pj printed), bench model
        (model_agreement, model_write, model_read_cheap)
-     - worst read 2.92 to 4.75 pJ, cheapest 1.89 to 3.11 pJ, worst write 2.43 to 3.98 pJ; the model
-       0.25 to 2.0 % from the worst read; the datasheet's account of the cost below 10 MHz corrected
+     - worst read 2.25 to 3.62 pJ, cheapest 1.50 to 2.42 pJ, worst write 1.87 to 3.06 pJ (2.92 to
+       4.75, 1.89 to 3.11 and 2.43 to 3.98 before the diet); the model 0.19 to 1.8 % from the worst
+       read; the datasheet's account of the cost below 10 MHz corrected
        (address and CE toggling, not line drift)
      - the CI run
    * - DR-21 Size reasons that the project's own bench disproves
      - medium
-     - the mux, segment switch and write driver state the write-margin bench's figure (3.21 kOhm at
-       sf -40 C, 4.23 at ff 1.62 V 85 C, over the 1.5 kOhm budget; the write holds on the weak
-       pull-up); no size changed. The segment switch's "no leakage across" note corrected
+     - the mux, segment switch and write driver state the write-margin bench's figure (6.53 kOhm at
+       sf -40 C after the diet took them to minimum width, 3.21 before; over the 1.5 kOhm budget; the
+       write holds on the weak pull-up, margin 590.6 mV). The segment switch's "no leakage across"
+       note corrected
      - reading the three leaves against write_margin's path_kohm
-     - done: 3.21 kOhm at sf in the CI run
+     - done: 6.53 kOhm at sf in the CI run, as the leaves say
      - the CI run
    * - DR-22 Ideal sources stand where a block sees a floating line
      - medium
@@ -232,9 +251,10 @@ part comes with later work say so.
        through the input buffer and the interlock, whose series pull-up was widened from 1.26 to
        3.78 um for the wordline rise; the write-margin bench's wire loads from the extraction
      - rows sa_offset, sa_alone_sense_delay, sa_alone_reads, slice_systematic_offset, wordline_rise
-     - offset sigma 6.82 mV at tt (8.42 on the ideal sources); sense delay 0.45 to 0.85 ns; slice
-       offset 1.39 to 3.18 mV (row 6); wordline rise 0.951 ns at ss (1.083 ns on the real edge with
-       the 1.26 um pull-up, 0.910 on a kit buffer's edge)
+     - offset sigma 7.98 mV at tt (6.82 before the diet halved the latch pair; 8.42 then on the
+       ideal sources); sense delay 0.53 to 1.04 ns; slice offset 0.15 to 0.66 mV (row 6); wordline
+       rise 0.957 ns at ss (1.083 ns on the real edge with the 1.26 um pull-up, 0.910 on a kit
+       buffer's edge, before the diet)
      - the CI run
    * - DR-23 The pattern cannot see swapped bits or addresses
      - medium
@@ -249,11 +269,14 @@ part comes with later work say so.
      - the CI run
    * - DR-24 Sense amplifier wiring not mirrored
      - low
-     - comes with the slice redrawn for energy
-     - the sense amplifier's offset on its real lines shows the data lines' asymmetry: the nominal
-       offset is -1.7 to -2.6 mV (DL 0.32 fF heavier than DLB); the slice's systematic offset 1.39
-       to 3.18 mV
-     - open
+     - the sense block redrawn: its wiring mirrored about its axis (SAE down a met2 vertical at each
+       side, a VSS line over the latch between SAE and the XP and XN tracks), the input pair a
+       two-row common-centroid quad (A A B B over B B A A), the latch pair's dummies at the finger
+       spacing (0.27 um), the input pair's dummies on VSS islands of their own, not on the tail
+     - the slice's coupling bench (row slice_sae_mismatch, at most 10 %) and its systematic offset on
+       its own drawn cells (slice_systematic_offset, at most 6 mV)
+     - SAE to XP 0.362 fF, to XN 0.350 (3.3 %; 0.52 and 0.22 before); systematic offset 0.15 to
+       0.66 mV over the five corners (1.39 to 3.18 before)
      - the CI run
    * - DR-25 Lowering the array supply cannot reach the retention target at ff
      - serious
@@ -262,8 +285,8 @@ part comes with later work say so.
      - bench ret_paths (row ret_cell_share at ff, at most 25 %); bench ret_entry (ret_current_ff)
        and retention (ret_current_tt) print the current per rail
      - a cell at ff: 13 % of its normal leakage with the ground at 0.4 V, 55 % with the supply at
-       1.0 V, 40 % with the bitlines parked at it; the macro in retention 23.0 % of standby at ff
-       (3.11 nA VDD, 0.52 nA VPC), 4.1 % at tt
+       1.0 V, 40 % with the bitlines parked at it; the macro in retention 21.5 % of standby at ff
+       (2.95 nA VDD, 0.36 nA VPC), 8.8 % at tt
      - the CI run
    * - DR-26 A retention that keeps the controller clocked
      - serious
@@ -276,11 +299,14 @@ part comes with later work say so.
    * - DR-27 The array's rails and well run into its neighbours
      - serious
      - with the raised ground the cells' horizontal rails and n-well stay VDD and VSS, the decoder
-       strip's own; the array ground runs down each column on met2 (0.5 um at the centre) and leaves
-       the array at its top and bottom edges; the p-tap stays on VSS. The straps to the footer and
-       the macro's LVS with VSSA a net of its own come with the drawn macro
-     - the cell's configuration: DRC and LVS with VSSA a port of its own (six ports)
-     - met for the cell; the abutment with the decoder strip comes with the drawn macro
+       strip's own; the array ground runs down each column on met2 and reaches only the array's
+       outer edges, where it joins a met3 strap along each segment's outer edge and one down the
+       array's right side (the decoder will sit on the left, 1.25 um from column 0's line); it ends
+       at the edges facing the slices, whose met2 keeps clear of it; the p-tap stays on VSS
+     - the array's configuration: LVS with VSSA a port of its own; DRC of the core (the slices
+       abutting the segments' inner edges)
+     - met for the array and the core; the abutment with the decoder strip and the straps to the
+       footer come with the drawn macro
      - the CI run
    * - DR-28 A settled retention hold that cannot be simulated
      - medium
@@ -289,7 +315,7 @@ part comes with later work say so.
        the switch, clamp and cells (RET swept from 0 to VDD, each point from the last)
      - benches ret_entry (ff, fs: entry_us, settled ret_na, drift of the array ground under 2 mV over
        the window or no figure) and retention (tt, ss, sf)
-     - entry 0.88 ms at ff, 2.52 ms at fs; the array ground moved 0.002 mV or less over each hold
+     - entry 0.87 ms at ff, 2.48 ms at fs; the array ground moved 0.002 mV or less over each hold
        window; 0 cells changed, 0 read errors at every corner
      - the CI run
    * - DR-29 Hold margin criterion too loose for 256 bits
@@ -297,7 +323,7 @@ part comes with later work say so.
      - sigma/mean at most 0.13 from 30 samples for the write, read and hold margins
      - rows write_margin_mismatch (sf), read_margin_mismatch (fs), retention_hold_mismatch (fs, the
        corner with the lowest nominal hold margin and cell voltage)
-     - 0.085, 0.050 and 0.075
+     - 0.088, 0.050 and 0.075
      - the CI run
    * - Second review 1: a reset in mid-access opens another row
      - serious
@@ -326,13 +352,13 @@ part comes with later work say so.
      - moderate
      - three more extracted slices, without cells, hang on the block run's control lines
      - bench model, write error against the transistors
-     - the write read 12.5 % (tt) and 17.1 % (ss) low before; 0.23 to 3.6 % now
+     - the write read 12.5 % (tt) and 17.1 % (ss) low before; 0.12 to 4.4 % now
      - scratch runs of the model bench, 2026-12-24; the CI run
    * - Model bench 2 (this project): the write driver fights the cell through a slow enable edge
      - moderate
      - the interlock's WEN pull-up pair widened from 1.26 to 3.78 um (L 0.25)
      - row budget_drive at ff
-     - E_drive 0.648 pJ at ff before, 0.356 now (budget 0.44)
+     - E_drive 0.648 pJ at ff before, 0.356 after it, 0.370 after the energy diet (budget 0.44)
      - scratch runs of the model bench at ff, 2026-12-24; the CI run
    * - Model bench 3 (this project): the bench host declares a program done as its last access begins
      - low
@@ -380,3 +406,31 @@ part comes with later work say so.
      - with the wider interlock pull-up the last wordline was still above half supply as the
        address moved (15 errors at ss); 0 with the pulse moved
      - scratch runs, 2026-12-25; the CI run
+   * - Diet finding 1 (this project): a slower write enable lets the cell pull down the line the
+       write must hold high
+     - medium (energy)
+     - the interlock's write-enable pull-up stays at 3.78 um (the diet had cut it to 1.26), so the
+       write driver holds the line from the wordline's rise
+     - bench access, the worst write at tt, with each block on a supply of its own (scratch run)
+     - with the cut the held line fell to 1.04 V and the slice's VDD gave 0.39 pJ more a write (3.10
+       to 3.30 pJ); with the pull-up kept the write fell with the rest of the diet
+     - scratch runs of the access bench, 2026-12-25
+   * - Diet finding 2 (this project): the wire estimate of the slice-crossing lines counted the drawn
+       slices again
+     - medium (energy)
+     - 1.5 fF (the 10 um from the slice band to the control block) on PCB, S, SB, CS, CSB, SAE and WEN
+       in the macro, the segment reference and the model's block runs, in place of 8.7 fF (58 um, of
+       which 48 um is drawn in the four slices)
+     - bench access (tt), the model bench
+     - the worst read at tt 3.55 to 3.43 pJ with the first control diet (the slice as drawn then)
+     - scratch runs of the access bench, 2026-12-25; the CI run
+   * - Array finding (this project): the physical checkerboard is the quiet pattern for unmirrored
+       columns
+     - medium
+     - a second aggressor deck in rows of one value (each selected column's reference line beside a
+       neighbour's falling line), with a development row at the specification's 1.5 ns
+     - ``signoff/cavsel_array.toml`` (ss): aggressor_rows_q_errors, aggressor_rows_reads,
+       aggressor_rows_develop
+     - development to 120 mV 0.327 ns in rows of one value against 0.26 ns in the checkerboard; Q
+       right in both
+     - the CI run

@@ -5,9 +5,10 @@ of a power-management chip (trim and event log), on SKY130 nfet_01v8 and pfet_01
 to 1.98 V and -40 to 85 C. Its headline figure is at most 6 pJ per 4-bit read at every corner. The
 technique is bitline segmentation: the 16 x 16 array is split into two 8-row segments whose local
 bitlines reach short global bitlines through transmission-gate segment switches; only the selected
-segment is released from precharge, and only the selected column's switch closes. The 6T cell and
-the column slice are drawn (Magic Tcl, one script a cell under `layout/`) and every macro bench
-simulates them as extracted. A retention mode (pin RET) holds the data at a quarter of the standby
+segment is released from precharge, and only the selected column's switch closes. The 6T cell, the
+column slice and the 16 x 16 array are drawn (Magic Tcl, one script a block under `layout/`), and
+every macro bench simulates the array extracted as a whole (the coupling between columns included)
+and the four slices extracted. A retention mode (pin RET) holds the data at a quarter of the standby
 current hot: the cells' pull-down sources sit on an array ground VSSA, which a footer ties to VSS in
 normal operation and releases in retention, when the cells' own leakage raises it until a two-diode
 clamp holds it.
@@ -39,17 +40,17 @@ off in normal operation; its level at every corner is a DC solution that the ret
 ## Results
 
 From the CI run of this landing (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit
-6e517d5; `signoff run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 76 of 79 rows met, the three open rows
-in `signoff/pending`; `signoff/cavsel_bitcell.toml` and `signoff/cavsel_colslice.toml`: SIGNOFF PASS;
-the five faults of the macro's configuration and the cell's layout fault caught). "Extracted" means the
-macro with the drawn bitcell (all 256) and the drawn column slice (all four) extracted from their
-layouts (capacitance only), the row decoder, control and retention leaves from their schematics
-(signoff's table says "on the schematic" for every row of this kind-models configuration). Worst over
-the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.62 V
-85 C). Energies are the **worst access**: every address bit changes from the access before, CE rises
-and falls inside the window (C0 to 5 ns after CE's fall), every Q bit or every cell changes; the
-last landing's figures were the cheapest access (the same word back to back). The datasheet,
-`doc/datasheet.md`, gives every figure corner by corner.
+aedd3a6; `signoff run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 80 of 84 rows met, the four open rows
+in `signoff/pending`; `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` and
+`signoff/cavsel_array.toml`: SIGNOFF PASS; the five faults of the macro's configuration and the
+cell's and the array's layout faults caught). "Extracted" means the macro with its drawn array (256
+cells and their straps, extracted as one block) and its four drawn column slices, extracted from
+their layouts (capacitance only), the row decoder, control and retention leaves from their
+schematics (signoff's table says "on the schematic" for every row of this kind-models
+configuration). Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C;
+sf 1.62 V -40 C; fs 1.62 V 85 C). Energies are the **worst access**: every address bit changes from
+the access before, CE rises and falls inside the window (C0 to 5 ns after CE's fall), every Q bit or
+every cell changes. The datasheet, `doc/datasheet.md`, gives every figure corner by corner.
 
 | row (the specification's) | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -57,20 +58,43 @@ last landing's figures were the cheapest access (the same word back to back). Th
 | function: pattern errors | 0 bits | 0 | all five | extracted | met |
 | function_accesses | at least 32 | 32 | all five | extracted | met |
 | no_flips: cells that ever left their start value | 0 cells | 0 | all five | extracted | met |
-| bitline_develop | at most 1.5 ns | 0.390 ns | ss | extracted | met |
-| sense_delay: SAE to Q, worst read | at most 5 ns | 1.751 ns | ss | extracted | met |
-| sa_offset: one sigma, 100 samples, on its real input lines | at most 12 mV | 6.82 mV | tt | schematic (as the specification sets it) | met |
-| read_energy, worst read | at most 6 pJ | 4.752 pJ | ff (2.917 to 3.781 elsewhere; cheapest read 1.887 to 3.110) | extracted | met |
-| write_energy, worst write | at most 8 pJ | 3.978 pJ | ff (2.434 to 3.104 elsewhere) | extracted | met |
-| standby (gmin 1e-15) | at most 300 nA | 1.49 nA | tt | extracted | met |
-| average_power | at most 70 uW | 28.07 uW | tt | extracted | met |
-| standby_fast (stretch, gmin 1e-15) | at most 5000 nA | 16.5 nA | ff | extracted | met |
-| segment_saving (stretch), one settled read | at most 75 % | 49.98 % | fs (49.2 to 49.5 elsewhere) | extracted | met |
-| model_agreement: model worst read against the transistors | at most 15 % | 2.01 % | ss (0.25 to 1.41 elsewhere) | model against extracted | met |
+| bitline_develop | at most 1.5 ns | 0.460 ns | ss | extracted | met |
+| sense_delay: SAE to Q, worst read | at most 5 ns | 2.591 ns | ss | extracted | met |
+| sa_offset: one sigma, 100 samples, on its real input lines | at most 12 mV | 7.98 mV | tt | schematic (as the specification sets it) | met |
+| read_energy, worst read | at most 6 pJ | 3.618 pJ | ff (2.255 to 2.921 elsewhere; cheapest read 1.501 to 2.419) | extracted | met |
+| write_energy, worst write | at most 8 pJ | 3.065 pJ | ff (1.873 to 2.447 elsewhere) | extracted | met |
+| standby (gmin 1e-15) | at most 300 nA | 0.97 nA | tt | extracted | met |
+| average_power | at most 70 uW | 22.19 uW | tt | extracted | met |
+| standby_fast (stretch, gmin 1e-15) | at most 5000 nA | 15.8 nA | ff | extracted | met |
+| segment_saving (stretch), one settled read | at most 75 % | 53.48 % | fs (53.08 to 53.32 elsewhere) | extracted | met |
+| model_agreement: model worst read against the transistors | at most 15 % | 1.83 % | sf (0.19 to 1.15 elsewhere) | model against extracted | met |
 | logic_bench, logic_checks, logic_reset | 0, at least 32, 0 | 0 failures, 142,853 checks, 0 unknown | Icarus | RTL and model | met |
 | flow_violations | 0 | 0 | stock flow, sky130hd | routed | met |
 | flow_slack_slow, flow_slack_fast (5 % derate) | at least 0 ns | 0.190 ns, 0.080 ns (hold) | ss_n40C_1v60, ff_n40C_1v95 | routed, SPEF | met |
 | flow_derate | at least 5 % | 5 % (read back from the timer) | | | met |
+
+**The periphery's energy diet** (the project's rows diet_read_tt, diet_read_ff, diet_write_tt,
+diet_write_ff: at least 40 % below the figures of the CI run before it, commit 6e517d5, extracted,
+which are these rows' reference):
+
+| access | tt before | tt now | row at tt | ff before | ff now | row at ff | status |
+|---|---|---|---|---|---|---|---|
+| worst read (pJ) | 3.781 | 2.921 (-22.7 %) | at most 2.268 | 4.752 | 3.618 (-23.9 %) | at most 2.851 | open |
+| worst write (pJ) | 3.104 | 2.447 (-21.2 %) | at most 1.862 | 3.978 | 3.065 (-23.0 %) | at most 2.386 | open |
+
+The four rows stand in `signoff/pending` with their best figures after three recorded attempts
+(`doc/failures.md`, "Energy diet"): the control's drivers sized for the 25 ns phases and the
+slice-crossing lines' wire no longer counted twice; the slice's devices resized and the slice redrawn
+40.47 um tall (from 59.7) with short, spaced data lines; the crossing lines thinner and the
+predecoder's pull-ups at minimum width. What is left is load that no resize reaches: the 16 local
+lines that discharge fully in every read (0.53 pJ at tt), Q's pin load (0.19 pJ), the wordline (0.11
+pJ), the four sense amplifiers with their input pairs held at the offset row's area, the crossing
+lines' drawn wire; a further step down of every driver moved the read by 1 % on the schematic. The
+next steps are structural (a self-timed sense that stops the swing, or the segment switch acting as
+the column mux). Every line the periphery drives settles within 2.66 ns at ss (row line_settle, at
+most a third of the 25 ns phase), and every other row holds: the energy budget's lines, which the
+worst access missed before, are now met at ff (row 0.566 pJ of 0.583, sense and control 1.874 of
+1.98, dynamic 3.631 of 3.96; the datasheet gives each term before and after).
 
 The project's retention rows, all met in the same run (extracted; at ff and fs the entry into
 retention is simulated over an 8 ms hold, at tt, ss and sf the hold starts from the settled level
@@ -79,9 +103,9 @@ there):
 
 | row (the project's) | limit | figure | where |
 |---|---|---|---|
-| ret_current_ff: settled retention current over the same run's standby | at most 35 % | 23.0 % (3.62 against 15.7 nA) | ff |
-| ret_current_tt | at most 100 % | 4.1 % (0.0515 against 1.24 nA) | tt |
-| switch_drop: the array ground in the worst write | at most 10 mV | 4.19 mV | ss (10.8 mV at ff, no row) |
+| ret_current_ff: settled retention current over the same run's standby | at most 35 % | 21.5 % (3.31 against 15.4 nA) | ff |
+| ret_current_tt | at most 100 % | 8.8 % (0.0583 against 0.661 nA) | tt |
+| switch_drop: the array ground in the worst write | at most 10 mV | 3.72 mV | ss (10.3 mV at ff, no row) |
 | wake: RET's fall to the array ground within 10 mV of rest | at most 50 ns | 1.76 ns | ss |
 | ret_cell_voltage_*, retention_cell_voltage: the cells' voltage in retention | at least 600 mV | 903 mV | fs |
 | ret_cells_*, ret_reads_*: cells changed, read errors in two reads of opposite words | 0, 0 | 0, 0 | all five |
@@ -92,65 +116,56 @@ there):
 The scheme was chosen by one cell's leakage by path at ff (bench ret_paths): with the array ground
 raised to 0.4 V a cell leaks 13 % of its normal 53 pA (the access device above its 0 node falls from
 13.4 to 0.28 pA); a lowered array supply of 1.0 V leaves 55 %, or 40 % with the bitlines parked at
-it, and the periphery's 2.2 nA (14 % of standby at ff) stays in either. The entry takes 0.88 ms at ff
-and 2.52 ms at fs; at fs the retention current is 79 % of standby (the junctions of the nodes held
-high are the cells' floor there). Entry costs 0.04 to 0.07 pJ and exit 2.5 to 3.6 pJ (the model
-bench's block runs): at ff retention pays for itself after about 0.15 ms.
+it, and the periphery stays in either. The entry takes 0.87 ms at ff and 2.48 ms at fs; at fs the
+retention current is 81 % of standby (the junctions of the nodes held high are the cells' floor
+there). Entry costs 0.04 to 0.07 pJ and exit 2.5 to 3.6 pJ (the model bench's block runs): at ff
+retention pays for itself after about 0.15 ms.
 
-Open in `signoff/pending` (three rows of the project, none of the specification): the energy
-budget's lines for the row decoder (0.637 pJ at ff against 0.583), the sense and control terms
-(2.62 against 1.98) and the dynamic read (4.73 against 3.96). They were met on the read of one word
-back to back; the worst access moves the address buffers, predecode lines, column selects, segment
-enables and switch lines (0.24 pJ for the address bits, 0.89 pJ for CE's rise and fall at ff). The
-periphery's energy diet, which sizes the line drivers and buffer chains for the 25 ns phases, is
-their fix.
+The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run): worst read error 0.19 to
+1.83 %, worst write 0.12 to 4.42 %, cheapest read 1.36 to 2.04 %, standby against the settled macro
+0.01 to 4.0 %, bitline development 5.0 to 17.4 % (sf; row at most 25 %). Every planted fault is
+caught: fault_circuit (3 read errors), fault_circuit_model (the wordline driver's pull-up at minimum
+length: periphery leakage 1527 nA at ff against 1200), fault_logic (2288 failures), fault_retention
+(the clamp's upper gate on VSS: the cell voltage falls to 301 mV at fs), fault_wiring (A0 and A1
+swapped in the macro's composition: 24 bits wrong in the wiring check), and the cell's and the
+array's layout faults (LVS: the cell's wordline contact; the array's mirrored rows' wordline labels).
 
-The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run): worst read error 0.25 to
-2.01 %, worst write 0.23 to 3.57 %, cheapest read 0.28 to 1.40 %, standby against the settled macro
-0.11 to 6.34 %, bitline development 0.44 to 7.93 % (ff). The model now carries the address, data and
-CE terms of each access and the retention current against temperature; its retention current is
-within 3 % of the retention benches at tt and ff. Every planted fault is caught: fault_circuit
-(3 read errors), fault_circuit_model (the wordline driver's pull-up at minimum length: periphery
-leakage 1527 nA at ff against 1200), fault_logic (2288 failures), fault_retention (the clamp's
-upper gate on VSS: the cells lose their state at fs, cell voltage 301 mV), fault_wiring (A0 and A1
-swapped in the macro's composition: 24 bits wrong in the wiring check, every one found in a cell
-check) and the cell configuration's layout fault.
+The drawn blocks, from the same run (`signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml`,
+`signoff/cavsel_array.toml`, each SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's
+full rules, LVS match):
 
-The drawn cells, from the same run (`signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml`,
-both SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, LVS match):
-
-| cell | size | own rows (extracted) |
+| block | size | own rows (extracted) |
 |---|---|---|
-| cavsel_bitcell | 3.00 x 3.65 um pitch (10.95 um2; the drawn box with its implant and well overhang is the sign-off's 12.85 um2); six ports, the pull-downs' sources on a 0.5 um met2 array-ground line at the column's centre, the p-tap on VSS | read current into a precharged line, its segment's seven other cells as load: 84.2 uA at worst (fs 85 C; 97.0 at ss -40 C, 144.4 at tt; row at least 20 uA) |
-| cavsel_colslice | 12.00 x 59.7 um (731 um2), four cell columns | SAE to Q reading a cell through the slice: 1.031 ns at worst (ss; row at most 1.5); systematic offset of the drawn sense amplifier, the slice reading its own drawn cells, no mismatch: 3.18 mV at worst (sf; row at most 6) |
+| cavsel_bitcell | 3.00 x 3.65 um pitch (10.95 um2; with its n-well's overhang the sign-off's 13.29 um2); six ports, the pull-downs' sources on a 0.5 um met2 array-ground line at the column's centre, the p-tap on VSS; taps and implants to its edges, so that it tiles | read current into a precharged line, its segment's seven other cells as load: 84.2 uA at worst (fs 85 C; 97.0 at ss, 144.4 at tt; row at least 20 uA) |
+| cavsel_colslice | 12.00 x 40.47 um (485.6 um2; was 59.7 um tall), four cell columns | SAE to Q reading a cell through the slice: 1.175 ns at worst (ss; row at most 1.5); systematic offset on its own drawn cells: 0.66 mV at worst (ff; row at most 6); local line's restore 4.48 ns at worst (sf; at most 8.33); coupling G to GB 0.26 fF (row at most 1.65, was 3.31), DL to DLB 0.77 fF (at most 1.05, was 2.09), SAE to XP and XN within 3.3 % (at most 10 %, was 59 %) |
+| cavsel_array | 50.68 x 100.07 um (5071 um2): 16 x 16 cells in two segments (rows mirrored), the gap for the four slices between them, the straps (VDD and VSS down the right side, the array ground along both outer edges and down the right side) | through four extracted slices at ss: the review's checkerboard, Q right, 1542 mV between the data lines at SAE; rows of one value (the pattern that stresses unmirrored columns), Q right, development to 120 mV 0.327 ns (row at most 1.5) |
+| cavsel_core (the abutment check) | the array with the four slices in its gap: 50.68 x 100.07 um (5071 um2; the core was about 5,700 um2 before the diet) | DRC clean in both decks and LVS matched as one block |
 
-A tile of the cell is not clean in the kit's deck (nsdm.1 at the column boundaries, DR-16, as the
-failure log now says); implants and taps to the cell's edges come with the drawn array. The column
-pitch is 3.0 um rather than the 2.57 um the cell's core needs: the slice's sense block needs 12 um.
-
-![bitcell](doc/img/cavsel_bitcell.png) ![column slice](doc/img/cavsel_colslice.png)
+![bitcell](doc/img/cavsel_bitcell.png) ![column slice](doc/img/cavsel_colslice.png) ![array](doc/img/cavsel_array.png) ![core](doc/img/cavsel_core.png)
 
 (The pictures are made by `make pictures`, layout/pictures.py, from the GDS the build writes.)
 
 The project's own rows (the review table, `doc/design_review.rst`, gives each with its finding), all
-met in the same run: row decoder at five corners (0 wrong wordlines, 16 addresses; wordline rise
-0.951 ns at ss against the 1 ns budget, its enable now from the WLE pin through the input buffer and
-the interlock, whose series pull-up was widened for it), wordline at rest, clock stop inside C1 at
-fs, reset in each access phase at tt and fs, static write margin at sf on the drawn cell (652.3 mV;
-sigma/mean 0.085 over 30 samples, now held to 0.13), read noise margin at fs (sigma/mean 0.050, held
-to 0.13), the wiring check (0 of 48 bits), the pattern's eight words after every access (0 wrong),
-per-um off currents at tt and ff, the sense amplifier alone on its real lines, its high input after
-SAE at ss and ff (lowest 1162.8 mV, DR-15), the model's rows and the energy budget's lines other than
-the three open ones. The crossings beyond the corners (`make crossings`, outside CI, not run again in
-this landing) are in `doc/crossings.md`; the design failures met, with cause and fix, in
-`doc/failures.md`.
+met in the same run but the four diet rows: row decoder at five corners (0 wrong wordlines, 16
+addresses; wordline rise 0.957 ns at ss against the 1 ns budget, its enable from the WLE pin through
+the input buffer and the interlock), wordline at rest, clock stop inside C1 at fs, reset in each
+access phase at tt and fs, static write margin at sf on the drawn cell (590.6 mV through the
+minimum-width switch and mux, a 6.53 kOhm path; sigma/mean 0.088 over 30 samples, held to 0.13),
+read noise margin at fs (sigma/mean 0.050, held to 0.13), the wiring check (0 of 48 bits), the
+pattern's eight words after every access (0 wrong), per-um off currents at tt and ff, the sense
+amplifier alone on its real lines, its high input after SAE at ss and ff (lowest 1147.0 mV, DR-15),
+the lines' settling at ss, the model's rows and the energy budget's lines. The crossings beyond the
+corners (`make crossings`, outside CI, not run again in this landing) are in `doc/crossings.md`; the
+design failures met, with cause and fix, in `doc/failures.md`.
 
 ## Sign-off
 
 `signoff` is a tool this project needs: it is the project's sign-off, installed on the machine, and
 is not part of this repository. `signoff run signoff/cavsel.toml` runs every bench at the corners of
-the specification and holds each figure to its limit; `signoff/cavsel_bitcell.toml` and
-`signoff/cavsel_colslice.toml` check the drawn cells (DRC, LVS, extraction) and their own rows. Its
+the specification and holds each figure to its limit; `signoff/cavsel_bitcell.toml`,
+`signoff/cavsel_colslice.toml` and `signoff/cavsel_array.toml` check the drawn blocks (DRC, LVS,
+extraction) and their own rows; the last also checks the core, the array with the four slices in its
+gap, as the abutment of the drawn blocks. Its
 last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that
 failed stands in `signoff/pending`.
 
@@ -176,8 +191,8 @@ and prints the pending list.
 | path | what |
 |---|---|
 | `xschem/cavsel_*.sch` | leaf cells, one block a file, the reason for each size beside the device (the retention switch `cavsel_retsw`, the clamp `cavsel_retclamp`) |
-| `layout/cavsel_{bitcell,colslice,sense}.tcl` | the drawn cells, one Magic script each (the sense block is a subcell of the slice); `layout/pictures.py` |
-| `spice/cavsel_{array,rowdec,colslice,macro}.spice` | compositions; the slice's is its LVS schematic, the macro takes the slice from the sign-off |
+| `layout/cavsel_{bitcell,colslice,sense,array,core}.tcl` | the drawn blocks, one Magic script each (the sense block is a subcell of the slice; the array places the cell, the core places the array and four slices); `layout/pictures.py` |
+| `spice/cavsel_{array,core,rowdec,colslice,macro}.spice` | compositions; the array's, the core's and the slice's are their LVS schematics, the macro takes the array and the slice from the sign-off (extracted) |
 | `rtl/cavsel_ctrl.sv` | the access controller (synthesisable SystemVerilog) |
 | `rtl/cavsel_model.sv` | the macro's real-number model (SystemVerilog, pin-compatible with the macro) |
 | `benches/model.py`, `benches/model/` | the model bench: block runs (the composition `core.spice`), the whole macro's read and write, the model in Icarus |
@@ -190,60 +205,58 @@ and prints the pending list.
 | `meas/` | measurement package: energy from supply current, crossings, data checks |
 | `tests/` | pytest tests; `tests/cases/` test inputs written here (some generated, as they say); `tests/faults/` faults planted in copies by the sign-off |
 | `signoff/cavsel.toml` | the macro's sign-off configuration (kind models), including the locked limits |
-| `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` | the drawn cells (kind analog) |
+| `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml`, `signoff/cavsel_array.toml` | the drawn blocks (kind analog): the cell, the slice (with its coupling bench), the array and the core (with the aggressor reads) |
 | `doc/` | the datasheet, the review table, the failures, the crossings, the model's results and sweeps (`doc/sweeps/`), the pictures and the scripts that make them (`datasheet.py`, `sweeps.py`) |
 
 ## Run notes
 
-From the CI run of 6e517d5 on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
-runs at once, nothing else running on the machine): passed in 2412 s (40.2 min). CPU-minutes per
+From the CI run of aedd3a6 on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
+runs at once, nothing else running on the machine): passed in 2464 s (41.1 min). CPU-minutes per
 bench, from its run folders' times (each run's first file to its last; the faults' runs under
-`faults/*`), against the last landing's run of bf11ae4 (whose totals, over three runs, were 175.7,
-178.9 and 194.6):
+`faults/*`), against the last landing's run of 6e517d5:
 
-| bench | runs | CPU-min | longest run, min | last landing (bf11ae4) |
+| bench | runs | CPU-min | longest run, min | last landing (6e517d5) |
 |---|---|---|---|---|
-| pattern | 5 | 68.1 | 14.1 | 74.2 |
-| segment (one settled read a macro, was two reads) | 5 | 22.7 | 6.6 | 30.3 |
-| model (five accesses, address and CE terms, retention runs) | 5 | 18.0 | 4.2 | 15.2 |
-| access (five accesses, was three) | 5 | 13.8 | 3.1 | 8.8 |
-| rowdec (enable through the interlock) | 5 | 12.1 | 2.7 | 9.3 |
-| reset_phase | 2 | 10.6 | 5.4 | 10.6 |
-| retention (new; tt, ss, sf) | 3 | 6.5 | 2.4 | |
-| ret_entry (new; ff, fs, 8 ms holds) | 2 | 4.5 | 2.4 | |
-| average (the wiring check folded in) | 1 | 3.4 | 3.4 | 3.7 |
-| fault_wiring (the average bench at tt) | 1 | 3.3 | 3.3 | |
-| fault_circuit_model (the model bench at ff) | 1 | 3.2 | 3.2 | 2.6 |
-| sa_offset (on its real lines) | 100 | 3.3 | 0.04 | 3.6 |
-| write_margin | 31 | 2.8 | 0.3 | 4.2 |
-| bitline | 1 | 2.8 | 2.8 | 2.8 |
-| clockstop | 1 | 2.6 | 2.6 | 2.4 |
-| standby | 2 | 2.4 | 1.3 | 2.7 |
-| hold_margin (new) | 35 | 1.3 | 0.05 | |
-| flow (one thread) | 1 | 1.3 | 1.3 | 1.9 |
-| cell_margin, sa_delay, leak_um, logic, ret_paths, fault_circuit, fault_logic, fault_retention | 50 | 1.4 | 0.2 | 0.9 |
-| signoff/cavsel_colslice.toml (its offset bench on drawn cells), signoff/cavsel_bitcell.toml | 13 | 3.8 | 0.7 | 2.6 |
+| pattern | 5 | 67.3 | 14.4 | 68.1 |
+| model (the macro's run on the array extracted as a whole) | 5 | 20.5 | 4.5 | 18.0 |
+| segment | 5 | 19.5 | 6.7 | 22.7 |
+| access (the lines' settling figure added) | 5 | 13.7 | 3.2 | 13.8 |
+| rowdec | 5 | 12.4 | 2.9 | 12.1 |
+| reset_phase | 2 | 11.8 | 6.0 | 10.6 |
+| retention (tt, ss, sf) | 3 | 6.4 | 2.4 | 6.5 |
+| ret_entry (ff, fs, 8 ms holds) | 2 | 4.5 | 2.3 | 4.5 |
+| average | 1 | 3.8 | 3.8 | 3.4 |
+| fault_wiring (the average bench at tt) | 1 | 3.6 | 3.6 | 3.3 |
+| fault_circuit_model (the model bench at ff) | 1 | 3.6 | 3.6 | 3.2 |
+| sa_offset | 100 | 3.4 | 0.04 | 3.3 |
+| standby | 2 | 3.0 | 1.6 | 2.4 |
+| bitline | 1 | 2.9 | 2.9 | 2.8 |
+| write_margin | 31 | 2.7 | 0.2 | 2.8 |
+| clockstop | 1 | 2.6 | 2.6 | 2.6 |
+| flow (one thread) | 1 | 1.6 | 1.6 | 1.3 |
+| hold_margin | 35 | 1.4 | 0.05 | 1.3 |
+| cell_margin, sa_delay, leak_um, logic, ret_paths, fault_circuit, fault_logic, fault_retention | 50 | 1.0 | 0.3 | 1.4 |
+| signoff/cavsel_colslice.toml (its offset bench on drawn cells, the new coupling bench), signoff/cavsel_bitcell.toml | 19 | 3.7 | 0.7 | 3.8 |
+| signoff/cavsel_array.toml (new: the two aggressor reads at ss, the array's layout fault) | 3 | 0.9 | 0.4 | |
 
-Sum: 187.7 CPU-minutes against the budget of 200. What paid for the new work: the segment bench reads
-once from settled lines (-7.6), and the bench host's bridges show the macro at rest to the operating
-point (an operating point at vdd/2 on every pin took gmin stepping: the segment bench's operating
-point at tt fell from 4.1 to 2.9 minutes); the new retention, hold-margin and wiring runs and the
-longer access and model runs added the rest. Two earlier runs of this landing's decks, before the
-array ground's strap load was added, took 195.6 (ec80ebe, 2535 s) and 191.6 CPU-minutes (d7bc27d,
-2469 s): the margin is 4 to 12 CPU-minutes, and the next change that adds a bench must take time off
-first (the pattern bench holds 68 of it). On two cores, two runs at once, expect about 95 minutes of
-sign-off plus 2 of build and tests, within 120.
+Sum: 190.4 CPU-minutes against the budget of 200 (187.7 in the last landing). The array extracted as
+a whole costs the macro benches nothing measurable (the access bench at tt took 142 s against 156 s
+with the cells extracted one by one, scratch runs; the pattern bench 13.3 against 13.6 minutes): the
+flat extraction has the same devices and nodes, and its coupling capacitors add little to the
+matrix. The new configuration and the model bench's longer macro run add about 3.4 CPU-minutes,
+and the segment bench runs 3.2 minutes shorter on the lighter periphery. The margin is about 10
+CPU-minutes; the next change that adds a bench must take time off first (the pattern bench holds 67
+of it). On two cores, two runs at once, expect about 96 minutes of sign-off plus 2 of build and
+tests, within 120.
 
-- Those two earlier runs gave the same figures as this one but for the entry times (0.87 and 2.47 ms
-  at ff and fs) and changes under 1 % elsewhere; the strap load (32 fF on the array ground) moved the
-  entry by 2 %.
-- The model bench, per corner at tt: block runs (with the address, data and CE events) about 64 s,
-  rest runs at three temperatures 12 s, retention runs under 1 s, the whole macro's five accesses
-  and 200 us of clock stop about 140 s, the model in Icarus under a second.
+- The signoff/cavsel_array.toml configuration took 29 s of wall time (DRC in both decks, extraction
+  and LVS of the array, the cell, the slice and the core, the two aggressor reads, the fault); the
+  cell's 5 s, the slice's 49 s.
+- The model bench, per corner: block runs, rest runs at three temperatures, retention runs, the
+  whole macro's five accesses and 200 us of clock stop, the model in Icarus: 4.5 minutes at most.
 - The retention entry bench holds 8 ms at ff and fs with steps up to 20 us while nothing switches
   (the array ground moved less than 0.001 mV over the last 1.6 ms at both).
-- The flow: synthesis to routed GDS, the KLayout DRC, timing at two corners and the DR-2 gate-level
-  runs at two corners on one thread in 1.3 minutes.
-- Sweeps outside CI (`make dr14`, `make sweeps`, 2026-12-25, on the model parameters of the CI run of
-  ec80ebe; the strap load moved none of them by more than 1 %): `doc/sweeps/`. The datasheet's model
-  curves are drawn from this run's parameters.
+- Sweeps outside CI (`make dr14`, `make sweeps`): `doc/sweeps/`, from the parameters of the CI run
+  of ec80ebe, before the energy diet (not run again in this landing). The datasheet's model curves
+  are drawn from the parameters of this landing's model bench (`make model-params`, then `make
+  datasheet`, 2026-12-25, on aedd3a6).

@@ -1,13 +1,15 @@
 # CAVSEL datasheet: 64 x 4 SRAM macro for the always-on domain (SKY130)
 
 Preliminary. Every figure names the run that made it and says what it was simulated on:
-**extracted** (the macro with its drawn 6T cells and column slices extracted from their layouts,
-capacitance only; the row decoder, control and retention switch and clamp from their schematics),
+**extracted** (the macro with its drawn 16 x 16 array, extracted as a whole so that the coupling
+between neighbouring columns is in, and its four drawn column slices, capacitance only; the row
+decoder, control and retention switch and clamp from their schematics),
 **schematic** (a leaf from its schematic alone), or **model** (the real-number model
-`rtl/cavsel_model.sv` alone). "The CI run" is `.ci/run` of commit 6e517d5 on a fresh clone with an
-empty HOME (2026-12-25): SIGNOFF PASS on the cell and slice configurations, SIGNOFF OPEN on the
-macro's, whose three open rows (the energy budget's lines for the row, control and dynamic terms at
-ff) stand in `signoff/pending`.
+`rtl/cavsel_model.sv` alone). "The CI run" is `.ci/run` of commit aedd3a6 on a fresh clone with an
+empty HOME (2026-12-25): SIGNOFF PASS on the cell, slice and array configurations, SIGNOFF OPEN on
+the macro's, whose four open rows (the energy diet's: the worst read and write 40 % below their
+figures before the diet, at tt and ff) stand in `signoff/pending`. "Before the diet" is the CI run of
+commit 6e517d5, the last landing's.
 
 Energies are those of the **worst access** of its kind: an access whose address differs from the one
 before in row, segment and mux position (every address bit), CE rising and falling inside its window,
@@ -66,13 +68,25 @@ The blocks are:
 - **Access controller** (`rtl/cavsel_ctrl.sv`, sky130_fd_sc_hd): sequences the accesses and the
   retention handshake from a 40 MHz clock. It is delivered with its flow and runs outside the macro.
 
-Drawn cells (Magic, `layout/`): the 6T cell, 3.00 x 3.65 um, its pull-downs' sources on a 0.5 um met2
-line VSSA at the centre of the column and its p-tap on the VSS rail; and the column slice,
-12.00 x 59.7 um. Both are DRC clean in the kit's KLayout deck and Magic's full rules, and LVS matched
-(the CI run). A tile of cells is not yet clean in the kit's deck (nsdm.1 at the column boundaries);
-the drawn array that repairs it is later work.
+Drawn blocks (Magic, `layout/`, one script each): the 6T cell, its pull-downs' sources on a 0.5 um
+met2 line VSSA at the centre of the column, its p-tap on the VSS rail, its taps and implants to its
+edges so that it tiles; the column slice; the array, 16 x 16 cells in two segments (rows mirrored)
+with a gap for the slices between them and its straps (VDD and VSS down its right side, the array
+ground along both outer edges and down the right side); and the core, the array with the four
+slices in its gap. Each is DRC clean in the kit's KLayout deck and Magic's full rules, and LVS
+matched (the CI run); the core is the check that the blocks abut clean.
 
-![bitcell](img/cavsel_bitcell.png) ![column slice](img/cavsel_colslice.png)
+| block | drawn size (um) | area (um2) |
+|---|---|---|
+| cell | 3.00 x 3.65 (its pitch) | 10.95 (13.29 with its n-well's overhang, the sign-off's figure) |
+| column slice (four cell columns) | 12.00 x 40.47 (was 59.7 before the diet) | 485.6 (500.2 with the overhang) |
+| array: 256 cells, straps, the gap for the slices | 50.68 x 100.07 | 5071 (the cells alone 2803) |
+| core: the array with the four slices in its gap | 50.68 x 100.07 | 5071 (about 5,700 before the diet) |
+
+The row decoder, the control block and the retention switch and clamp are not drawn yet; with them
+the macro's area is later work.
+
+![bitcell](img/cavsel_bitcell.png) ![column slice](img/cavsel_colslice.png) ![array](img/cavsel_array.png) ![core](img/cavsel_core.png)
 
 ## 2. Pins
 
@@ -125,10 +139,10 @@ inside C1: no cell of the row changes after a 10 us stop at fs 85 C (the CI run)
 
 Timing, extracted (the CI run, worst corner):
 - The wordline enable (the interlock's output, driven from the WLE pin through the input buffer and
-  the interlock) at half supply to the addressed wordline at half supply: 0.951 ns (ss; budget 1 ns).
-  The WLE pin to the wordline: 2.27 ns (ss).
-- The wordline at half supply to 120 mV between the sense-amplifier inputs: 0.390 ns (ss; limit 1.5).
-- SAE to Q in the worst read: 1.751 ns (ss; limit 5).
+  the interlock) at half supply to the addressed wordline at half supply: 0.957 ns (ss; budget 1 ns).
+  The WLE pin to the wordline: 2.74 ns (ss).
+- The wordline at half supply to 120 mV between the sense-amplifier inputs: 0.460 ns (ss; limit 1.5).
+- SAE to Q in the worst read: 2.591 ns (ss; limit 5).
 
 ## 5. Results at each corner
 
@@ -138,39 +152,49 @@ read). Energy counts VDD and VPC of the macro only.
 
 | figure | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| worst read energy (pJ) | 3.781 | 3.012 | 4.752 | 2.917 | 3.192 | 6 |
-| worst write energy (pJ) | 3.104 | 2.502 | 3.978 | 2.434 | 2.612 | 8 |
-| cheapest read energy (pJ) | 2.461 | 1.968 | 3.110 | 1.887 | 2.112 | |
-| SAE to Q, worst read (ns) | 1.119 | 1.751 | 0.825 | 1.593 | 1.435 | 5 |
-| sense amplifier's high input, lowest after SAE (mV) | | 1162.8 | 1362.7 | | | project's, at least 810 |
-| array ground in the worst write / read (mV) | 6.9 / 9.1 | 4.2 / 6.0 | 10.8 / 14.1 | 4.3 / 5.4 | 6.9 / 8.6 | project's: write at ss, at most 10 |
+| worst read energy (pJ) | 2.921 | 2.324 | 3.618 | 2.255 | 2.447 | 6 |
+| worst write energy (pJ) | 2.447 | 1.943 | 3.065 | 1.873 | 2.061 | 8 |
+| cheapest read energy (pJ) | 1.951 | 1.559 | 2.419 | 1.501 | 1.656 | |
+| before the diet: worst read / worst write (pJ) | 3.781 / 3.104 | 3.012 / 2.502 | 4.752 / 3.978 | 2.917 / 2.434 | 3.192 / 2.612 | project's diet rows at tt and ff: 40 % below (open) |
+| SAE to Q, worst read (ns) | 1.613 | 2.591 | 1.148 | 2.462 | 1.975 | 5 |
+| sense amplifier's high input, lowest after SAE (mV) | | 1147.0 | 1343.9 | | | project's, at least 810 |
+| array ground in the worst write / read (mV) | 7.2 / 8.8 | 3.7 / 4.9 | 10.3 / 12.3 | 3.7 / 5.1 | 7.3 / 8.0 | project's: write at ss, at most 10 |
+| slowest 10 to 90 % edge of the lines the periphery drives and of the data lines (ns) | 1.538 | 2.659 | 1.040 | 2.664 | 1.600 | project's: at ss, at most 8.33 |
 
-The worst read costs 1.32 pJ more than the cheapest at tt (1.64 at ff): the six address bits and CE's
-rise and fall move the address buffers, predecode lines, column selects, segment enables and switch
-lines, which a read of the same word back to back holds still. The array ground rises by the
-footer's drop while the row's 16 cells discharge their lines: 4.2 mV at ss, where the row is set, and
-10.8 mV (write) and 14.1 mV (read) at ff, where the cells' currents are largest.
+The energy diet took the worst read 22.7 % below its figure before the diet at tt and 23.9 % at ff,
+the worst write 21.2 % and 23.0 %; the project's rows ask for 40 % and stand open (below, and the
+failure log's note "Energy diet": three recorded attempts). The worst read costs 0.97 pJ more than
+the cheapest at tt (1.20 at ff, 1.32 and 1.64 before the diet): the six address bits and CE's rise
+and fall move the address buffers, predecode lines, column selects, segment enables and switch lines,
+which a read of the same word back to back holds still. The array ground rises by the footer's drop
+while the row's 16 cells discharge their lines: 3.7 mV at ss, where the row is set, and 10.3 mV
+(write) and 12.3 mV (read) at ff, where the cells' currents are largest. The sense delay grew from
+1.75 to 2.59 ns at ss with the smaller SAE buffer, latch and output stage, within the 5 ns limit.
 
 Other figures, extracted, from the CI run:
-- **Standby current**, clock stopped, data held, 1.6 to 2.0 us after the stop (gmin 1e-15): 1.49 nA
-  at tt (limit 300 nA) and 16.5 nA at ff (stretch limit 5 uA). Settled (180 to 200 us after the
-  stop, the model bench's transistor run): 0.472 nA at tt and 15.8 nA at ff; the difference at tt is
+- **Standby current**, clock stopped, data held, 1.6 to 2.0 us after the stop (gmin 1e-15): 0.97 nA
+  at tt (limit 300 nA) and 15.8 nA at ff (stretch limit 5 uA). Settled (180 to 200 us after the
+  stop, the model bench's transistor run): 0.486 nA at tt and 15.5 nA at ff; the difference at tt is
   the floating data and global lines settling after the last access.
-- **Average power**, reads and writes alternating at 10 MHz on four words, tt: 28.1 uW (limit 70).
+- **Average power**, reads and writes alternating at 10 MHz on four words, tt: 22.2 uW (limit 70;
+  28.1 before the diet).
 - **Segment saving**, the bitline energy of one settled read as a share of the same macro's with its
-  switches held on: 49.2 to 50.0 % (stretch limit 75).
+  switches held on: 53.1 to 53.5 % (stretch limit 75; 49.2 to 50.0 before the diet, whose shorter
+  global lines cost the reference, which swings all 16 of them, less than before).
 - **Sense-amplifier offset**, one sigma of 100 mismatch samples, schematic, on its real input lines
   (the mux, global and local lines with the drawn slice's capacitance, cells' read stacks making the
-  differential): 6.82 mV (limit 12).
+  differential): 7.98 mV (limit 12; 6.82 before the diet, whose latch pair is half the area).
 - **Function:** a checkerboard and its inverse on eight words over 32 accesses, at every corner: 0
   errors, 0 flipped cells, and every cell of the eight words holding what was last written after
   every access. The wiring check (words 56, 38 and 21 with data c, a and 5, which tell every pair of
   address and data bits apart; each written word's cells checked where its address places them): 0
   of 48 bits wrong at tt.
-- **Cell margins:** static write margin at sf -40 C on the drawn cell 652.3 mV (the write path 3.21
-  kOhm), sigma/mean 0.085 over 30 mismatch samples; read noise margin at fs 85 C, sigma/mean 0.050
-  over 30 samples (both rows at most 0.13, the mean 6 sigma above zero against the upper bound of
-  sigma).
+- **Cell margins:** static write margin at sf -40 C on the drawn cell 590.6 mV (the write path 6.53
+  kOhm through the minimum-width switch and mux), sigma/mean 0.088 over 30 mismatch samples; read
+  noise margin at fs 85 C, sigma/mean 0.050 over 30 samples (both rows at most 0.13, the mean 6 sigma
+  above zero against the upper bound of sigma).
+- **Wordline:** rise from the interlock's enable at half supply to the wordline at half supply
+  0.957 ns at ss (project's row, at most 1 ns).
 
 ### The model against the transistors
 
@@ -185,13 +209,18 @@ The model bench (`benches/model.py`, the CI run) at each corner:
 
 | figure | tt | ss | ff | sf | fs | row |
 |---|---|---|---|---|---|---|
-| worst read, model / transistors (pJ) | 3.758 / 3.784 | 2.947 / 3.007 | 4.736 / 4.723 | 2.876 / 2.917 | 3.160 / 3.168 | |
-| read error (%) | 0.68 | 2.01 | 0.28 | 1.41 | 0.25 | model_agreement, at most 15 |
-| worst write, model / transistors (pJ) | 3.082 / 3.095 | 2.401 / 2.490 | 3.922 / 3.951 | 2.373 / 2.427 | 2.619 / 2.613 | |
-| write error (%) | 0.42 | 3.57 | 0.75 | 2.23 | 0.23 | project's, at most 15 |
-| cheapest read error (%) | 0.61 | 0.29 | 0.40 | 1.40 | 0.28 | project's, at most 15 |
-| bitline development, model / transistors (ns) | 0.235 / 0.223 | 0.393 / 0.417 | 0.154 / 0.142 | 0.299 / 0.286 | 0.320 / 0.319 | project's, error at most 25 % |
-| leakage at rest, model / settled transistors (nA) | 0.469 / 0.472 | 0.135 / 0.141 | 15.76 / 15.78 | 0.111 / 0.118 | 3.19 / 3.12 | project's, error at most 25 % |
+| worst read, model / transistors (pJ) | 2.921 / 2.915 | 2.306 / 2.322 | 3.634 / 3.627 | 2.214 / 2.255 | 2.450 / 2.423 | |
+| read error (%) | 0.19 | 0.71 | 0.20 | 1.83 | 1.15 | model_agreement, at most 15 |
+| worst write, model / transistors (pJ) | 2.418 / 2.434 | 1.856 / 1.942 | 3.069 / 3.082 | 1.804 / 1.873 | 2.059 / 2.057 | |
+| write error (%) | 0.65 | 4.42 | 0.40 | 3.69 | 0.12 | project's, at most 15 |
+| cheapest read error (%) | 1.75 | 2.04 | 1.90 | 1.36 | 1.80 | project's, at most 15 |
+| bitline development, model / transistors (ns) | 0.222 / 0.245 | 0.396 / 0.460 | 0.145 / 0.152 | 0.277 / 0.336 | 0.312 / 0.334 | project's, error at most 25 % |
+| leakage at rest, model / settled transistors (nA) | 0.485 / 0.486 | 0.142 / 0.146 | 15.52 / 15.52 | 0.116 / 0.121 | 3.81 / 3.76 | project's, error at most 25 % |
+
+The model's development error grew to 13.9 % at ss and 17.4 % at sf (7.9 % at most before the diet):
+the smaller switch and mux devices add series resistance that the model's path delay t_path carries
+from one block run, and the whole macro's lines now carry the whole array's column-to-column
+coupling, which the block runs' lone cells do not.
 
 The model's energy per access is
 
@@ -203,40 +232,56 @@ where n_A,k and n_D count the address and data bits that changed since the last 
 1 when CE rose before the access or fell after it, and b is 1 for an access back to back with the
 last (its select lines move only where the mux position, segment or predecode changed).
 
-Each term of the worst read at ff (pJ), against the energy budget's line plus its 10 % short-circuit
-allowance:
+Each term of the worst read (pJ, the model bench's block runs), before the diet (the CI run of
+6e517d5) and after it (the CI run), against the energy budget's line plus its 10 % short-circuit
+allowance (the budget rows are set at ff):
 
-| term | ff | budget | |
-|---|---|---|---|
-| 16 E_local | 0.714 | 0.726 | met |
-| 4 E_sel | 0.518 | 0.682 | met |
-| E_row (with the address bits and CE on the row decoder) | 0.637 | 0.583 | open |
-| sense, latch and Q (half the bits toggling), E_ctl,read and CE's edges on the control | 2.624 | 1.98 | open |
-| 4 E_drive (write) | 0.356 | 0.44 | met |
-| dynamic read | 4.733 | 3.96 | open |
-| V I_leak T | 0.0031 | 0.50 | met |
+| term | tt before | tt after | ff before | ff after | budget (ff) | |
+|---|---|---|---|---|---|---|
+| 16 E_local | 0.595 | 0.525 | 0.714 | 0.626 | 0.726 | met |
+| 4 E_sel | 0.418 | 0.308 | 0.518 | 0.358 | 0.682 | met |
+| E_row (with the address bits and CE on the row decoder) | 0.498 | 0.444 | 0.637 | 0.566 | 0.583 | met (open before) |
+| sense, latch and Q (half the bits toggling), E_ctl,read and CE's edges on the control | 2.056 | 1.477 | 2.624 | 1.874 | 1.98 | met (open before) |
+| of which: CE's rise and fall on the control | 0.711 | 0.461 | 0.891 | 0.577 | | |
+| of which: sense, latch and Q | 0.974 | 0.747 | 1.218 | 0.932 | | |
+| 4 E_drive (write) | 0.275 | 0.245 | 0.356 | 0.370 | 0.44 | met |
+| dynamic read | 3.758 | 2.921 | 4.733 | 3.631 | 3.96 | met (open before) |
+| V I_leak T | 0.0001 | 0.0001 | 0.0031 | 0.0031 | 0.50 | met |
 
-The three open lines were met by the read of one word back to back (the last landing: 0.294, 1.776 and
-3.492 pJ); on the worst access the address bits (0.24 pJ) and CE's rise and fall (0.89 pJ) exceed
-them. The periphery's energy diet (line drivers and buffer chains sized for the 25 ns phases) is the
-planned fix; until then they stand in `signoff/pending`.
+What the diet changed (the leaves' comments give each size's reason): the select, switch and
+precharge line drivers, the SAE buffer and the input buffers sized for the 25 ns phases; the
+predecoder's pull-ups at minimum width; in the slice the switch, mux and precharge devices at minimum
+width, the sense amplifier's latch pair halved (its input pair kept at 2 um2 for the offset row),
+the tail, the output latch and the write driver smaller; the slice redrawn 40.47 um tall with short,
+spaced data lines; the slice-crossing lines' wire no longer counted twice in the macro. E_drive grew
+at ff (0.356 to 0.370 pJ): the write driver is smaller and holds the line a little longer against
+the cell. What is left is load (the failure log's note "Energy diet").
 
 Leakage at rest at tt and ff (nA, settled, the model bench's block runs):
 
 | block | tt | ff | budget tt / ff |
 |---|---|---|---|
 | 256 cells | 0.442 | 13.6 | 30 / 1300 |
-| periphery | 0.027 | 2.20 | 70 / 1200 |
+| periphery | 0.044 | 1.96 | 70 / 1200 |
 
-### Cells and slice alone
+### Cells, slice and array alone
 
-From the CI run, `signoff/cavsel_bitcell.toml` and `signoff/cavsel_colslice.toml`, extracted:
+From the CI run, `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` and
+`signoff/cavsel_array.toml`, extracted:
 
 | figure | tt | ss | ff | sf | fs | row |
 |---|---|---|---|---|---|---|
 | cell read current into a precharged line, seven cells as load (uA) | 144.4 | 97.0 | | | 84.2 | at least 20 |
-| slice: SAE to Q reading its own cell (ns) | 0.650 | 1.031 | 0.499 | 0.880 | 0.892 | at most 1.5 |
-| slice: systematic offset, the slice reading its own cells (mV) | 1.39 | 2.98 | 2.49 | 3.18 | 2.43 | at most 6 |
+| slice: SAE to Q reading its own cell (ns) | 0.755 | 1.175 | 0.579 | 1.065 | 0.992 | at most 1.5 |
+| slice: systematic offset, the slice reading its own cells (mV) | 0.15 | 0.43 | 0.66 | 0.43 | 0.51 | at most 6 |
+| slice: local line's restore after a read (ns) | 2.78 | 4.43 | 2.02 | 4.48 | 2.87 | at most 8.33 |
+| array through four slices, checkerboard: Q errors, smallest DL - DLB at SAE (mV) | | 0, 1542 | | | | 0; at least 50 |
+| array through four slices, rows of one value: Q errors, development to 120 mV (ns) | | 0, 0.327 | | | | 0; at most 1.5 |
+
+The slice's wiring, from its extraction (the coupling bench, the same at every corner): G to GB 0.26
+fF at worst over the four columns (3.31 before the redraw; row at most 1.65), DL to DLB 0.77 fF (2.09;
+at most 1.05), SAE to XP and XN 0.362 and 0.350 fF (3.3 %; 0.52 and 0.22 before; at most 10 %), the
+largest crossing control line 3.68 fF a slice (at most 3.70) and SAE 10.0 fF (at most 10.05).
 
 ## 6. Controller
 
@@ -285,16 +330,16 @@ of the switch, clamp and 256 cells (bench retention).
 |---|---|---|---|---|---|---|
 | settled array ground in retention (mV) | 387 | 507 | 470 | 442 | 717 | |
 | cells' voltage in retention, lowest (mV) | 1413 | 1113 | 1510 | 1178 | 903 | at least 600 |
-| retention current, VDD and VPC, settled (nA) | 0.0515 | 0.0117 | 3.62 | 0.0103 | 2.44 | |
-| standby current in the same run (nA) | 1.24 | 0.843 | 15.7 | 0.686 | 3.09 | |
-| retention over standby (%) | 4.1 | 1.4 | 23.0 | 1.5 | 79.0 | ff at most 35, tt at most 100 |
-| entry: RET rise to the array ground within 10 mV of its level (ms) | | | 0.88 | | 2.52 | |
-| wake: RET fall to the array ground within 10 mV of its level at rest (ns) | 1.12 | 1.76 | 0.90 | 1.74 | 1.44 | ss at most 50 |
+| retention current, VDD and VPC, settled (nA) | 0.0583 | 0.0085 | 3.31 | 0.0087 | 2.78 | |
+| standby current in the same run (nA) | 0.661 | 0.275 | 15.4 | 0.152 | 3.44 | |
+| retention over standby (%) | 8.8 | 3.1 | 21.5 | 5.7 | 81.0 | ff at most 35, tt at most 100 |
+| entry: RET rise to the array ground within 10 mV of its level (ms) | | | 0.87 | | 2.48 | |
+| wake: RET fall to the array ground within 10 mV of its level at rest (ns) | 1.12 | 1.76 | 0.90 | 1.74 | 1.43 | ss at most 50 |
 | cells changed, read errors in two reads of opposite words | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
 | hold noise margin at the retention level, no mismatch (mV) | 589 | 498 | 614 | 427 | 333 | at least 200 |
 
-- The retention current at ff splits into 3.11 nA on VDD and 0.52 nA on VPC. At fs the cells' floor
-  is the junction leakage of the nodes held high, which the raised ground does not reduce: 79 %.
+- The retention current at ff splits into 2.95 nA on VDD and 0.36 nA on VPC. At fs the cells' floor
+  is the junction leakage of the nodes held high, which the raised ground does not reduce: 81 %.
 - At tt, ss and sf the standby figure, 1.6 to 2.0 us after a clock stop that follows two reads,
   still holds the floating lines' settling; the retention figure is the settled one.
 - **Hold margin with mismatch** at fs, the corner with the highest retention level and the lowest
@@ -302,36 +347,38 @@ of the switch, clamp and 256 cells (bench retention).
   level by DC continuation.
 - **Entry and exit energy** (model bench's block runs): entry 0.04 to 0.07 pJ, exit 2.5 to 3.6 pJ
   (the footer's gate and the array ground's charge). At ff retention saves 24 nW, so it pays for
-  itself after about 0.15 ms; at tt (0.42 nA saved on the settled standby) after about 4 ms.
+  itself after about 0.15 ms; at tt (0.43 nA saved on the settled standby) after about 4 ms.
 - **Model:** the retention current against temperature from the model bench's block runs at -40,
-  27 and 85 C (section 8): 0.0500 nA at tt 27 C and 3.65 nA at ff 85 C against the transistors'
-  0.0515 and 3.62 nA above.
+  27 and 85 C (section 8): 0.0667 nA at tt 27 C and 3.41 nA at ff 85 C against the transistors'
+  0.0583 and 3.31 nA above (the retention benches).
 
 ## 8. Energy against access rate, and leakage against temperature (model)
 
 ![energy against rate](img/model_energy_rate.png) ![leakage against temperature](img/model_leakage_temp.png)
 
 Both plots are **model** results: `make datasheet` (`doc/datasheet.py`, points in
-`doc/model_curves.csv`), with the model bench's parameters from the CI run at each corner.
+`doc/model_curves.csv`), with the model bench's parameters at each corner from `make model-params` on
+the commit of the CI run (aedd3a6, 2026-12-25; the same decks, the same parameters).
 
 - **Energy against rate:** reads of two words of inverse data, with idle cycles between them, so that
   every access changes its address and CE rises and falls; the energy per read is the model's whole
-  account over a period. The access energy dominates down to about 100 kHz (3.63 pJ at tt, 4.87 pJ
-  at ff). Below that, leakage over the idle time dominates: at 1 kHz a read costs 4.46 pJ at tt and
-  35.8 pJ at ff. The 6 pJ limit is the energy of one 100 ns access.
+  account over a period. The access energy dominates down to about 100 kHz (2.82 pJ at tt, 3.80 pJ
+  at ff; 3.63 and 4.87 before the diet). Below that, leakage over the idle time dominates: at 1 kHz
+  a read costs 3.68 pJ at tt and 34.2 pJ at ff. The 6 pJ limit is the energy of one 100 ns access.
 - **Below 10 MHz:** a read after idle cycles costs the address and CE toggling that a back-to-back
-  read does not (3.62 pJ at 1 MHz against 3.41 pJ at 10 MHz, tt); the line drift over the idle gap,
-  which an earlier text blamed, costs almost nothing (the design review's transistor runs at ff: a
-  read of the same address after 1 us idle 3.53 pJ, a read of another address 3.84 pJ). At 1 MHz on
-  transistors a read costs 3.607 pJ against the model's 3.621 (+0.4 %; `make sweeps`,
-  doc/sweeps/rate.md, 2026-12-25, on the parameters of the CI run of ec80ebe, the same decks
-  before the array ground's strap load, which moved no model parameter by more than 1 %); before the model had those terms it
-  read 22 % low there.
+  read does not (2.81 pJ at 1 MHz against 2.66 pJ at 10 MHz, tt, the model); the line drift over the
+  idle gap, which an earlier text blamed, costs almost nothing (the design review's transistor runs
+  at ff, before the diet: a read of the same address after 1 us idle 3.53 pJ, a read of another
+  address 3.84 pJ). Before the diet, at 1 MHz on transistors a read cost 3.607 pJ against the
+  model's 3.621 (+0.4 %; `make sweeps`, doc/sweeps/rate.md, 2026-12-25, on the parameters of the CI
+  run of ec80ebe; not run again after the diet); before the model had those terms it read 22 % low
+  there.
 - **Leakage against temperature:** the model interpolates the logarithm of each block's settled
   leakage between its block runs at -40, 27 and 85 C (the review's DR-14), RET low (standby) and RET
   high (retention).
 
-DR-14 check (`make dr14`, doc/sweeps/leakage.md, on the parameters of the CI run of ec80ebe): the
+DR-14 check (`make dr14`, doc/sweeps/leakage.md, on the parameters of the CI run of ec80ebe, before
+the diet; not run again after it): the
 transistor standby bench at tt at -40, 27 and
 85 C against the model. The bench reads 2 us after the clock stops, when the macro still settles, so
 the settled model reads 69 % low at -40 and 27 C and 4.5 % low at 85 C; against the settled macro at

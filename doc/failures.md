@@ -425,3 +425,49 @@ same centres (a 0.23 pad at each contact), the local and global met2 verticals 0
 their vias: S, SB, CS, CSB 2.6 to 3.4 fF, PCB 3.68, the local lines 0.15 fF less, the global 0.3
 less, DL and DLB 0.2 less; offset 0.15 to 0.66 mV. Open: the 2.0 fF aim (it needs a wider pitch
 without lengthening the crossing verticals) and SAE (10.0 fF, unchanged).
+
+## Energy diet: a slower write enable cost 0.39 pJ a write (access bench, tt, extracted, first control diet)
+Cause: with the interlock's write-enable pull-up cut from 3.78 to 1.26 um, WEN rose over about 2 ns
+while the wordline was already open; the selected cell read onto the line that the write must hold
+high, pulling it from 1.8 to 1.04 V before the write driver won, and the driver then recharged the
+selected path from VDD (the slice's VDD in the worst write 0.28 to 0.67 pJ, the write 3.10 to 3.30
+pJ). Fix: the write-enable pull-up stays at 3.78 um, so the driver holds the line from the
+wordline's rise (the write 2.78 pJ with the rest of the diet); its comment says why.
+
+## Energy diet: the slice-crossing lines' wire counted twice (macro composition)
+Cause: the macro's estimate for each line that crosses the four slices (PCB, S, SB, CS, CSB, SAE,
+WEN) was 58 um, 8.7 fF: the 48 um across the slices plus 10 um to the control block. Since the
+slice is drawn, each of those lines runs edge to edge in it and its 12 um a slice is in the
+extracted slice, so the 48 um stood twice in every macro bench, the segment reference and the model's
+block runs. Fix: 1.5 fF (the 10 um to the control block) in all three; with the first control diet
+the worst read at tt went from 3.55 to 3.43 pJ (access bench, the slice as drawn then; the same run
+also put the write-enable pull-up back, whose share of the read is under 0.01 pJ).
+
+## Energy diet: the worst read and write 21 to 24 % below their reference, not 40 % (access bench, extracted)
+The rows diet_read_tt, diet_read_ff, diet_write_tt and diet_write_ff ask for 40 % below the CI run of
+6e517d5 (worst read 3.781 pJ at tt, 4.752 at ff; worst write 3.104, 3.978). Three attempts, each
+measured by the access bench on the extracted macro:
+1. The control leaves sized for 25 ns phases (select, switch and precharge line drivers, the SAE
+   buffer, the input buffers) and the slice-crossing lines' wire no longer counted twice, the array
+   extracted as a whole, the slice as drawn before: read 3.412 and 4.252 pJ (tt, ff), write 2.775
+   and 3.516 (scratch runs of the access bench, 2026-12-25).
+2. The slice's devices resized (switch, mux and precharge at minimum width, the sense amplifier's
+   latch, tail and output latch, the write driver) and the slice redrawn 40.47 um tall with short,
+   spaced data lines: read 2.988 and 3.717 pJ, write 2.510 and 3.171.
+3. The crossing lines drawn thinner (their wire 10 to 18 % lower; a wider pitch that cut it further
+   lengthened the local, global and data lines and was dropped) and the predecoder's pull-ups at
+   minimum width: read 2.921 and 3.618 pJ, write 2.447 and 3.065 (the CI run of the README): 21 to
+   24 % below the reference.
+Cause: what remains is load that no resize reaches. Per worst read at tt (the model bench's terms,
+and a run of the access bench with each block on a supply of its own): the 16 local lines of the
+selected segment discharge fully through their cells while the wordline is open for its 25 ns phase
+(0.53 pJ); each Q drives its 20 fF pin load and a cell input (0.19 pJ for the two rising bits); the
+wordline with its 32 access gates and 48 um of wire (0.11 pJ); the four sense amplifiers' internal
+nodes and latches (about 0.4 pJ, the input pair held at its area for the offset row, 7.98 mV of
+12); the crossing lines' drawn wire (about 0.3 pJ). A schematic study that took every driver one
+step further down (SAE buffer, input buffers, precharge and write-enable drivers, select and
+switch inverters) moved the read by 1 % (1.838 to 1.817 pJ on the schematic at tt). The next steps
+are structural and outside a resize: a self-timed sense (the SA fired and the selected path
+isolated about 1 ns after the wordline, before the lines swing fully), or the segment switch acting
+as the column mux (no global lines, no column-select lines across the slices). The rows stay in
+signoff/pending with their best figures; out_of_reach is the lead's to decide.
