@@ -87,9 +87,10 @@ The four rows stand in `signoff/pending` with their best figures after three rec
 slice-crossing lines' wire no longer counted twice; the slice's devices resized and the slice redrawn
 40.47 um tall (from 59.7) with short, spaced data lines; the crossing lines thinner and the
 predecoder's pull-ups at minimum width. What is left is load that no resize reaches: the 16 local
-lines that discharge fully in every read (0.53 pJ at tt), Q's pin load (0.19 pJ), the wordline (0.11
-pJ), the four sense amplifiers with their input pairs held at the offset row's area, the crossing
-lines' drawn wire; a further step down of every driver moved the read by 1 % on the schematic. The
+lines that discharge fully in every read (0.53 pJ at tt, the model's term), and by estimate Q's pin
+load (about 0.19 pJ for two rising bits), the wordline (about 0.1 pJ), the four sense amplifiers with
+their input pairs held at the offset row's area (about 0.4 pJ) and the crossing lines' drawn wire
+(about 0.3 pJ); a further step down of every driver moved the read by 1 % on the schematic. The
 next steps are structural (a self-timed sense that stops the swing, or the segment switch acting as
 the column mux). Every line the periphery drives settles within 2.66 ns at ss (row line_settle, at
 most a third of the 25 ns phase), and every other row holds: the energy budget's lines, which the

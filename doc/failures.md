@@ -458,13 +458,14 @@ measured by the access bench on the extracted macro:
    lengthened the local, global and data lines and was dropped) and the predecoder's pull-ups at
    minimum width: read 2.921 and 3.618 pJ, write 2.447 and 3.065 (the CI run of the README): 21 to
    24 % below the reference.
-Cause: what remains is load that no resize reaches. Per worst read at tt (the model bench's terms,
-and a run of the access bench with each block on a supply of its own): the 16 local lines of the
+Cause: what remains is load that no resize reaches. Per worst read at tt: the 16 local lines of the
 selected segment discharge fully through their cells while the wordline is open for its 25 ns phase
-(0.53 pJ); each Q drives its 20 fF pin load and a cell input (0.19 pJ for the two rising bits); the
-wordline with its 32 access gates and 48 um of wire (0.11 pJ); the four sense amplifiers' internal
-nodes and latches (about 0.4 pJ, the input pair held at its area for the offset row, 7.98 mV of
-12); the crossing lines' drawn wire (about 0.3 pJ). A schematic study that took every driver one
+(0.53 pJ, the model bench's term). The rest are estimates (from the loads, the extracted slice's
+wire and a scratch run of the access bench with each block on a supply of its own, before the
+slice's redraw): each Q drives its 20 fF pin load and a cell input (about 0.19 pJ for the two
+rising bits); the wordline with its 32 access gates and 48 um of wire (about 0.1 pJ); the four sense
+amplifiers' internal nodes and latches (about 0.4 pJ, the input pair held at its area for the
+offset row, 7.98 mV of 12); the crossing lines' drawn wire (about 0.3 pJ). A schematic study that took every driver one
 step further down (SAE buffer, input buffers, precharge and write-enable drivers, select and
 switch inverters) moved the read by 1 % (1.838 to 1.817 pJ on the schematic at tt). The next steps
 are structural and outside a resize: a self-timed sense (the SA fired and the selected path
