@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l1 sig_type=std_logic lab=YB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 2 0 {name=l3 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VSS}
-T {NAND3 stack, 0.64 each: CSB (the NAND output: 8 mux PMOS gates and its line) falls within a third of its phase at ss (access.line_settle_ns)} -40 42 0 0 0.18 0.18 {}
+T {NAND3 stack, 0.64 each: CSB (the NAND output: 8 mux PMOS gates and its line) falls within a third of its phase at ss (every driven line's edge 2.66 ns at most, access.line_settle_ns)} -40 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2 W=0.64 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 340 -30 2 0 {name=l5 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=B}

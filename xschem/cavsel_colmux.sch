@@ -36,7 +36,7 @@ C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=GBL0}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=CSB0}
 C {lab_pin.sym} 340 -30 2 0 {name=l7 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 340 0 2 0 {name=l8 sig_type=std_logic lab=VDD}
-T {W 0.42: the PMOS half passes the restore (the data line back at 99% of VPC 4.56 ns after PCB falls at sf, colslice_read) and the high level} 280 42 0 0 0.18 0.18 {}
+T {W 0.42: the PMOS half passes the restore (the data line back at 99% of VPC 4.48 ns after PCB falls at sf, colslice_read) and the high level} 280 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MNB0 W=0.42 L=0.15 nf=1 model=nfet_01v8}
 C {lab_pin.sym} 660 -30 2 0 {name=l9 sig_type=std_logic lab=GBLB0}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=CS0}

@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 30 2 0 {name=l1 sig_type=std_logic lab=BL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=PCB}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 sig_type=std_logic lab=VPC}
 C {lab_pin.sym} 20 0 2 0 {name=l4 sig_type=std_logic lab=VPC}
-T {W 0.42, the minimum: after a read the selected local, global and data lines are back at 99% of VPC 3.63, 4.29 and 4.56 ns after PCB falls at sf, 4.50 ns at ss for the data line (colslice_read.restore_*_ns, drawn slice), within a third of the 25 ns phase} -40 42 0 0 0.18 0.18 {}
+T {W 0.42, the minimum: after a read the selected local, global and data lines are back at 99% of VPC 3.56, 4.21 and 4.48 ns after PCB falls at sf, 4.43 ns at ss for the data line (colslice_read.restore_*_ns, drawn slice), within a third of the 25 ns phase} -40 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 340 30 2 0 {name=l5 sig_type=std_logic lab=BLB}
 C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=PCB}

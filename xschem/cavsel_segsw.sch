@@ -30,7 +30,7 @@ C {lab_pin.sym} 660 30 2 0 {name=l9 sig_type=std_logic lab=LBL}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 660 -30 2 0 {name=l11 sig_type=std_logic lab=GBL}
 C {lab_pin.sym} 660 0 2 0 {name=l12 sig_type=std_logic lab=VDD}
-T {W 0.42: passes the precharge restore (the global line back at 99% of VPC 4.29 ns after PCB falls at sf, colslice_read) and the high read level} 600 42 0 0 0.18 0.18 {}
+T {W 0.42: passes the precharge restore (the global line back at 99% of VPC 4.21 ns after PCB falls at sf, colslice_read) and the high read level} 600 42 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 30 2 0 {name=l13 sig_type=std_logic lab=LBLB}
 C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=SB}

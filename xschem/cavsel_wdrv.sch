@@ -52,7 +52,7 @@ C {lab_pin.sym} 660 170 2 0 {name=l25 sig_type=std_logic lab=Y1}
 C {lab_pin.sym} 620 140 0 0 {name=l26 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 660 110 2 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 140 2 0 {name=l28 sig_type=std_logic lab=VDD}
-T {DL pull-up stack W 0.42: holds the high line against coupling only} 600 182 0 0 0.18 0.18 {}
+T {DL pull-up stack W 0.42: holds the high line against coupling and against the selected cell's read current until the write flips the cell (with WEN's fast edge from the interlock the line stays high; failure log, the slower write enable)} 600 182 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 140 0 0 {name=MP4 W=0.42 L=0.15 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 980 170 2 0 {name=l29 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 940 140 0 0 {name=l30 sig_type=std_logic lab=WEB}
