@@ -63,6 +63,8 @@ the worst read (access 4) from C0 to 5 ns after CE's fall at the macro pin, the 
 Prints (pJ, ns, nA, %): the model's read_pj (worst), write_pj (worst), read_cheap_pj, develop_ns,
 standby_na, ret_na; the transistor figures tr_*; the errors read_error_pct (the locked
 model_agreement row), write_error_pct, read_cheap_error_pct, develop_error_pct, standby_error_pct;
+the same three energies and errors of the model run with no parameter file, on its built-in typical
+parameters (defaults_*: the model as delivered, judged at tt), and its pin and read errors;
 each term (term_*) as it enters the worst read, lined up with the energy budget's table:
   term_row_pj       = E_row + sum_k E_a,k + E_ce,row (predecoder B's share of CE's rise and fall)
   term_sense_ctl_pj = E_ctl,read + E_ce,rise + E_ce,fall - E_ce,row + E_sense,rise + E_sense,fall
@@ -369,9 +371,13 @@ def macro_figures(run: Path) -> dict[str, float]:
             "tr_standby_na": standby(180e-6, 200e-6), "tr_standby_2us_na": standby(1.6e-6, 2.0e-6)}
 
 
-def model_run(run: Path, params: dict[str, float]) -> dict[str, float]:
-    pfile = run / "model.params"
-    pfile.write_text("".join(f"{k} {v:.9g}\n" for k, v in params.items()))
+def model_run(run: Path, params: dict[str, float] | None) -> dict[str, float]:
+    """The model on the access program: with the bench's parameters (model.params), or with none,
+    as it is delivered (its built-in typical parameters; log model_defaults.log)."""
+    args, log = [], "model_defaults.log"
+    if params is not None:
+        (run / "model.params").write_text("".join(f"{k} {v:.9g}\n" for k, v in params.items()))
+        args, log = ["+params=model.params"], "model.log"
     shutil.copy(ROOT / "tests/cases/access.prog", run / "access.prog")
     src = [ROOT / "rtl/cavsel_ctrl.sv", ROOT / "rtl/cavsel_model.sv",
            ROOT / "benches/rtl/cavsel_host.sv", ROOT / "benches/rtl/tb_model.sv"]
@@ -379,10 +385,10 @@ def model_run(run: Path, params: dict[str, float]) -> dict[str, float]:
                         *map(str, src)], capture_output=True, text=True)
     if r.returncode != 0:
         fail(f"iverilog failed:\n{r.stderr}")
-    r = subprocess.run(["vvp", "-n", "tb_model.vvp", "+prog:access.prog", "+params=model.params",
+    r = subprocess.run(["vvp", "-n", "tb_model.vvp", "+prog:access.prog", *args,
                         f"+mem={ROOT / 'tests/cases/cells_mem.hex'}"],
                        cwd=run, capture_output=True, text=True)
-    (run / "model.log").write_text(r.stdout + r.stderr)
+    (run / log).write_text(r.stdout + r.stderr)
     if r.returncode != 0 or re.search(r"^(VVP )?ERROR|^Error", r.stdout + r.stderr, re.M):
         fail(f"vvp failed or the model reported an error:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
     # accesses numbered from 1: 2 the worst write, 4 the cheapest read, 5 the worst read
@@ -394,8 +400,9 @@ def model_run(run: Path, params: dict[str, float]) -> dict[str, float]:
     kinds = [acc.get(k, ("",))[0] for k in range(1, 6)]
     if end is None or kinds != ["write", "write", "read", "read", "read"]:
         fail(f"model run: unexpected output:\n{r.stdout[-2000:]}")
-    if int(end.group(6)) != len(params):
-        fail(f"model run: the model read {end.group(6)} of {len(params)} parameters")
+    if int(end.group(6)) != (0 if params is None else len(params)):
+        fail(f"model run: the model read {end.group(6)} parameters, "
+             f"{0 if params is None else len(params)} given")
     return {"read_pj": acc[5][1], "write_pj": acc[2][1], "read_cheap_pj": acc[4][2],
             "develop_ns": float(end.group(1)), "standby_na": float(end.group(2)),
             "pin_errors": int(end.group(3)), "read_errors": int(end.group(5)),
@@ -468,6 +475,7 @@ def main() -> None:
     params["e_ret_entry_pj"] = ret["e_ret_entry_pj"]
     params["e_ret_exit_pj"] = ret["e_ret_exit_pj"]
     mdl = model_run(run, params)
+    dfl = model_run(run, None)          # the model as delivered: its built-in typical parameters
     tr_standby = tr["tr_standby_na"]
     tc0 = int(round(temp))
 
@@ -484,6 +492,14 @@ def main() -> None:
         "develop_error_pct": pct(mdl["develop_ns"], tr["tr_develop_ns"]),
         "standby_error_pct": pct(mdl["standby_na"], tr_standby),
         "pin_errors": mdl["pin_errors"], "read_errors": mdl["read_errors"],
+        # the model with no parameter file against the same transistor run (row model_defaults,
+        # judged at tt, whose figures the built-in parameters are)
+        "defaults_read_pj": dfl["read_pj"], "defaults_write_pj": dfl["write_pj"],
+        "defaults_read_cheap_pj": dfl["read_cheap_pj"],
+        "defaults_read_error_pct": pct(dfl["read_pj"], tr["tr_read_pj"]),
+        "defaults_write_error_pct": pct(dfl["write_pj"], tr["tr_write_pj"]),
+        "defaults_read_cheap_error_pct": pct(dfl["read_cheap_pj"], tr["tr_read_cheap_pj"]),
+        "defaults_errors": dfl["pin_errors"] + dfl["read_errors"],
     }
     # the equation's terms, each as it enters one read or write (pJ), as the energy budget's table
     # lines them up for a read whose address changes (the worst access): the row's line holds the
