@@ -59,9 +59,12 @@
 // after PCH rises.
 //
 // Parameters come from a file named by +params=FILE (lines "name value", written by the model
-// bench from its block runs); without it the model keeps the typical figures below: the model
-// bench's results at tt (schematic row decoder, control and retention switch, extracted slice and
-// cells, gmin 1e-15 at rest). +temp=T sets the temperature the leakage is taken at (C).
+// bench from its block runs); without it the model keeps the built-in figures below, the model
+// bench's parameters at tt for this design to four digits (extracted slice and cells, schematic
+// row decoder, control and retention switch, gmin 1e-15 at rest). The model bench runs the model
+// so, with no file, against the transistors at tt (rows model_defaults and model_defaults_write);
+// at other corners give it the bench's file. +temp=T sets the temperature the leakage is taken at
+// (C).
 // Energies in pJ, currents in nA (leakage) or uA (cell read current), capacitance in fF, times in ns.
 //
 // Retention (RET high): the model holds its data and draws I_ret. RET low returns the array ground
@@ -99,38 +102,38 @@ module cavsel_model (
   real vdd          = 1.8;     // V
   real temp         = 27.0;    // C
   real t_acc        = 100.0;   // ns, one access
-  real e_local      = 0.04111; // pJ
-  real e_sel        = 0.1051;
-  real e_row        = 0.2287;
-  real e_sense_rise = 0.2802;
-  real e_sense_fall = 0.1945;
-  real e_sense_hold = 0.1487;
-  real e_drive      = 0.05997;
-  real e_ctl_read   = 0.6051;
-  real e_ctl_write  = 0.5865;
-  real e_a[6]       = '{0.02429, 0.02845, 0.02715, 0.03317, 0.03876, 0.03912};  // pJ, A[k] once
-  real e_d          = 0.00982; // pJ, one change of a D bit
-  real e_ce_rise    = 0.4157;
-  real e_ce_fall    = 0.2957;
-  real e_sw_mux     = 0.4985;  // pJ, back to back: the mux position changed
-  real e_sw_pb      = 0.08383; // pJ, back to back: A[5:4] changed
-  real e_sw_seg     = 0.2947;  // pJ, back to back: the segment changed
-  real c_line       = 46.23;   // fF, selected local + global + data line
+  real e_local      = 0.03281; // pJ
+  real e_sel        = 0.07696;
+  real e_row        = 0.2233;
+  real e_sense_rise = 0.2306;
+  real e_sense_fall = 0.1431;
+  real e_sense_hold = 0.1033;
+  real e_drive      = 0.06137;
+  real e_ctl_read   = 0.5148;
+  real e_ctl_write  = 0.4897;
+  real e_a[6]       = '{0.01222, 0.01722, 0.02222, 0.02689, 0.03367, 0.02943};  // pJ, A[k] once
+  real e_d          = 0.006069; // pJ, one change of a D bit
+  real e_ce_rise    = 0.2874;
+  real e_ce_fall    = 0.1734;
+  real e_sw_mux     = 0.3109;  // pJ, back to back: the mux position changed
+  real e_sw_pb      = 0.08134; // pJ, back to back: A[5:4] changed
+  real e_sw_seg     = 0.1798;  // pJ, back to back: the segment changed
+  real c_line       = 32.86;   // fF, selected local + global + data line
   real i_cell       = 144.4;   // uA, cell read current into a line at VPC
   real i_cell_half  = 15.90;   // uA, the same with the wordline at half supply
-  real t_wl         = 0.3169;  // ns, wordline rise from half supply to full
-  real t_path       = 0.1109;  // ns, data lines' delay beyond the charge time
+  real t_wl         = 0.2800;  // ns, wordline rise from half supply to full
+  real t_path       = 0.1214;  // ns, data lines' delay beyond the charge time
   real t_sense      = 1.0;     // ns, SAE at half supply to Q
   real t_pair       = 1.0;     // ns, WLE may lead PCH's fall by this much (same clock edge)
   // leakage at rest at three temperatures: cell (one cell) and periphery (all else), nA
   real lt[3]        = '{-40.0, 27.0, 85.0};
   real lcell[3]     = '{0.001489, 0.001726, 0.01047};
-  real lper[3]      = '{0.01751, 0.02746, 0.6707};
+  real lper[3]      = '{0.03644, 0.04360, 0.5903};
   // retention current at the same three points, nA
-  real lret[3]      = '{0.02129, 0.05052, 1.633};
+  real lret[3]      = '{0.04023, 0.06667, 1.552};
   // one entry into retention and one exit, pJ
   real e_ret_entry  = 0.05141;
-  real e_ret_exit   = 2.949;
+  real e_ret_exit   = 2.853;
   real t_wake       = 50.0;    // ns, RET's fall to the array ground back at VSS (the wake row)
 
   int  n_errors = 0;           // pin-check and parameter-file errors, for benches

@@ -472,3 +472,13 @@ are structural and outside a resize: a self-timed sense (the SA fired and the se
 isolated about 1 ns after the wordline, before the lines swing fully), or the segment switch acting
 as the column mux (no global lines, no column-select lines across the slices). The rows stay in
 signoff/pending with their best figures; out_of_reach is the lead's to decide.
+
+## The model's built-in parameters were from before the energy diet (model bench, tt, no parameter file)
+The model run with no `+params` on the access program gave the worst read 3.764 pJ and the worst
+write 3.075 against the transistors' 2.915 and 2.434 in the same model bench run at tt (29.1 and
+26.3 % high; the limit is 15 %). Cause: the built-in values were last written before the energy
+diet and still gave the pre-diet worst read; the model bench always ran the model with its own
+parameter file, and the logic bench, which runs it with none, checks data and not energy. Fix: the
+model bench also runs the model with no file and holds it to the transistors at tt (rows
+model_defaults, model_defaults_write, model_defaults_errors); the built-in values are the model
+bench's tt parameters of this design, to four digits: worst read 2.921 pJ against 2.915 (0.19 %).
