@@ -1,4 +1,4 @@
-CAVSEL average-power bench: reads and writes alternating at 10 MHz
+CAVSEL average-power bench: writes and reads alternating at 10 MHz, each word read straight back
 .include $ROOT/spice/cavsel_macro.spice
 .include $ROOT/benches/lib/cavsel_host.spice
 .include $ROOT/benches/lib/cavsel_tb.spice
@@ -21,7 +21,8 @@ xtb clks cken rsts vdd vpc vbuf 0 rd0 rd1 rd2 rd3 done busy fin cavsel_tb vdd={v
 * How the figures are taken:
 * The whole circuit (cavsel_tb: macro and controller in d_cosim through kit buffers), all cells at
 * their start values. Program (tests/cases/average.prog): eight accesses back to back, write and read
-* alternating, on four words in both segments. The post (benches/post.py average) integrates VDD plus
+* alternating, on four words in both segments, each word written and then read straight back (the
+* address changes at every second access). The post (benches/post.py average) integrates VDD plus
 * VPC energy from the first access's C0 rise to the end of the eighth (800 ns) and prints power_uw.
 * The same run is the wiring check (the review's DR-23): words 56, 38 and 21 tell every pair of
 * address bits and every pair of data bits apart, so a swap of two address lines, data lines or

@@ -83,6 +83,10 @@
 //   - an unknown control pin (CE, PCH, WLE, SAE, WE, RET) once the model has seen its rest state.
 // Reads before the bitlines have developed 120 mV (SAE rising less than t_dev after the wordline
 // opens) give Q = x, as the transistor macro would give a random word.
+//
+// Q changes t_sense (1.0 ns) after SAE rises, not after the macro's SAE to Q (up to 2.591 ns in
+// the worst read at ss, datasheet section 4): sample Q no earlier than C3's rise, as the controller
+// does.
 `timescale 1ns/1ps
 module cavsel_model (
   inout  wire        VDD,
@@ -123,7 +127,7 @@ module cavsel_model (
   real i_cell_half  = 15.90;   // uA, the same with the wordline at half supply
   real t_wl         = 0.2800;  // ns, wordline rise from half supply to full
   real t_path       = 0.1214;  // ns, data lines' delay beyond the charge time
-  real t_sense      = 1.0;     // ns, SAE at half supply to Q
+  real t_sense      = 1.0;     // ns, SAE's rise to Q in the model (the macro's is longer: header)
   real t_pair       = 1.0;     // ns, WLE may lead PCH's fall by this much (same clock edge)
   // leakage at rest at three temperatures: cell (one cell) and periphery (all else), nA
   real lt[3]        = '{-40.0, 27.0, 85.0};

@@ -64,7 +64,7 @@ every cell changes. The datasheet, `doc/datasheet.md`, gives every figure corner
 | read_energy, worst read | at most 6 pJ | 3.618 pJ | ff (2.255 to 2.921 elsewhere; cheapest read 1.501 to 2.419) | extracted | met |
 | write_energy, worst write | at most 8 pJ | 3.065 pJ | ff (1.873 to 2.447 elsewhere) | extracted | met |
 | standby (gmin 1e-15) | at most 300 nA | 0.97 nA | tt | extracted | met |
-| average_power | at most 70 uW | 22.19 uW | tt | extracted | met |
+| average_power: writes and reads alternating at 10 MHz, each of four words written and then read straight back (the address changes at every second access) | at most 70 uW | 22.19 uW | tt | extracted | met |
 | standby_fast (stretch, gmin 1e-15) | at most 5000 nA | 15.8 nA | ff | extracted | met |
 | segment_saving (stretch), one settled read | at most 75 % | 53.48 % | fs (53.08 to 53.32 elsewhere) | extracted | met |
 | model_agreement: model worst read against the transistors | at most 15 % | 1.83 % | sf (0.19 to 1.15 elsewhere) | model against extracted | met |

@@ -176,8 +176,9 @@ Other figures, extracted, from the CI run:
   at tt (limit 300 nA) and 15.8 nA at ff (stretch limit 5 uA). Settled (180 to 200 us after the
   stop, the model bench's transistor run): 0.486 nA at tt and 15.5 nA at ff; the difference at tt is
   the floating data and global lines settling after the last access.
-- **Average power**, reads and writes alternating at 10 MHz on four words, tt: 22.2 uW (limit 70;
-  28.1 before the diet).
+- **Average power**, writes and reads alternating at 10 MHz, each of four words written and then
+  read straight back (the address changes at every second access), tt: 22.2 uW (limit 70; 28.1
+  before the diet).
 - **Segment saving**, the bitline energy of one settled read as a share of the same macro's with its
   switches held on: 53.1 to 53.5 % (stretch limit 75; 49.2 to 50.0 before the diet, whose shorter
   global lines cost the reference, which swings all 16 of them, less than before).
