@@ -373,12 +373,12 @@ part comes with later work say so.
      - ``make sweeps``: the whole macro on transistors at 1 MHz against the model (doc/sweeps/rate.md)
      - transistors 3.607 pJ a read at 1 MHz, model 3.621 (+0.4 %); it was 22 % low before the terms
      - make sweeps, 2026-12-25
-   * - Model bench 5 (this project): built-in parameters from before the diet
+   * - Model bench 5 (this project): built-in parameters predate the diet
      - moderate
      - the model bench's tt parameters
-     - bench model with no parameter file (model_defaults)
+     - model bench without parameter file (model_defaults)
      - worst read 29.1 % high before, 0.19 % after
-     - signoff sim at tt, 2026-12-25
+     - signoff sim at tt; the CI run of f837a88
    * - Bench finding 5 (this project): an operating point of the macro in retention falls onto the
        cells' metastable state
      - serious (for the bench)

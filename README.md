@@ -39,15 +39,18 @@ off in normal operation; its level at every corner is a DC solution that the ret
 
 ## Results
 
-From the CI run of this landing (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25, commit
-aedd3a6; `signoff run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 80 of 84 rows met, the four open rows
-in `signoff/pending`; `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` and
+From the CI run of aedd3a6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25; `signoff
+run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 80 of 84 rows met, the four open rows in
+`signoff/pending`; `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` and
 `signoff/cavsel_array.toml`: SIGNOFF PASS; the five faults of the macro's configuration and the
 cell's and the array's layout faults caught). "Extracted" means the macro with its drawn array (256
 cells and their straps, extracted as one block) and its four drawn column slices, extracted from
 their layouts (capacitance only), the row decoder, control and retention leaves from their
 schematics (signoff's table says "on the schematic" for every row of this kind-models
-configuration). Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C;
+configuration). The CI run of this landing, f837a88 (its circuits, layouts and benches the same but
+for the model bench's run of the model with no parameter file), gave SIGNOFF OPEN with 83 of 87 rows
+met, the same four open, and the same figures in every row compared with the tables below (the
+energies, delays, offset, standby, average power, segment saving, model, logic and flow rows). Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C;
 sf 1.62 V -40 C; fs 1.62 V 85 C). Energies are the **worst access**: every address bit changes from
 the access before, CE rises and falls inside the window (C0 to 5 ns after CE's fall), every Q bit or
 every cell changes. The datasheet, `doc/datasheet.md`, gives every figure corner by corner.
@@ -124,7 +127,10 @@ retention pays for itself after about 0.15 ms.
 
 The model (`rtl/cavsel_model.sv`) and its bench, at each corner (the CI run): worst read error 0.19 to
 1.83 %, worst write 0.12 to 4.42 %, cheapest read 1.36 to 2.04 %, standby against the settled macro
-0.01 to 4.0 %, bitline development 5.0 to 17.4 % (sf; row at most 25 %). Every planted fault is
+0.01 to 4.0 %, bitline development 5.0 to 17.4 % (sf; row at most 25 %). Run as delivered, with no
+parameter file (its built-in parameters are the model bench's tt parameters), the model at tt is
+0.19 % from the transistors' worst read and 0.65 % from their worst write (rows model_defaults and
+model_defaults_write, the CI run of f837a88). Every planted fault is
 caught: fault_circuit (3 read errors), fault_circuit_model (the wordline driver's pull-up at minimum
 length: periphery leakage 1527 nA at ff against 1200), fault_logic (2288 failures), fault_retention
 (the clamp's upper gate on VSS: the cell voltage falls to 301 mV at fs), fault_wiring (A0 and A1
@@ -211,10 +217,23 @@ and prints the pending list.
 
 ## Run notes
 
-From the CI run of aedd3a6 on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
-runs at once, nothing else running on the machine): passed in 2464 s (41.1 min). CPU-minutes per
-bench, from its run folders' times (each run's first file to its last; the faults' runs under
-`faults/*`), against the last landing's run of 6e517d5:
+From the CI run of f837a88 on this 8-core machine (`.ci/run` on a fresh clone with an empty HOME, 5
+runs at once, nothing else running on the machine): passed in 4830 s (80.5 min); `.ci/run`'s user
+time was 362.9 CPU-minutes, and the run folders' spans (as counted below) sum to 370.2 CPU-minutes,
+against 190.4 for the same work in the aedd3a6 run. This landing adds one Icarus run of the model
+(about a second) to each model bench run; everything else is the same work. The machine is slower:
+`make walltime` (the access bench at tt, one thread, alone on the machine) took 274.4 s here, where
+the same bench took 142 s in a scratch run of the aedd3a6 session (below), a factor of 1.93, and the
+large benches grew by about that factor (pattern 67.3 to 123.6 CPU-minutes, model 20.5 to 39.7,
+segment 19.5 to 33.2, rowdec 12.4 to 26.4, access 13.7 to 23.9). Divided by that factor the sign-off
+is about 192 CPU-minutes of the aedd3a6 machine. On a machine this slow the budget of 200 is
+exceeded as counted, and two cores would need about 185 minutes for the sign-off, beyond CI's 120:
+the pattern bench (123.6 CPU-minutes here) is where to cut first.
+
+From the CI run of aedd3a6 on the 8-core machine of its session (`.ci/run` on a fresh clone with an
+empty HOME, 5 runs at once, nothing else running on the machine): passed in 2464 s (41.1 min).
+CPU-minutes per bench, from its run folders' times (each run's first file to its last; the faults'
+runs under `faults/*`), against the last landing's run of 6e517d5:
 
 | bench | runs | CPU-min | longest run, min | last landing (6e517d5) |
 |---|---|---|---|---|

@@ -207,6 +207,10 @@ The model bench (`benches/model.py`, the CI run) at each corner:
 2. It writes the model's parameters and runs the model with the controller in Icarus on the access
    bench's program.
 3. It compares the model with the transistor run of the whole macro on the same program.
+4. It runs the model again with no parameter file, on its built-in parameters (this bench's tt
+   parameters), and compares it with the same transistor run; held at tt, where the model is
+   0.19 % from the worst read and 0.65 % from the worst write (rows model_defaults and
+   model_defaults_write, the CI run of f837a88).
 
 | figure | tt | ss | ff | sf | fs | row |
 |---|---|---|---|---|---|---|
