@@ -39,21 +39,22 @@ off in normal operation; its level at every corner is a DC solution that the ret
 
 ## Results
 
-From the CI run of aedd3a6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25; `signoff
-run` on `signoff/cavsel.toml`: SIGNOFF OPEN, 80 of 84 rows met, the four open rows in
-`signoff/pending`; `signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` and
-`signoff/cavsel_array.toml`: SIGNOFF PASS; the five faults of the macro's configuration and the
-cell's and the array's layout faults caught). "Extracted" means the macro with its drawn array (256
-cells and their straps, extracted as one block) and its four drawn column slices, extracted from
-their layouts (capacitance only), the row decoder, control and retention leaves from their
-schematics (signoff's table says "on the schematic" for every row of this kind-models
-configuration). The CI run of this landing, f837a88 (its circuits, layouts and benches the same but
-for the model bench's run of the model with no parameter file), gave SIGNOFF OPEN with 83 of 87 rows
-met, the same four open, and the same figures in every row compared with the tables below (the
-energies, delays, offset, standby, average power, segment saving, model, logic and flow rows). Worst over the corners the row names (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C;
-sf 1.62 V -40 C; fs 1.62 V 85 C). Energies are the **worst access**: every address bit changes from
-the access before, CE rises and falls inside the window (C0 to 5 ns after CE's fall), every Q bit or
-every cell changes. The datasheet, `doc/datasheet.md`, gives every figure corner by corner.
+From the CI run of aedd3a6 (`.ci/run` on a fresh clone with an empty HOME, 2026-12-25; `signoff run`
+on `signoff/cavsel.toml`: SIGNOFF OPEN, 80 of 84 rows met, the four open rows in `signoff/pending`;
+`signoff/cavsel_bitcell.toml`, `signoff/cavsel_colslice.toml` and `signoff/cavsel_array.toml`:
+SIGNOFF PASS; the five faults of the macro's configuration and the cell's and the array's layout
+faults caught). "Extracted" means the macro with its drawn array (256 cells and their straps,
+extracted as one block) and its four drawn column slices, extracted from their layouts (capacitance
+only), the row decoder, control and retention leaves from their schematics (signoff's table says "on
+the schematic" for every row of this kind-models configuration). The CI run of this landing, f837a88
+(its circuits, layouts and benches the same but for the model bench's run of the model with no
+parameter file), gave SIGNOFF OPEN with 83 of 87 rows met, the same four open, and the same figures
+in every row compared with the tables below (the energies, delays, offset, standby, average power,
+segment saving, model, logic and flow rows). Worst over the corners the row names (tt 1.8 V 27 C; ss
+1.62 V -40 C; ff 1.98 V 85 C; sf 1.62 V -40 C; fs 1.62 V 85 C). Energies are the **worst access**:
+every address bit changes from the access before, CE rises and falls inside the window (C0 to 5 ns
+after CE's fall), every Q bit or every cell changes. The datasheet, `doc/datasheet.md`, gives every
+figure corner by corner.
 
 | row (the specification's) | limit | worst | where | source | status |
 |---|---|---|---|---|---|
